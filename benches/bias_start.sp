@@ -5,9 +5,9 @@
 
 * supply ramp and inputs
 vin vin 0 dc {vdd} pwl(0 0 10u {vdd})
-xenable vin en 0 sky130_fd_pr__res_high_po w=1 l=29.6
+xenable vin en 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 vreference reference 0 1.2
-xreference reference vref 0 sky130_fd_pr__res_high_po w=1 l=29.6
+xreference reference vref 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 
 xbias vin 0 en vref nbias pcas ncas ready hold bias
 

@@ -14,10 +14,10 @@ xmn2e pgate ngate rtop VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=
 xmn2f pgate ngate rtop VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one of 8 copies of xmn1
 xmn2g pgate ngate rtop VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one of 8 copies of xmn1
 xmn2h pgate ngate rtop VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one of 8 copies of xmn1
-xr1a rtop r1 VSS sky130_fd_pr__res_high_po w=1 l=62 $ 4 units of 21 kOhm; the PTAT drop across 84 kOhm sets 0.94 uA at typical
-xr1b r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr1c r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr1d r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
+xr1a rtop r1 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ 4 units of 21 kOhm; the PTAT drop across 84 kOhm sets 0.94 uA at typical
+xr1b r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr1c r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr1d r3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 
 * nbias, one unit at 2 uA
 xmp3a nbias pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp2, two give 2 uA
@@ -28,22 +28,22 @@ xmn3 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.
 xmp4a ncas pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp2, two give 2 uA
 xmp4b ncas pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp2
 xmn4 ncas ncas nsource VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the OTA's NMOS cascode at the same density
-xr2a nsource n1 VSS sky130_fd_pr__res_high_po w=1 l=62 $ 7 units against the 4 of the reference set the unit's VDS
-xr2b n1 n2 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr2c n2 n3 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr2d n3 n4 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr2e n4 n5 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr2f n5 n6 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr2g n6 VSS VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
+xr2a nsource n1 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ 7 units against the 4 of the reference set the unit's VDS
+xr2b n1 n2 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr2c n2 n3 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr2d n3 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr2e n4 n5 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr2f n5 n6 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr2g n6 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 
 * pcas, cascode replica under a PTAT drop
-xr3a VIN p1 VSS sky130_fd_pr__res_high_po w=1 l=62 $ 7 units against the 4 of the reference set the unit's VSD
-xr3b p1 p2 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr3c p2 p3 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr3d p3 p4 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr3e p4 p5 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr3f p5 p6 VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
-xr3g p6 psource VSS sky130_fd_pr__res_high_po w=1 l=62 $ unit
+xr3a VIN p1 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ 7 units against the 4 of the reference set the unit's VSD
+xr3b p1 p2 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr3c p2 p3 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr3d p3 p4 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr3e p4 p5 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr3f p5 p6 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
+xr3g p6 psource VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xmp5 pcas pcas psource VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the OTA's PMOS cascode at the same density
 xmn5 pcas nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, 2 uA
 
@@ -58,24 +58,24 @@ xmn9b stack VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=15 nf=1 ad=0.145 a
 
 * supply divider
 xmp12 top hold switched VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the hysteresis resistor once ready
-xr4h switched top VSS sky130_fd_pr__res_high_po w=0.7 l=133 $ hysteresis
+xr4h switched top VSS sky130_fd_pr__res_high_po w=0.69 l=131.1 $ hysteresis
 xc4 top tap sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ speed-up cap, matches the poly capacitance below the tap so that the tap follows a VIN ramp
-xr4a top d1 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ 6 units above the tap
-xr4b d1 d2 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr4c d2 d3 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr4d d3 d4 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr4e d4 d5 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr4f d5 tap VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5a tap e1 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ 10 units below the tap
-xr5b e1 e2 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5c e2 e3 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5d e3 e4 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5e e4 e5 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5f e5 e6 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5g e6 e7 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5h e7 e8 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5i e8 e9 VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
-xr5j e9 VSS VSS sky130_fd_pr__res_high_po w=0.7 l=400 $ unit
+xr4a top d1 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ 6 units above the tap
+xr4b d1 d2 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr4c d2 d3 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr4d d3 d4 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr4e d4 d5 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr4f d5 tap VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5a tap e1 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ 10 units below the tap
+xr5b e1 e2 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5c e2 e3 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5d e3 e4 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5e e4 e5 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5f e5 e6 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5g e6 e7 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5h e7 e8 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5i e8 e9 VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
+xr5j e9 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=394.25 $ unit
 xmp8 switched disable VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the divider off with EN, a few mV at 1 uA
 
 * supply comparator

@@ -7,7 +7,7 @@
 * 1.3 to 1.6 MHz. Above the zero the heavy-load loop gain flattens at beta Gm Rz, about
 * -5 dB, so Rz is kept small enough that the OTA's own excess phase near 15 MHz still leaves
 * 12 dB of gain margin at 5 mA.
-xr1 GATE rz VSS sky130_fd_pr__res_high_po w=1 l=14
+xr1 GATE rz VSS sky130_fd_pr__res_high_po w=1.41 l=20.2
 
 * Miller capacitor Cc, 17.7 pF
 * beta Gm / (2 pi Cc) = 0.67 x 180 uS / 17.7 pF puts the crossover near 1 MHz at typical,

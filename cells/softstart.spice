@@ -4,10 +4,10 @@
 
 * Rss, 100 kOhm in four segments
 * tau = (Rss + 10 kOhm source) Css = 2.2 us, so VOUT settles within 2 % about 8.6 us after ready.
-xr1 VREF r1 VSS sky130_fd_pr__res_high_po w=1 l=76
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=76
-xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=76
-xr4 r3 REFSS VSS sky130_fd_pr__res_high_po w=1 l=76
+xr1 VREF r1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
+xr4 r3 REFSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
 
 * Css, 20 pF
 * kT/C of 20 pF is 14 uV, 21 uV at VOUT.
