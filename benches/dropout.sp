@@ -11,20 +11,22 @@ rref vrefsrc vref 10k
 xdut vin 0 en vref vout olera
 
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-bload vout 0 i = 5m*tanh(max(v(vout),0)/0.2)
+vsense vout vl 0
+bload vl 0 i = 5m*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.gate) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(xdut.gate) i(vin) i(vsense)
 tran 20n 50u
 meas tran vout_settled avg v(vout) from=45u to=50u
 let vout_v = vout_settled
 meas tran gate_v avg v(xdut.gate) from=45u to=50u
-let itail = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_current_ua = 1e6*itail[length(itail)-1]
+meas tran vin_current avg i(vin) from=45u to=50u
+meas tran load_current avg i(vsense) from=45u to=50u
+let ground_ua = 1e6*(-vin_current - load_current)
 let vout_lowest_v = vecmin(v(vout))
-print tail_current_ua vout_lowest_v
-if (tail_current_ua lt 4) or (vout_lowest_v lt -0.3)
+print ground_ua vout_lowest_v
+if (ground_ua lt 25) or (vout_lowest_v lt -0.3)
   echo "bias dead, or VOUT below -0.3 V"
   let vout_v = 0
 end

@@ -8,20 +8,20 @@ vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
 xdut vin 0 en vref vout olera
-bload vout 0 i = 5m*tanh(max(v(vout),0)/0.2)
+vsense vout vl 0
+bload vl 0 i = 5m*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) i(vin) i(vsense)
 * DC rejection over the whole VIN range, from the spread of VOUT
 dc vin 2.4 3.6 0.01
-let itail = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_min_ua = 1e6*vecmin(itail)
+let ground_min_ua = 1e6*vecmin(-i(vin) - i(vsense))
 let vout_spread_uv = 1e6*(vecmax(v(vout)) - vecmin(v(vout)))
 let rejection_db = 20*log10(1.2/max(vout_spread_uv*1e-6, 1e-9))
-print tail_min_ua vout_spread_uv
-if tail_min_ua lt 4
-  echo "bias dead: OTA tail current below half its 8 uA design value"
+print ground_min_ua vout_spread_uv
+if ground_min_ua lt 25
+  echo "bias dead: ground current below half its 50 uA at typical"
   let rejection_db = 0
 end
 print rejection_db

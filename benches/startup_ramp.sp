@@ -14,14 +14,16 @@ rref vrefsrc vref 10k
 xdut vin 0 en vref vout olera
 
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
+vsense vout vl 0
+bload vl 0 i = {iload}*tanh(max(v(vl),0)/0.2)
 
 * run length for the control block
 .csparam stop_s={ramp + 40u}
+.csparam settled_s={ramp + 35u}
 
 .control
 set num_threads=1
-save v(vout) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) i(vin) i(vsense)
 tran 20n $&stop_s
 
 * peak, and the last time outside 1.8 V +- 2 %
@@ -29,10 +31,11 @@ let outside = abs(v(vout) - 1.8) gt 0.036
 let settle_us = 1e6*vecmax(time*outside)
 let vout_peak_v = vecmax(v(vout))
 let vout_lowest_v = vecmin(v(vout))
-let itail = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_current_ua = 1e6*itail[length(itail)-1]
-print tail_current_ua vout_lowest_v settle_us
-if (tail_current_ua lt 4) or (vout_lowest_v lt -0.3)
+meas tran vin_current avg i(vin) from=$&settled_s to=$&stop_s
+meas tran load_current avg i(vsense) from=$&settled_s to=$&stop_s
+let ground_ua = 1e6*(-vin_current - load_current)
+print ground_ua vout_lowest_v settle_us
+if (ground_ua lt 25) or (vout_lowest_v lt -0.3)
   echo "bias dead, or VOUT below -0.3 V"
   let vout_peak_v = 99
 end
