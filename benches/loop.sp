@@ -21,35 +21,39 @@ cwg gate 0 10f
 cwf vfb_ota 0 10f
 
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
+vsense vout vl 0
+bload vl 0 i = {iload}*tanh(max(v(vl),0)/0.2)
+
+* comp replica on its own source, to read Cc and Rz at the corner
+vcomp cgate 0 dc 0 ac 1
+xcompref cgate 0 0 comp
 
 .control
 set num_threads=1
-save v(vout) v(vfb_ota) v(vfb_div) vinj#branch @m.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(vref) v(xcore.REFSS) v(vfb_ota) v(vfb_div) vinj#branch i(vin) i(vsense) i(vcomp)
 
-* prove the bias alive and the loop in regulation
+* operating point, held to regulation and a live bias
 op
-let tail_current_ua = 1e6*@m.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
 let vout_dc = v(vout)
-print tail_current_ua vout_dc
-
-* small-signal terms for the loop analysis
-let gm_ota_us = 3e6*@m.xcore.xota.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gm_pass_ms = 1e3*@m.xpass.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let gds_pass_us = 1e6*@m.xpass.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let cgg_pass_pf = 1e12*@m.xpass.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-print gm_ota_us gm_pass_ms gds_pass_us cgg_pass_pf
-let cgg_pmirror = @m.xcore.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xcore.xota.xm6.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-let cgg_nmirror = @m.xcore.xota.xm7.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xcore.xota.xm8.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-let pmirror_mhz = @m.xcore.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[gm]/(2*pi*cgg_pmirror)/1e6
-let nmirror_mhz = @m.xcore.xota.xm7.msky130_fd_pr__nfet_g5v0d10v5[gm]/(2*pi*cgg_nmirror)/1e6
-print pmirror_mhz nmirror_mhz
+let refss_error_mv = 1e3*(v(xcore.REFSS) - v(vref))
+let ground_current_ua = 1e6*(-i(vin) - i(vsense))
+let settled = (abs(vout_dc - 1.8) le 0.036) and (abs(refss_error_mv) le 1) and (ground_current_ua ge 25)
+print vout_dc refss_error_mv ground_current_ua
 
 * voltage injection, then current injection into the divider side
 ac dec 50 1 1g
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 50 1 1g
+
+* Cc from the replica at 1 kHz, Rz at 10 MHz
+let zcomp = -1/ac1.i(vcomp)
+let zcomp_im = imag(zcomp)
+let zcomp_re = real(zcomp)
+meas ac cc_im find zcomp_im at=1k
+meas ac rz_ohm find zcomp_re at=10meg
+let cc_pf = -1e12/(2*pi*1e3*cc_im)
+let rz_kohm = rz_ohm/1e3
 
 * loop gain from both injections (Middlebrook)
 let tv = -ac1.v(vfb_div)/ac1.v(vfb_ota)
@@ -86,11 +90,12 @@ if phase_cross_hz gt 0
   let gm_db = -gain_at_cross
 end
 
-if (op1.tail_current_ua lt 4) or (abs(op1.vout_dc - 1.8) gt 0.1) or (crossings ne 1)
-  echo "bias dead, loop out of regulation at the operating point, or not one 0 dB crossing"
+if (op1.settled eq 0) or (crossings ne 1)
+  echo "operating point off regulation (VOUT, REFSS or ground current), or not one 0 dB crossing"
   let pm_deg = 0
   let gm_db = 0
 end
+print cc_pf rz_kohm
 print dc_gain_db ugf_hz crossings
 print pm_deg gm_db
 .endc

@@ -9,7 +9,8 @@ rref vrefsrc vref 10k
 
 xdut vin 0 en vref vout olera
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-bload vout 0 i = 1m*tanh(max(v(vout),0)/0.2)
+vsense vout vl 0
+bload vl 0 i = 1m*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1
@@ -19,13 +20,15 @@ noise v(vout) vref dec 50 10 100k
 setplot noise2
 let vout_uvrms = 1e6*onoise_total
 
-* operating point that the noise ran at
+* operating point that the noise ran at, held to regulation and a live bias
 op
-let tail_current_ua = 1e6*@m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
 let vout_dc = v(vout)
+let refss_error_mv = 1e3*(v(xdut.xcore.REFSS) - v(vref))
+let ground_current_ua = 1e6*(-i(vin) - i(vsense))
+print vout_dc refss_error_mv ground_current_ua
 let vout_uvrms = noise2.vout_uvrms
-if (tail_current_ua lt 4) or (abs(vout_dc - 1.8) gt 0.1)
-  echo "bias dead or regulator out of regulation"
+if (abs(vout_dc - 1.8) gt 0.036) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt 25)
+  echo "operating point off regulation: VOUT, REFSS or ground current"
   let vout_uvrms = 99999
 end
 print vout_uvrms

@@ -9,22 +9,31 @@ rref vrefsrc vref 10k
 
 xdut vin 0 en vref vout olera
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-bload vout 0 i = 1m*tanh(max(v(vout),0)/0.2)
+vsense vout vl 0
+bload vl 0 i = 1m*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(vref) v(xdut.xcore.REFSS) i(vin) i(vsense)
+
+* operating point, held to regulation and a live bias
 op
-let tail_current_ua = 1e6*@m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
 let vout_dc = v(vout)
+let refss_error_mv = 1e3*(v(xdut.xcore.REFSS) - v(vref))
+let ground_current_ua = 1e6*(-i(vin) - i(vsense))
+let settled = (abs(vout_dc - 1.8) le 0.036) and (abs(refss_error_mv) le 1) and (ground_current_ua ge 25)
+print vout_dc refss_error_mv ground_current_ua
+
+* rejection of the VIN ripple
 ac dec 20 10 10meg
 let rejection = -db(v(vout))
 meas ac rejection_1mhz_db find rejection at=1meg
 meas ac rejection_1khz_db find rejection at=1k
-if (op1.tail_current_ua lt 4) or (abs(op1.vout_dc - 1.8) gt 0.1)
-  echo "bias dead or regulator out of regulation"
+if op1.settled eq 0
+  echo "operating point off regulation: VOUT, REFSS or ground current"
   let rejection_1mhz_db = -99
+  let rejection_1khz_db = -99
 end
-print rejection_1mhz_db
+print rejection_1khz_db rejection_1mhz_db
 .endc
 .end

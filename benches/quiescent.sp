@@ -16,19 +16,22 @@ bload vl 0 i = 100u*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) i(vin) i(vsense) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(vref) v(xdut.xcore.REFSS) i(vin) i(vsense)
 
 * take the current from a transient, since a DC point can hide a dead bias
 tran 20n 30u
 meas tran vin_current avg i(vin) from=20u to=30u
 meas tran load_current avg i(vsense) from=20u to=30u
 meas tran vout_settled avg v(vout) from=20u to=30u
+meas tran refss_settled avg v(xdut.xcore.REFSS) from=20u to=30u
+meas tran vref_settled avg v(vref) from=20u to=30u
+let refss_error_mv = 1e3*(refss_settled - vref_settled)
 let iq_ua = 1e6*(-vin_current - load_current)
-let itail = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_current_ua = 1e6*itail[length(itail)-1]
-print tail_current_ua
-if (tail_current_ua lt 4) or (abs(vout_settled - 1.8) gt 0.1)
-  echo "bias dead or regulator out of regulation"
+print vout_settled refss_error_mv
+
+* a dead bias leaves only the divider's 10 uA
+if (iq_ua lt 25) or (abs(vout_settled - 1.8) gt 0.036) or (abs(refss_error_mv) gt 1)
+  echo "bias dead or regulator out of regulation: ground current, VOUT or REFSS"
   let iq_ua = 9999
 end
 print iq_ua
