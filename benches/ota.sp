@@ -50,6 +50,7 @@ set b_source_side = 0
 set b_sink_side = 0
 set b_factor = 0
 set gm_pair_us = 0
+set cgg_pair_pf = 0
 set gm_us = 0
 set gm_corner_mhz = 0
 set rout_source_mohm = 0
@@ -85,6 +86,7 @@ let tail_margin = -1
 let b_source = 0
 let b_sink = 0
 let gm_pair = 0
+let cgg_pair = 0
 let pmirror = 0
 let nmirror = 0
 let gm_p = 0
@@ -101,6 +103,7 @@ let b_mean = (b_source + b_sink)/2
 let mirror_vsd = v(vin) - v(xota.s6)
 let diode_vsd = v(vin) - v(xota.d2)
 let gm_pair = 1e6*@m.xota.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let cgg_pair = 1e12*@m.xota.xm2.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 let cgg_p = @m.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xota.xm6.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 let cgg_n = @m.xota.xm7.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xota.xm8.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 let pmirror = @m.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[gm]/(2*pi*cgg_p)/1e6
@@ -133,6 +136,7 @@ if $settled
   set b_sink_side = "$&b_sink"
   set b_factor = "$&b_mean"
   set gm_pair_us = "$&gm_pair"
+  set cgg_pair_pf = "$&cgg_pair"
   set pmirror_mhz = "$&pmirror"
   set nmirror_mhz = "$&nmirror"
   set gm_pass_ms = "$&gm_p"
@@ -207,6 +211,7 @@ echo "b_source_side = $b_source_side"
 echo "b_sink_side = $b_sink_side"
 echo "b_factor = $b_factor"
 echo "gm_pair_us = $gm_pair_us"
+echo "cgg_pair_pf = $cgg_pair_pf"
 echo "gm_us = $gm_us"
 echo "gm_corner_mhz = $gm_corner_mhz"
 echo "rout_source_mohm = $rout_source_mohm"
