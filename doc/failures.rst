@@ -73,3 +73,117 @@ under a 1.2 V input.
 
 Fix: the tail and its bias units are W = 4 um at 2 uA (0.5 uA/um). The ``tail_headroom`` row
 holds VDS at least 50 mV above VDSAT. It reads 72 mV at slow and 82 mV at fast.
+
+Load-step overshoot of 136 mV at 125 C
+--------------------------------------
+
+Once the limits ran the load step at both temperature ends, ``load_step`` at the slow corner
+and 125 C overshot by 136.0 mV (undershoot 102.0 mV) at the end of the 5 to 0.1 mA ramp, with
+Cc = 17.7 pF, Rz at l = 20.2 um and an 800 um pass device. That leaves 14 mV against the
+150 mV limit, and the aim was 120 mV or less at every corner and both ends.
+
+Cause: at 0.1 mA and 125 C the pass device's gm is lowest, and a crossover of 0.69 MHz
+(``loop`` at slow, 0.1 mA, 125 C) was too slow to turn the pass device off before the excess
+current had charged the 200 pF.
+
+Each try below was run with ``signoff sim`` of ``load_step`` and ``loop`` at all three
+corners, without mismatch. The figures are the worst overshoot (always slow, 125 C), the
+lowest phase margin (always fast, 0.1 mA, 125 C) and the lowest gain margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - overshoot
+     - phase margin
+     - gain margin
+     - result
+   * - Cc 80 x 80 um (12.86 pF at typical), Rz l = 20.2 um, pass 800 um
+     - 115.2 mV
+     - 55.5 deg
+     - 12.3 dB
+     - met, with 5 mV to spare
+   * - Cc 76 x 76 um, Rz l = 20.2 um, pass 800 um
+     - 109.2 mV
+     - 52.1 deg
+     - 12.3 dB
+     - met, phase margin close to the plan's 50 degrees
+   * - Cc 80 x 80 um, Rz l = 24 um, pass 800 um
+     - 113.2 mV
+     - 58.5 deg
+     - 10.5 dB
+     - missed: the larger Rz raised beta Gm Rz, and the gain margin fell to the 10 dB row
+   * - Cc 80 x 80 um, Rz l = 20.2 um, pass 600 um
+     - 123.5 mV
+     - 55.6 deg
+     - 12.9 dB
+     - missed: worse than 800 um
+   * - Cc 80 x 80 um, Rz l = 20.2 um, pass 1000 um
+     - 110.7 mV
+     - 55.3 deg
+     - 11.9 dB
+     - met
+   * - Cc 80 x 80 um, Rz l = 18 um (4.42 kOhm at typical), pass 1000 um
+     - 111.9 mV
+     - 53.5 deg
+     - 13.0 dB
+     - met, kept
+
+The smaller pass device, which the plan listed as a lever, made the step worse. Its gate
+capacitance is only 0.54 pF at 0.1 mA (``ota`` bench), against 12.9 pF of Cc, so it saves
+little. A narrower device runs at a higher current density at 5 mA and needs a larger gate
+swing between the two loads, and the loop takes longer to make it. The wider device does the
+opposite, and dropout improves with it.
+
+Fix: Cc is 80 x 80 um (12.86 pF at typical), Rz is l = 18 um (4.42 kOhm) and the pass device
+is 1000 um. The worst overshoot is 111.9 mV (109.6 to 115.0 mV over 6 mismatch samples at
+slow, 125 C), the worst undershoot 98.6 mV, and the phase margin 53.5 degrees at worst
+(52.9 to 54.1 degrees over 6 samples). The OTA and its adaptive tail biasing, the plan's
+third lever, were left alone.
+
+Margins printed from a failed operating point
+---------------------------------------------
+
+``loop`` at the slow corner, 125 C, VIN 2.1 V and 0.1 mA once printed a phase margin of
+75.9 degrees as valid from an operating point at VOUT 1.7511 V, after gmin and source
+stepping had failed and ngspice had fallen back to a transient operating point.
+
+Cause: the bench accepted any VOUT within 0.1 V of 1.8 V, and proved the bias alive from the
+tail device's current, a probe that an extracted core will not have.
+
+Fix: ``loop``, ``psrr``, ``noise``, ``quiescent`` and ``load_step`` print failing figures
+unless VOUT is within 36 mV of 1.8 V, REFSS is within 1 mV of the VREF pin and the ground
+current is at least 25 uA. With the larger pass device that case now converges (VOUT
+1.8001 V, 62.6 degrees). Each check was shown failing at typical on a scratch copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault in the copy
+     - what the benches saw
+     - figures printed
+   * - divider's top unit l = 280 um instead of 257.15 um
+     - VOUT 1.8533 V
+     - every figure failing (pm_deg 0, rejection_1mhz_db -99, vout_uvrms 99999, iq_ua 9999,
+       undershoot and overshoot 9999)
+   * - 50 MOhm from REFSS to ground
+     - REFSS 2.40 mV below VREF, VOUT 1.7962 V
+     - every figure failing
+   * - bias diode xmn3 eight times wider, so the tail runs at an eighth
+     - ground current 20.6 uA, VOUT 1.8046 V
+     - every figure failing
+
+Mirror factor and output resistance overstated
+----------------------------------------------
+
+The OTA's comments and this loop analysis took B as 3, the output current as 24 uA and each
+output side as 60 MOhm.
+
+Cause: the mirror copies sit at a VSD of 0.29 V under their cascodes, against the diodes'
+1.15 V, and at L = 2 um that makes B 2.81 at typical. The side resistances came from gm ro ro,
+which leaves out the cascodes' body effect.
+
+Fix: the ``ota`` bench measures the OTA open-loop on its schematic. At typical it prints B
+2.81, 21.5 uA of output current, 88 and 133 MOhm for the two sides and 51 MOhm together,
+where gm ro ro gives 67 and 97 MOhm. The comments and ``doc/loop_analysis.rst`` now use these
+figures, and the ``tail_headroom`` row reads ``tail_margin_v`` from this bench.

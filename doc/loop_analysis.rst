@@ -8,27 +8,128 @@ Cc, runs from the gate to VOUT. This is not the textbook use of the symmetric OT
 load capacitance compensates a single stage, so the poles, the zero and the slew limits are
 derived here for this loop.
 
-All device values below are printed by the ``loop`` bench (``gm_ota_us``, ``gm_pass_ms``,
-``gds_pass_us``, ``cgg_pass_pf``, ``pmirror_mhz``, ``nmirror_mhz``) from its operating point,
-run with ``signoff sim signoff/olera.toml loop --corner typical`` and
-``--corner fast --at iload=100u --at temp=125`` on the schematic. Cc, C_L and Rz are the kit's
-values for the drawn sizes at that corner. The predictions are hand calculations from these
-values with the equations below, and no figure here comes from layout.
+Every figure on this page is from the schematic (no block is drawn yet). Two benches make
+them:
+
+- ``ota`` is a bench of the schematics of ``bias`` and ``ota``, with the pass device, the
+  Miller branch, the divider and the load as the OTA's next stage. A DC servo through the
+  divider sets both inputs at the regulating point (1.2 V common mode) and the output where
+  the pass device carries the load, and is then frozen. It reads device values, so it runs
+  on the schematic only.
+- ``loop`` breaks the assembled regulator at VFB and prints the loop gain, its margins, and
+  Cc and Rz from a replica of ``comp`` at the same corner.
+
+Both were run with ``signoff sim signoff/olera.toml BENCH --corner CORNER --samples 0``
+(``--at temp=-40,27,125 --at iload=100u,5m`` for ``ota``). Predictions are hand calculations
+from those figures with the equations below.
+
+The error amplifier as built
+----------------------------
+
+The OTA is the symmetric cascode OTA of "CMOS transconductance amplifier, OTA", chapter 4,
+section 4.1.3 (Fig. 4.3b). The textbook gives its transconductance as G = B gm1 (4.33), its
+gain as K_V = G R_o (4.34) with the cascodes raising R_o by 1 + gm ro, its non-dominant poles
+as gm4 / (2 pi C_n5) for the PMOS mirrors and gm7 / (2 pi C_n6) for the NMOS mirror, which
+acts on half of the signal and so brings a zero at twice its pole (4.37), and its slew rate as
+B I_A / (C_L + C_n7). The table holds what the ``ota`` bench prints at 0.1 mA, each corner at
+its own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``ota`` print)
+     - typical, 27 C
+     - slow, -40 C
+     - fast, 125 C
+   * - tail current (``tail_current_ua``)
+     - 7.55 uA
+     - 5.22 uA
+     - 11.0 uA
+   * - tail VDS above VDSAT (``tail_margin_v``)
+     - 0.083 V
+     - 0.073 V
+     - 0.082 V
+   * - mirror factor as built (``b_factor``)
+     - 2.81
+     - 2.72
+     - 2.88
+   * - mirror VSD against diode VSD
+     - 0.29 against 1.15 V
+     - 0.22 against 1.27 V
+     - 0.38 against 1.00 V
+   * - input device gm1 (``gm_pair_us``)
+     - 61.8 uS
+     - 57.2 uS
+     - 64.6 uS
+   * - Gm at low frequency (``gm_us``)
+     - 173 uS
+     - 155 uS
+     - 184 uS
+   * - Gm 3 dB corner (``gm_corner_mhz``)
+     - 23.8 MHz
+     - 21.9 MHz
+     - 24.9 MHz
+   * - mirror poles from gate capacitance, PMOS and NMOS
+     - 34.0, 44.9 MHz
+     - 31.1, 42.8 MHz
+     - 36.7, 44.6 MHz
+   * - output resistance, PMOS side (``rout_source_mohm``)
+     - 88.0 MOhm
+     - 153 MOhm
+     - 21.2 MOhm
+   * - output resistance, NMOS side (``rout_sink_mohm``)
+     - 133 MOhm
+     - 116 MOhm
+     - 95.4 MOhm
+   * - output resistance together (``rout_mohm``)
+     - 51.2 MOhm
+     - 65.9 MOhm
+     - 14.4 MOhm
+   * - gm ro ro of both sides together (``rout_textbook_mohm``)
+     - 39.8 MOhm
+     - 49.0 MOhm
+     - 13.2 MOhm
+   * - DC gain Gm R_o (``gain_db``)
+     - 78.9 dB
+     - 80.2 dB
+     - 68.4 dB
+   * - largest output current, source and sink (``iout_source_ua``, ``iout_sink_ua``)
+     - 21.5, 20.6 uA
+     - 14.6, 13.8 uA
+     - 30.8, 29.6 uA
+
+The mirrors are six fingers against two, but B as built is 2.72 to 2.88, not 3. Each copy
+sits at a VSD of 0.22 to 0.38 V under its cascode, against 1.0 to 1.27 V across its diode, and
+at L = 2 um the channel-length modulation of that difference costs 4 to 9 %. The textbook's
+G = B gm1 then holds within 1.1 % when B is taken as built. The largest output current is
+close to B as built times the tail current, 21.5 uA at typical, not the 24 uA that B = 3 and
+the design's 8 uA tail would give.
+
+Each output side is a cascode, and its resistance is ro_c + ro_m + (gm_c + gmb_c) ro_c ro_m.
+The textbook's gm ro ro leaves out the cascode's body transconductance, which is 0.29 gm on
+the PMOS side and 0.33 gm on the NMOS side at typical, so it reads 23 % and 27 % low on the
+two sides (67 and 97 MOhm against 88 and 133 MOhm). The bench measures each side from a
+40 mV sweep of the held output, and the sum above agrees with it within 0.1 %. The PMOS side
+loses most at 125 C, where its resistance falls to 21 MOhm at the fast corner.
+
+The Gm corner is lower than both mirror poles, because those count only the gate capacitance
+of each diode and its copy. The drain junctions of the large mirror and cascode devices and
+the wire estimates add to the mirror nodes. The measured corner is therefore the figure that
+the loop model below uses for the OTA's own excess phase.
 
 Small-signal model
 ------------------
 
 The loop is broken at VFB, so the feedback factor is the divider's beta = 2/3. C_g is the
-total capacitance at the gate: the pass device's C_gg, the OTA's output drains and the
-10 fF wire estimate, about C_gg + 0.11 pF.
-
-Above the dominant pole, and with the usual pole splitting, the loop gain is
+total capacitance at the gate: the pass device's C_gg (0.54 pF at 0.1 mA and 0.78 pF at
+5 mA, ``cgg_pass_pf``) plus an estimate of 0.11 pF for the OTA's output drains and the wire
+estimates. Above the dominant pole, and with the usual pole splitting, the loop gain is
 
 .. math::
 
    T(s) \approx \frac{\beta G_m}{s C_c}
    \cdot \frac{1 + s/\omega_z}{(1 + s/\omega_2)(1 + s/\omega_3)}
-   \cdot M(s)
+   \cdot \frac{1}{(1 + s/\omega_{gm})(1 + s/\omega_{in})}
 
 with
 
@@ -37,14 +138,16 @@ with
    \omega_u &= \beta G_m / C_c \\
    \omega_2 &= \frac{g_{m,p} C_c}{C_c C_L + C_c C_g + C_g C_L} \\
    \omega_z &= \frac{1}{C_c (R_z - 1/g_{m,p})} \\
-   \omega_3 &\approx \frac{1}{R_z C_g}
+   \omega_3 &\approx \frac{1}{R_z C_g} \\
+   \omega_{in} &= \frac{1}{R_{div} (C_{in} + 10\,\mathrm{fF})}
 
-M(s) holds the OTA's mirror poles. Half of the signal current reaches the gate through the
-PMOS mirror alone, and half through the PMOS and the NMOS mirror, so
-M(s) = 1/2 (1 + s/p_P)^-1 + 1/2 ((1 + s/p_P)(1 + s/p_N))^-1, with each pole taken as the
-diode's gm over the gate capacitance of the diode and its copy.
+omega_gm is the OTA's Gm corner from the table. omega_in is the pole of the divider's
+Thevenin resistance R_div = 40 kOhm against the input device's C_gg (0.32 to 0.33 pF,
+``cgg_pair_pf``) and the 10 fF wire estimate at VFB, near 12 MHz. It is outside the OTA but
+inside the loop, and it sets the gain margin as much as the OTA does. C_L is 200 pF at
+typical and moves with the MIM corner like Cc (178 pF at fast, 224 pF at slow).
 
-The DC loop gain is beta Gm R_o1 gm_p / (gds_p + 1/R_div), which the bench prints as
+The DC loop gain is beta Gm R_o gm_p / (gds_p + 1/R_div), which the ``loop`` bench prints as
 ``dc_gain_db`` (107 dB at typical, 0.1 mA, 27 C).
 
 Light load at 125 C
@@ -52,32 +155,36 @@ Light load at 125 C
 
 At 0.1 mA the pass device is in weak inversion, so gm_p is close to I/(n UT) and falls as
 the temperature rises. The output pole omega_2 then sits close to the crossover. The fast
-corner at 125 C has the lowest gm_p (1.57 mS) and the highest Gm (193 uS), so it is the
-binding case for phase margin. Two choices follow from it:
+corner at 125 C has the lowest gm_p (1.59 mS) against a high Gm (184 uS) and the smallest
+Cc, so it is the binding case for phase margin. Two choices follow from it:
 
-- Cc is large enough that beta Gm / (2 pi Cc) stays below the light-load output pole. With
-  Cc = 17.7 pF it is 1.11 MHz at typical and 1.30 MHz at the fast corner, where Cc is
-  15.8 pF.
-- Rz puts a left-half-plane zero just above that pole, which returns most of the phase the
-  pole takes. Rz is 4.9 kOhm at typical and 4.5 kOhm at the fast corner.
+- Cc sets beta Gm / (2 pi Cc) near the light-load output pole: 1.43 MHz against 1.51 MHz at
+  typical, and 1.71 MHz against 1.34 MHz at the fast corner and 125 C, where Cc is 11.4 pF.
+  The output pole then takes about 40 degrees at the crossover.
+- Rz puts a left-half-plane zero above that pole, which returns part of the phase the pole
+  takes: 3.2 MHz at typical and 4.1 MHz at the fast corner, with Rz at 4.42 and 4.03 kOhm.
+
+Cc is smaller than the first cut's 17.7 pF because the load step needs the higher crossover
+(see ``doc/failures.rst``). The phase margin at the fast corner and 125 C fell from 66 to
+53.5 degrees with it, which stays above the plan's 50 degrees.
 
 Heavy load
 ----------
 
-At 5 mA the output pole moves to about 21 MHz, far above the crossover, and the zero is
-left alone near 2 MHz. Above the zero the Miller branch is resistive, and the loop gain
-flattens at
+At 5 mA the output pole moves to about 23 MHz, far above the crossover, and the zero is left
+alone near 3 MHz. Above the zero the Miller branch is resistive, and the loop gain flattens
+at
 
 .. math::
 
    |T| \approx \beta G_m R_z = \omega_u / \omega_z
 
-until the output pole and the OTA's own excess phase roll it off. If this plateau is above
-0 dB, the crossover moves up to where the OTA's phase lag is large. The first cut had
+until the input pole, the OTA's Gm corner and the output pole roll it off. If this plateau
+is above 0 dB, the crossover moves up to where that phase lag is large. The first cut had
 beta Gm R_z = +1.7 dB (Cc = 12 pF, Rz = 10 kOhm) and only 4.1 dB of gain margin at 5 mA.
-With Rz = 4.9 kOhm the plateau is at -4.3 dB, and the gain margin is 12.2 dB. The ratio
-omega_u / omega_z is fixed by the crossover and the zero, not by the absolute size of Cc, so
-the zero cannot be moved down to the light-load pole without raising this plateau.
+With Rz = 4.42 kOhm the plateau is at -5.8 dB, and the gain margin is 13.0 dB at worst. The
+ratio omega_u / omega_z is fixed by the crossover and the zero, not by the absolute size of
+Cc, so the zero cannot be moved down to the light-load pole without raising this plateau.
 
 Prediction against the bench
 ----------------------------
@@ -91,71 +198,75 @@ Prediction against the bench
      - ``loop`` bench
    * - typical, 0.1 mA, 27 C
      - beta Gm / (2 pi Cc)
-     - 1.11 MHz
+     - 1.43 MHz
      -
    * -
-     - output pole f_2
-     - 1.51 MHz
-     -
-   * -
-     - zero f_z
-     - 2.03 MHz
-     -
-   * -
-     - Rz pole f_3
-     - 59 MHz
+     - output pole f_2, zero f_z, Rz pole f_3
+     - 1.51, 3.16, 56 MHz
      -
    * -
      - unity-gain frequency
-     - 1.03 MHz
-     - 0.94 MHz
-   * -
-     - phase margin
-     - 79.3 deg
-     - 75.0 deg
-   * -
-     - gain margin
-     - 37 dB
-     - 24.5 dB
-   * - typical, 5 mA, 27 C
-     - output pole f_2
-     - 21 MHz
-     -
-   * -
-     - unity-gain frequency
-     - 1.38 MHz
+     - 1.19 MHz
      - 1.16 MHz
    * -
      - phase margin
-     - 118 deg
-     - 109 deg
+     - 62.5 deg
+     - 62.0 deg
    * -
      - gain margin
-     - 20.3 dB
-     - 12.2 dB
-   * - fast, 0.1 mA, 125 C
+     - 28.4 dB
+     - 23.7 dB
+   * - typical, 5 mA, 27 C
      - output pole f_2
-     - 1.35 MHz
-     -
-   * -
-     - zero f_z
-     - 2.63 MHz
+     - 23 MHz
      -
    * -
      - unity-gain frequency
-     - 1.09 MHz
-     - 1.02 MHz
+     - 1.62 MHz
+     - 1.52 MHz
    * -
      - phase margin
-     - 70.3 deg
-     - 66.4 deg
+     - 102 deg
+     - 101 deg
+   * -
+     - gain margin
+     - 18.3 dB
+     - 13.0 dB
+   * - fast, 0.1 mA, 125 C
+     - output pole f_2, zero f_z
+     - 1.34, 4.10 MHz
+     -
+   * -
+     - unity-gain frequency
+     - 1.28 MHz
+     - 1.25 MHz
+   * -
+     - phase margin
+     - 53.4 deg
+     - 53.5 deg
+   * - slow, 0.1 mA, 125 C
+     - output pole f_2, zero f_z
+     - 1.05, 2.39 MHz
+     -
+   * -
+     - unity-gain frequency
+     - 0.87 MHz
+     - 0.85 MHz
+   * -
+     - phase margin
+     - 62.9 deg
+     - 62.0 deg
+   * - fast, 5 mA, -40 C
+     - gain margin
+     - 18.9 dB
+     - 13.1 dB
 
-The unity-gain frequency and the phase margin agree within 20 % and 9 degrees. The
-predicted gain margin is too high because the phase reaches -180 degrees at 9.6 to 17 MHz in
-the bench and at 33 to 42 MHz in the model. The model's mirror poles (34 and 45 MHz) count
-only the gate capacitance. The drain junctions of the large mirror and cascode devices and
-the wire estimates add to it, so the OTA's real excess phase is larger. This is why the gain
-margin, not the phase margin, is watched at heavy load, and why it has a row of its own.
+The unity-gain frequency agrees within 7 % and the phase margin within 2 degrees. The
+predicted gain margin is 4 to 6 dB too high, because the phase reaches -180 degrees at 7 to
+20 MHz in the bench and at 11 to 24 MHz in the model. The likely causes are above 10 MHz,
+where a single pole at the Gm corner understates the OTA's phase and the model leaves out
+the pass device's gate-drain capacitance. This is why the gain margin, not the
+phase margin, is watched at heavy load, and why it has a row of its own.
 
 How the bench measures the loop
 -------------------------------
@@ -163,29 +274,34 @@ How the bench measures the loop
 The ``loop`` bench breaks the loop at VFB and injects there twice, once as a voltage in
 series and once as a current into the divider side, and combines the two ratios
 (Middlebrook's method). A voltage injection alone assumes that the divider's 40 kOhm source
-is small against the input pair's gate impedance. With about 0.4 pF at the gate that ratio is
-already near 0.1 at 1 MHz, and above 10 MHz the error made the voltage ratio rise again above 0 dB, which looked like
-a second crossover. The bench also counts the 0 dB crossings and prints a failing phase
+is small against the input pair's gate impedance, and with the input pole near 12 MHz it is
+not. Above 10 MHz the error made the voltage ratio rise again above 0 dB, which looked like a
+second crossover. The bench therefore counts the 0 dB crossings and prints a failing phase
 margin unless there is exactly one.
+
+A failed operating point in ngspice silently becomes a transient one, so the bench prints
+failing margins unless its operating point is in regulation: VOUT within 36 mV of 1.8 V,
+the soft-start net REFSS within 1 mV of the VREF pin, and the ground current (VIN current
+less the load current) at least 25 uA. A dead bias leaves only the divider's 10 uA. The
+``psrr``, ``noise``, ``quiescent`` and ``load_step`` benches apply the same three checks,
+and none of these benches reads a device value, so they run unchanged on an extracted core.
 
 Slew limits
 -----------
 
-The OTA can give at most B I_A into the gate: 24 uA at the design tail current of 8 uA. The
-tail follows the PTAT bias, so at ss and -40 C it falls to about 5.2 uA, and the OTA gives
-15.7 uA at most.
+The OTA can give at most its ``iout_source_ua`` into the gate, 21.5 uA at typical. The tail
+follows the PTAT bias, so at ss and -40 C the OTA sources 14.6 uA and sinks 13.8 uA.
 
 Two events ask for current:
 
 - While VIN ramps 0 to 3.3 V in 10 us, the gate must follow VIN with VOUT held, which takes
-  Cc dVIN/dt = 19.7 pF x 0.33 V/us = 6.5 uA at the slow corner, where the MIM capacitance
-  is high.
-- A 0.1 to 5 mA load step moves the pass gate by about 0.36 V (VSG 0.92 V to 1.28 V,
-  pfet_tt at L = 0.5) in roughly 1 us, which takes (Cc + C_g) x 0.36 V/us, about 7 uA.
+  Cc dVIN/dt = 14.4 pF x 0.33 V/us = 4.7 uA at the slow corner, where the MIM capacitance is
+  high.
+- A 0.1 to 5 mA load step moves the pass gate by about 0.33 V (VSG 0.90 V to 1.24 V, pfet_tt
+  at L = 0.5 and 1000 um) in roughly 1 us, which takes (Cc + C_g) x 0.33 V/us, about 4.5 uA
+  at typical.
 
-The ``startup`` and ``load_step`` benches print the peak OTA output current that they saw
-(``ota_out_peak_ua``) against 3 times the tail current (``ota_out_limit_ua``). In the whole ``signoff run`` of the schematic at the slow
-corner, ``load_step`` peaked at 8.9 uA of 15.7 uA and ``startup`` at 12.0 uA of 16.2 uA
-(5 mA). The start-up peak is larger than the ramp alone needs because the soft-start moves
-the gate down from VIN at the same time. Neither event drives the OTA to its limit, so the
-load step is set by the loop's bandwidth and not by slewing.
+In ``signoff sim signoff/olera.toml startup --corner slow``, the largest OTA output current
+was 11.0 uA at 5 mA and -40 C and 12.7 uA at 125 C, against the 14.6 and 23.0 uA that the
+``ota`` bench gives there. Neither event drives the OTA to its limit, so the load step is set by the loop's
+bandwidth and not by slewing.
