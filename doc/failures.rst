@@ -153,8 +153,8 @@ tail device's current, a probe that an extracted core will not have.
 
 Fix: ``loop``, ``psrr``, ``noise``, ``quiescent`` and ``load_step`` print failing figures
 unless VOUT is within 36 mV of 1.8 V, REFSS is within 1 mV of the VREF pin and the ground
-current is at least 25 uA. With the larger pass device that case now converges (VOUT
-1.8001 V, 62.6 degrees). Each check was shown failing at typical on a scratch copy:
+current is at least 25 uA. On the present schematic that case converges (VOUT 1.8001 V,
+62.6 degrees). Each check was shown failing at typical on a scratch copy:
 
 .. list-table::
    :header-rows: 1
