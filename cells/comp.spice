@@ -4,7 +4,7 @@
 
 * nulling resistor Rz, 4.42 kOhm at typical
 * The zero 1/(2 pi Cc (Rz - 1/gm_pass)) sits near 3.2 MHz, above the light-load output pole
-* of 1.1 to 1.6 MHz. Above the zero the heavy-load loop gain flattens at beta Gm Rz, about
+* of 1.0 to 1.6 MHz. Above the zero the heavy-load loop gain flattens at beta Gm Rz, about
 * -5.8 dB, so Rz is kept small enough that the OTA's own excess phase still leaves 13 dB of
 * gain margin at 5 mA.
 xr1 GATE rz VSS sky130_fd_pr__res_high_po w=1.41 l=18
