@@ -19,8 +19,7 @@ bload vl 0 i = 1m*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) i(vin) i(vsense) v(xdut.xcore.xota.tail) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save v(vout) i(vin) i(vsense)
 tran 20n 60u
 
 * settled output
@@ -28,10 +27,6 @@ meas tran vout_settled avg v(vout) from=50u to=60u
 meas tran vin_current avg i(vin) from=50u to=60u
 meas tran load_current avg i(vsense) from=50u to=60u
 let ground_ua = 1e6*(-vin_current - load_current)
-let vtail = v(xdut.xcore.xota.tail)
-let tail_vds_v = vtail[length(vtail)-1]
-let vdsat = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let tail_margin_v = tail_vds_v - vdsat[length(vdsat)-1]
 let vout_lowest_v = vecmin(v(vout))
 let vout_v = vout_settled
 
@@ -44,7 +39,7 @@ if vout_lowest_v lt -0.3
   echo "VOUT went below -0.3 V"
   let vout_v = 0
 end
-print ground_ua tail_vds_v tail_margin_v vout_lowest_v
+print ground_ua vout_lowest_v
 print vout_v
 .endc
 .end
