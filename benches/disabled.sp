@@ -18,25 +18,19 @@ xdut vin 0 en vref vout olera
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
 
-* sink setting for the control block
-.csparam load_a={iload}
-
 .control
 set num_threads=1
-save v(vout) i(vin) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 20n 30u
+save v(vout) i(vin)
+tran 20n 40u
 
-* off state at the end of the run
-let vout_all = v(vout)
-let vout_v = vout_all[length(vout_all)-1]
+* off state over the last 5 us
+let last = time ge 35u
+let vout_off_mv = 1000*vecmax(abs(v(vout))*last)
+let supply_off_na = 1e9*vecmax(abs(i(vin))*last)
+
+* bench load must never drive VOUT far below ground
 let vout_lowest_v = vecmin(v(vout))
-let sink_ua = 1e6*load_a*tanh(max(vout_v, 0)/0.2)
-let itail = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_off_na = 1e9*itail[length(itail)-1]
-let vin_current = i(vin)
-let supply_off_ua = -1e6*vin_current[length(vin_current)-1]
-print tail_off_na supply_off_ua sink_ua vout_lowest_v
-print vout_lowest_v
+print vout_off_mv supply_off_na vout_lowest_v
 .endc
 
 .end
