@@ -15,9 +15,11 @@ xdut vin 0 en vref vout olera
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
 
+.csparam load_a={iload}
+
 .control
 set num_threads=1
-save v(vout) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) i(vin)
 tran 10n 45u
 
 * settling counted from the EN edge
@@ -25,10 +27,14 @@ let outside = abs(v(vout) - 1.8) gt 0.036
 let settle_us = 1e6*(vecmax(time*outside) - 5u)
 let vout_peak_v = vecmax(v(vout))
 let vout_lowest_v = vecmin(v(vout))
-let itail = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_current_ua = 1e6*itail[length(itail)-1]
-print tail_current_ua vout_lowest_v
-if (tail_current_ua lt 4) or (vout_lowest_v lt -0.3)
+
+* bias alive at the end, from the ground current
+let vout_all = v(vout)
+let vout_end = vout_all[length(vout_all)-1]
+let supply = -i(vin)
+let ground_ua = 1e6*(supply[length(supply)-1] - load_a*tanh(vout_end/0.2))
+print ground_ua vout_lowest_v
+if (ground_ua lt 25) or (vout_lowest_v lt -0.3)
   echo "bias dead, or VOUT below -0.3 V"
   let settle_us = 999
   let vout_peak_v = 99

@@ -3,8 +3,8 @@
 .param vdd=2.4
 .param ramp=200u
 
-* VIN from 1.75 V up to 2.15 V and back, 2 mV/us
-vin vin 0 pwl(0 1.75 5u 1.75 {5u+ramp} 2.15 {10u+ramp} 2.15 {10u+2*ramp} 1.75 {15u+2*ramp} 1.75)
+* VIN from 1.75 V up to 2.15 V at 2 mV/us, on to vdd and back the same way
+vin vin 0 pwl(0 1.75 5u 1.75 {5u+ramp} 2.15 {7u+ramp} {vdd} {12u+ramp} {vdd} {14u+ramp} 2.15 {14u+2*ramp} 1.75 {19u+2*ramp} 1.75)
 ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
@@ -18,14 +18,14 @@ xdut vin 0 en vref vfb gate core
 
 .control
 set num_threads=1
-save v(vin) v(xdut.ready) i(vin) i(vref)
-let tstop = 15u + 2*ramp_s
+save v(vin) v(xdut.ready) i(vin) v(gate)
+let tstop = 19u + 2*ramp_s
 tran 0.2u $&tstop
 
 * ready as a logic level, and its changes on each ramp
 let high = v(xdut.ready) gt 0.5*v(vin)
 let points = length(high)
-let top = time gt (7.5u + ramp_s)
+let top = time gt (9.5u + ramp_s)
 let step = abs(high[1,points-1] - high[0,points-2])
 let late = top[1,points-1]
 let up_changes = mean(step*(1 - late))*(points-1)
@@ -36,10 +36,13 @@ let rise_v = vecmin(v(vin) + 99*(1 - high) + 99*top)
 let fall_v = vecmin(v(vin) + 99*(1 - high) + 99*(1 - top))
 let hysteresis_mv = 1000*(rise_v - fall_v)
 
-* bias alive at the top, from the core's supply current
+* bias alive at vdd, from the core's supply current
 let supply = -i(vin)
-let ground_ua = 1e6*vecmax(supply*top*(time lt (10u + ramp_s)))
-print up_changes down_changes ground_ua
+let ground_ua = 1e6*vecmax(supply*top*(time lt (12u + ramp_s)))
+
+* OTA output floor with its feedback input 0.1 V low
+let gate_floor_v = vecmax(v(gate)*top*(time lt (12u + ramp_s)))
+print up_changes down_changes ground_ua gate_floor_v
 if (abs(up_changes - 1) gt 0.5) or (abs(down_changes - 1) gt 0.5) or (ground_ua lt 18)
   echo "ready does not change exactly once each way, or bias dead"
   let rise_v = 99

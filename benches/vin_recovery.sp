@@ -1,11 +1,15 @@
 * OLERA dropout-recovery testbench
-* The regulator starts at VIN 2.1 V and 5 mA, in dropout, then VIN rises to vdd in 10 us
-* from 50 us. The OTA has its output near ground in dropout and must pull the gate back up.
 .include ../cells/olera.spice
 .param vdd=3.6
 .param iload=5m
+.param vhigh=2.05
+.param vlow=1.9
+.param tfall=200u
+.param tstep=300u
 
-vin vin 0 pwl(0 0 10u 2.1 50u 2.1 60u {vdd})
+* first run: VIN falls slowly until the lockout releases the gate
+* second run: VIN falls to just above the falling threshold, then steps to vdd in 10 us
+vin vin 0 pwl(0 {vhigh} 5u {vhigh} {5u+tfall} {vlow} {tstep} {vlow} {tstep+10u} {vdd})
 ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
@@ -15,26 +19,62 @@ xdut vin 0 en vref vout olera
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
 
+.csparam load_a={iload}
+
 .control
 set num_threads=1
-save v(vout) @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 10n 100u
+save v(vin) v(vout) i(vin) v(xdut.GATE) v(xdut.xcore.ready)
+tran 50n 205u
 
-* settling and peak counted from the start of the VIN step
-let after = time ge 50u
-let outside = (abs(v(vout) - 1.8) gt 0.036)*after
-let settle_us = 1e6*(vecmax(time*outside) - 50u)
-let settle_us = max(settle_us, 0)
-let vout_peak_v = vecmax(v(vout)*after)
-let vout_lowest_v = vecmin(v(vout))
-let itail = @m.xdut.xcore.xota.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_current_ua = 1e6*itail[length(itail)-1]
-print tail_current_ua vout_lowest_v
-if (tail_current_ua lt 4) or (vout_lowest_v lt -0.3)
-  echo "bias dead, or VOUT below -0.3 V"
-  let settle_us = 999
-  let vout_peak_v = 99
+* bias alive and in regulation at the start
+let early = (time ge 3u)*(time le 5u)
+let ground = -i(vin) - load_a*tanh(v(vout)/0.2)
+let ground_ua = 1e6*vecmin(ground + 1*(1 - early))
+let vout_start_v = vecmin(v(vout) + 99*(1 - early))
+
+* lowest VIN, gate and VOUT while ready is still high
+let high = v(xdut.xcore.ready) gt 0.5*v(vin)
+let fall_v = vecmin(v(vin) + 99*(1 - high))
+let gate_at_fall_v = vecmin(v(xdut.GATE) + 99*(1 - high))
+let vout_at_fall_v = vecmin(v(vout) + 99*(1 - high))
+
+* the OTA's output floor is 0.01 to 0.08 V (uvlo), so a gate under 0.1 V is at its floor
+let dropout_reached = gate_at_fall_v le 0.1
+print ground_ua vout_start_v fall_v gate_at_fall_v vout_at_fall_v
+if (ground_ua lt 25) or (abs(vout_start_v - 1.8) gt 0.036)
+  echo "bias dead or VOUT out of regulation at the start"
+  let dropout_reached = -1
 end
-print settle_us vout_peak_v
+print dropout_reached
+let reached = dropout_reached
+if reached gt 0.5
+  * park 3 mV above the falling threshold, reached from above inside the hysteresis band
+  let start = fall_v + 0.003
+  alterparam vlow = $&start
+  alterparam tfall = 30u
+  alterparam tstep = 60u
+  reset
+  tran 10n 110u
+
+  * ready high and gate at its floor just before the step
+  let before = (time ge 58u)*(time le 60u)
+  let ready_before_v = vecmin(v(xdut.xcore.ready) + 99*(1 - before))
+  let gate_before_v = vecmax(v(xdut.GATE)*before)
+  let vin_before_v = vecmax(v(vin)*before)
+  let after = time ge 60u
+  let outside = (abs(v(vout) - 1.8) gt 0.036)*after
+  let settle_us = max(1e6*(vecmax(time*outside) - 60u), 0)
+  let vout_peak_v = vecmax(v(vout)*after)
+  let vout_lowest_v = vecmin(v(vout))
+  print vin_before_v ready_before_v gate_before_v vout_lowest_v
+  if (ready_before_v lt 0.5*vin_before_v) or (gate_before_v gt 0.1) or (vout_lowest_v lt -0.3)
+    echo "not in dropout with ready high before the step, or VOUT below -0.3 V"
+    let settle_us = 999
+    let vout_peak_v = 99
+  end
+  print settle_us vout_peak_v
+else
+  echo "dropout with ready high is out of reach: the lockout releases the gate first"
+end
 .endc
 .end

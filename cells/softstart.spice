@@ -4,12 +4,13 @@
 
 * series switch
 * Opens Rss from VREF while hold is high, so the reset draws nothing from the VREF pin and the
-* undervoltage comparator sees the same reference both ways. A PMOS in its own well tied to VREF
-* has no body effect; W = 20 um is about 11 kOhm at ss, -40 C (VSG 1.2 V, VSD 0.1 V).
-xm2 top hold VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* undervoltage comparator sees the same reference both ways. The PMOS sits in its own well tied
+* to VREF to avoid body effect at ss and -40 C, where its VSG is only 1.2 V. At W = 40 um the
+* en_rise settling at slow is 12.4 us (13.4 us at W = 20 um, 11.6 us without the switch).
+xm2 top hold VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * Rss, 100 kOhm in four segments
-* tau = (Rss + 10 kOhm source) Css = 2.2 us, so VOUT settles within 2 % about 8.6 us after ready.
+* tau = (Rss + 10 kOhm source + switch) Css is about 2.3 us, so VOUT settles within 2 % about 9 us after ready.
 xr1 top r1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
 xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
 xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
