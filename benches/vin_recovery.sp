@@ -5,11 +5,11 @@
 .param vhigh=2.05
 .param vlow=1.9
 .param tfall=200u
-.param tstep=300u
+.param tstep=400u
 
 * first run: VIN falls slowly until the lockout releases the gate
 * second run: VIN falls to just above the falling threshold, then steps to vdd in 10 us
-vin vin 0 pwl(0 {vhigh} 5u {vhigh} {5u+tfall} {vlow} {tstep} {vlow} {tstep+10u} {vdd})
+vin vin 0 pwl(0 {vhigh} 30u {vhigh} {30u+tfall} {vlow} {tstep} {vlow} {tstep+10u} {vdd})
 ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
@@ -24,22 +24,22 @@ bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
 .control
 set num_threads=1
 save v(vin) v(vout) i(vin) v(xdut.GATE) v(xdut.xcore.ready)
-tran 50n 205u
+tran 50n 230u
 
-* bias alive and in regulation at the start
-let early = (time ge 3u)*(time le 5u)
+* bias alive and in regulation before VIN falls
+let early = (time ge 25u)*(time le 30u)
 let ground = -i(vin) - load_a*tanh(v(vout)/0.2)
 let ground_ua = 1e6*vecmin(ground + 1*(1 - early))
 let vout_start_v = vecmin(v(vout) + 99*(1 - early))
 
 * lowest VIN, gate and VOUT while ready is still high
-let high = v(xdut.xcore.ready) gt 0.5*v(vin)
+let high = (v(xdut.xcore.ready) gt 0.5*v(vin))*(time ge 30u)
 let fall_v = vecmin(v(vin) + 99*(1 - high))
 let gate_at_fall_v = vecmin(v(xdut.GATE) + 99*(1 - high))
 let vout_at_fall_v = vecmin(v(vout) + 99*(1 - high))
 
-* the OTA's output floor is 0.01 to 0.08 V (uvlo), so a gate under 0.1 V is at its floor
-let dropout_reached = gate_at_fall_v le 0.1
+* in dropout VOUT is more than 2 % low and the gate near the OTA's floor of 0.01 to 0.08 V (uvlo)
+let dropout_reached = (vout_at_fall_v lt 1.764)*(gate_at_fall_v lt 0.15)
 print ground_ua vout_start_v fall_v gate_at_fall_v vout_at_fall_v
 if (ground_ua lt 25) or (abs(vout_start_v - 1.8) gt 0.036)
   echo "bias dead or VOUT out of regulation at the start"
@@ -52,22 +52,23 @@ if reached gt 0.5
   let start = fall_v + 0.003
   alterparam vlow = $&start
   alterparam tfall = 30u
-  alterparam tstep = 60u
+  alterparam tstep = 90u
   reset
-  tran 10n 110u
+  tran 10n 140u
 
   * ready high and gate at its floor just before the step
-  let before = (time ge 58u)*(time le 60u)
+  let before = (time ge 88u)*(time le 90u)
   let ready_before_v = vecmin(v(xdut.xcore.ready) + 99*(1 - before))
   let gate_before_v = vecmax(v(xdut.GATE)*before)
+  let vout_before_v = vecmax(v(vout)*before)
   let vin_before_v = vecmax(v(vin)*before)
-  let after = time ge 60u
+  let after = time ge 90u
   let outside = (abs(v(vout) - 1.8) gt 0.036)*after
-  let settle_us = max(1e6*(vecmax(time*outside) - 60u), 0)
+  let settle_us = max(1e6*(vecmax(time*outside) - 90u), 0)
   let vout_peak_v = vecmax(v(vout)*after)
   let vout_lowest_v = vecmin(v(vout))
-  print vin_before_v ready_before_v gate_before_v vout_lowest_v
-  if (ready_before_v lt 0.5*vin_before_v) or (gate_before_v gt 0.1) or (vout_lowest_v lt -0.3)
+  print vin_before_v ready_before_v gate_before_v vout_before_v vout_lowest_v
+  if (ready_before_v lt 0.5*vin_before_v) or (gate_before_v gt 0.15) or (vout_before_v gt 1.764) or (vout_lowest_v lt -0.3)
     echo "not in dropout with ready high before the step, or VOUT below -0.3 V"
     let settle_us = 999
     let vout_peak_v = 99

@@ -73,3 +73,95 @@ under a 1.2 V input.
 
 Fix: the tail and its bias units are W = 4 um at 2 uA (0.5 uA/um). The ``tail_headroom`` row
 holds VDS at least 50 mV above VDSAT. It reads 72 mV at slow and 82 mV at fast.
+
+Undervoltage lockout that chattered
+-----------------------------------
+
+With VIN falling from 3.3 V and then held just under the falling threshold at 1 mA, ``ready``
+changed state 84, 66, 52 and 36 times between 12.5 and 90 us at 1.86, 1.88, 1.90 and 1.92 V
+(``uvlo_park``, typical, schematic). VOUT swung by up to 499 mV and the VREF pin fell to
+1.105 V. On the 2 mV/us ramp of ``uvlo`` the core's ``ready`` changed state 71 times on the
+way up and 79 times on the way down.
+
+Cause: while ``hold`` was high, the soft-start's reset switch held REFSS at 0 V and drew
+10.8 uA from VREF through Rss (``vref_held`` read 10775 nA). The pin then sat near 1.1 V behind
+its 10 kOhm source, so the comparator rose against a lower reference than it fell against.
+
+Fix: a PMOS (xm2, in its own well tied to VREF) now opens Rss from VREF while ``hold`` is high.
+``vref_held`` reads 0.0012 nA and ``vref_settled`` 0.074 nA at typical. The thresholds on the
+ramp are 1.971 V rising and 1.937 V falling (34.4 mV of hysteresis) at typical, and
+``uvlo_park`` counts no change of ``ready`` after VIN settles at any level or corner. Over
+30 mismatch samples at every corner and both temperature ends, the rising threshold is at
+most 1.984 V and the hysteresis 32.4 to 36.4 mV, so the bias block's comparator was left as
+it was.
+
+Soft-start series switch of 20 um
+---------------------------------
+
+The first series switch was W = 20 um. ``en_rise`` at slow then settled in 13.4 us, against
+11.6 us without the switch.
+
+Cause: at ss and -40 C the switch has a VSG of only 1.2 V, so its resistance adds to Rss while
+Css charges.
+
+Fix: W = 40 um in two fingers, which settles in 12.4 us. ``noise`` is unchanged within
+0.03 uVrms at every corner (32.12, 28.54 and 36.89 uVrms at typical, slow and fast).
+
+Undervoltage thresholds from a DC sweep
+---------------------------------------
+
+The first ``uvlo`` bench swept VIN up and then down in two ``dc`` analyses of 1 mV steps. On
+the whole regulator one typical run took 8 min 41 s, because most points needed gmin or
+source stepping. On the core alone it was fast, but read 1.939 V both ways, with no
+hysteresis.
+
+Cause: under the simulator settings that ``signoff sim`` uses (its log shows compatibility
+mode hs a), Newton fails at some points inside the hysteresis band. Gmin stepping then starts
+afresh and lands on the other branch, so the sweep loses the latch state. Run outside signoff
+without that mode, the same core sweep read 1.971 and 1.938 V.
+
+Fix: the bench drives the core with a transient ramp from 1.75 to 2.15 V at 2 mV/us and
+back. Its thresholds are within 0.6 mV of a 0.5 mV/us ramp, and one sample takes about 1 s of
+CPU time (180 samples in 96 s on two cores).
+
+EN-low rows that could not fail
+-------------------------------
+
+With the EN inverter's inputs tied to VIN on a scratch copy, VOUT stayed at 1.800 V and VIN
+drew 150 uA and 5.05 mA, yet ``disabled_vout`` still read 0 V, met.
+
+Cause: the row took the lowest VOUT of a run that starts from 0 V.
+
+Fix: ``disabled`` now judges the last 5 us of a 40 us run with EN low. On the same scratch
+copy ``disabled_off_vout`` reads 1800.3 mV (at most 50) and ``disabled_supply`` 5059615 nA
+(at most 1000). On the circuit they read at most 0.011 mV and 15.3 nA (fast, 125 C).
+``disabled_vout`` stays, to show that the bench load never drives VOUT below -0.3 V.
+
+Dropout recovery that never left regulation
+-------------------------------------------
+
+``recovery_settle`` read 0 us at every corner, because at VIN 2.1 V and 5 mA the regulator was
+still in regulation.
+
+Cause: the pass gate has its floor at 0.01 to 0.08 V (``uvlo``, every corner and end), but on
+a slow fall of VIN at 5 mA it is still at 0.32 to 0.47 V when the lockout asserts at 1.935 to
+1.939 V (``vin_recovery``, every corner and both ends). VOUT is then 1.793 V or higher.
+Dropout with ``ready`` high cannot be reached.
+
+Fix: ``vin_recovery`` first finds the falling threshold and the gate voltage there. It steps
+VIN to 3.6 V in 10 us only from a state with ``ready`` high, VOUT more than 2 % low and the
+gate under 0.15 V, and it checks that state again just before the step. On the circuit it
+prints ``dropout_reached = 0`` at every corner and end. The recovery rows were dropped, and the
+brown-out rows carry recovery. On a scratch copy with one divider unit above the tap removed,
+the falling threshold moves to about 1.82 V and the step does run. VOUT then settles in 2.5,
+4.0 and 2.3 us with peaks of 1.893, 1.894 and 1.892 V at typical, slow and fast, close to the
+1.9 V limit.
+
+Brown-out without the soft-start reset
+--------------------------------------
+
+With the soft-start reset switch held off on a scratch copy, REFSS stayed at 1.2 V through
+a 10 us dip of VIN to 1.8 V. On VIN's return VOUT peaked at 1.906 V at 0.1 mA (typical) and
+1.902 V (fast), because the OTA pulled the released gate down against the full reference.
+``brownout`` now checks that the dip asserted the lockout and reset REFSS, and prints 999 us
+and 99 V otherwise, so both ``brownout_settle`` and ``brownout_peak`` fail on that copy.
