@@ -37,11 +37,14 @@ let fall_v = vecmin(v(vin) + 99*(1 - high) + 99*(1 - top))
 let hysteresis_mv = 1000*(rise_v - fall_v)
 
 * bias alive at vdd, from the core's supply current
+* The core alone draws 39.4 uA at typical and 26.6 uA at slow, without the regulator's
+* 10 uA divider, so the check is at 18 uA rather than 25 uA.
+let plateau = top*(time lt (12u + ramp_s))
 let supply = -i(vin)
-let ground_ua = 1e6*vecmax(supply*top*(time lt (12u + ramp_s)))
+let ground_ua = 1e6*vecmin(supply + 1*(1 - plateau))
 
 * OTA output floor with its feedback input 0.1 V low
-let gate_floor_v = vecmax(v(gate)*top*(time lt (12u + ramp_s)))
+let gate_floor_v = vecmax(v(gate)*plateau)
 print up_changes down_changes ground_ua gate_floor_v
 if (abs(up_changes - 1) gt 0.5) or (abs(down_changes - 1) gt 0.5) or (ground_ua lt 18)
   echo "ready does not change exactly once each way, or bias dead"

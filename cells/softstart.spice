@@ -10,7 +10,7 @@
 xm2 top hold VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * Rss, 100 kOhm in four segments
-* tau = (Rss + 10 kOhm source + switch) Css is about 2.3 us, so VOUT settles within 2 % about 9 us after ready.
+* tau = (Rss + 10 kOhm source + switch) Css. en_rise settles within 2 % 9.6 us after EN at typical.
 xr1 top r1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
 xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
 xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
