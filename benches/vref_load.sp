@@ -3,9 +3,9 @@
 .param vdd=3.3
 .param iload=1m
 
-* VIN up, EN held low until 20 us
-vin vin 0 {vdd}
-ven ensrc 0 pwl(0 0 20u 0 20.1u {vdd})
+* held by EN low until 20 us, then by the lockout with VIN at 1.8 V, released at 45 us
+vin vin 0 pwl(0 {vdd} 20u {vdd} 22u 1.8 45u 1.8 47u {vdd})
+ven ensrc 0 pwl(0 0 25u 0 25.1u 1.8 45u 1.8 47u {vdd})
 ren ensrc en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
@@ -19,15 +19,15 @@ bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) i(vin) i(vref) v(xdut.xcore.hold)
-tran 20n 70u
+save v(vin) v(vout) i(vin) i(vref) v(xdut.xcore.hold)
+tran 20n 95u
 
 * VREF pin current while held, and once Css has settled
-let held = (time ge 15u)*(time le 20u)
-let settled = time ge 65u
+let held = (time ge 15u)*(time le 20u) + (time ge 40u)*(time le 45u)
+let settled = time ge 90u
 let vref_held_na = 1e9*vecmax(abs(i(vref))*held)
 let vref_settled_na = 1e9*vecmax(abs(i(vref))*settled)
-let hold_v = vecmin(v(xdut.xcore.hold) + 99*(1 - held))
+let hold_v = vecmin(v(xdut.xcore.hold) - 0.6*v(vin) + 99*(1 - held))
 
 * bias alive and VOUT in regulation at the end
 let vout_all = v(vout)
@@ -35,8 +35,8 @@ let vout_end = vout_all[length(vout_all)-1]
 let supply = -i(vin)
 let ground_ua = 1e6*(supply[length(supply)-1] - load_a*tanh(vout_end/0.2))
 print hold_v ground_ua vout_end
-if (ground_ua lt 25) or (abs(vout_end - 1.8) gt 0.036) or (hold_v lt 1.5)
-  echo "not held before EN, bias dead, or VOUT out of regulation"
+if (ground_ua lt 25) or (abs(vout_end - 1.8) gt 0.036) or (hold_v lt 0)
+  echo "soft-start not held, bias dead, or VOUT out of regulation"
   let vref_held_na = 99999
   let vref_settled_na = 99999
 end

@@ -84,11 +84,14 @@ changed state 84, 66, 52 and 36 times between 12.5 and 90 us at 1.86, 1.88, 1.90
 way up and 79 times on the way down.
 
 Cause: while ``hold`` was high, the soft-start's reset switch held REFSS at 0 V and drew
-10.8 uA from VREF through Rss (``vref_held`` read 10775 nA). The pin then sat near 1.1 V behind
-its 10 kOhm source, so the comparator rose against a lower reference than it fell against.
+about 10 uA from VREF through Rss (``vref_held`` reads 9896 nA at slow). The pin then sat near
+1.1 V behind its 10 kOhm source, so the comparator rose against a lower reference than it fell
+against. At typical and fast the lockout could not even hold ``ready`` low with VIN at 1.8 V,
+and ``vref_held`` printed its failing 99999 nA.
 
 Fix: a PMOS (xm2, in its own well tied to VREF) now opens Rss from VREF while ``hold`` is high.
-``vref_held`` reads 0.0012 nA and ``vref_settled`` 0.074 nA at typical. The thresholds on the
+``vref_held`` reads 0.023 nA and ``vref_settled`` 0.0031 nA at typical (0.014 and 0.57 nA at
+fast). The thresholds on the
 ramp are 1.971 V rising and 1.937 V falling (34.4 mV of hysteresis) at typical, and
 ``uvlo_park`` counts no change of ``ready`` after VIN settles at any level or corner. Over
 30 mismatch samples at every corner and both temperature ends, the rising threshold is at
