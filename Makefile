@@ -7,7 +7,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim test check modes plots clean
+.PHONY: all tables sim test check modes plots layout clean
 
 all: sim
 
@@ -27,12 +27,16 @@ tables: $(VENV)/installed
 sim:
 	$(SIGNOFF) sim signoff/olera.toml function --corner typical
 
+# the drawn core (bias, soft-start and OTA): GDS from the cell netlists, and its picture
+layout: $(VENV)/installed
+	$(PYTHON) layout/core.py --out build/layout/core.gds --png doc/plots/core_layout.png
+
 # unit tests of the project's own measurement code
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# tests, then every sign-off configuration
-check: test
+# tests, the layout, then every sign-off configuration
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

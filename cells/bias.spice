@@ -109,59 +109,4 @@ xmn29 ready low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 xmp30 hold ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 xmn30 hold ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 
-* estimated wire loads
-cngate ngate VSS 10f
-cpgate pgate VSS 10f
-crtop rtop VSS 10f
-cr1 r1 VSS 10f
-cr2 r2 VSS 10f
-cr3 r3 VSS 10f
-cnbias nbias VSS 10f
-cncas ncas VSS 10f
-cnsource nsource VSS 10f
-cn1 n1 VSS 10f
-cn2 n2 VSS 10f
-cn3 n3 VSS 10f
-cn4 n4 VSS 10f
-cn5 n5 VSS 10f
-cn6 n6 VSS 10f
-cp1 p1 VSS 10f
-cp2 p2 VSS 10f
-cp3 p3 VSS 10f
-cp4 p4 VSS 10f
-cp5 p5 VSS 10f
-cp6 p6 VSS 10f
-cpsource psource VSS 10f
-cpcas pcas VSS 10f
-cswitched switched VSS 10f
-cfeed feed VSS 10f
-cenable enable VSS 10f
-ccurrent current VSS 10f
-cstack stack VSS 10f
-ctop top VSS 10f
-chold hold VSS 10f
-cd1 d1 VSS 10f
-cd2 d2 VSS 10f
-cd3 d3 VSS 10f
-cd4 d4 VSS 10f
-cd5 d5 VSS 10f
-ctap tap VSS 10f
-ce1 e1 VSS 10f
-ce2 e2 VSS 10f
-ce3 e3 VSS 10f
-ce4 e4 VSS 10f
-ce5 e5 VSS 10f
-ce6 e6 VSS 10f
-ce7 e7 VSS 10f
-ce8 e8 VSS 10f
-ce9 e9 VSS 10f
-cmirror mirror VSS 10f
-ctail tail VSS 10f
-ccompare compare VSS 10f
-cdisable disable VSS 10f
-cshort short VSS 10f
-clow low VSS 10f
-cnor1 nor1 VSS 10f
-cnor2 nor2 VSS 10f
-cready ready VSS 10f
 .ends bias

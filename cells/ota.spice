@@ -50,14 +50,4 @@ xm8c out ncas s8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=6 ad=3.48 as=4.64 
 * output can sink, so it is short and 4 um wide.
 xmh out ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-cw1 tail VSS 10f
-cw2 d1 VSS 10f
-cw3 d2 VSS 10f
-cw4 s5 VSS 10f
-cw5 s6 VSS 10f
-cw6 n5 VSS 10f
-cw7 s7 VSS 10f
-cw8 s8 VSS 10f
-cw9 out VSS 10f
 .ends ota

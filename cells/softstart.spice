@@ -17,9 +17,4 @@ xc1 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * Holds Css at zero while hold is high. Off in regulation, so its noise never reaches REFSS.
 xm1 REFSS hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-cw1 r1 VSS 10f
-cw2 r2 VSS 10f
-cw3 r3 VSS 10f
-cw4 REFSS VSS 10f
 .ends softstart
