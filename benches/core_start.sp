@@ -1,0 +1,62 @@
+* OLERA core start-up: the drawn core (bias, soft-start, OTA) on a VIN ramp
+
+.include ../cells/core.spice
+.param vdd=3.3
+
+* supply ramp and inputs
+vin vin 0 dc {vdd} pwl(0 0 10u {vdd})
+* the core's own supply current, at its VIN port
+vsense vin vcore 0
+xenable vin en 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+vreference reference 0 1.2
+xreference reference vref 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+
+xcore vcore 0 en vref vfb gate core
+
+* The core's loads as in the regulator: the pass device's gate, the Miller branch and the divider,
+* so that VFB follows REFSS as it does in the regulator. Kit devices at the regulator's sizes.
+xpass vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.2
+xrz gate rz 0 sky130_fd_pr__res_high_po w=1.41 l=20.2
+xcc rz vout sky130_fd_pr__cap_mim_m3_1 w=94 l=94
+xd1 vout vfb 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
+xd2 vfb dmid 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
+xd3 dmid 0 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+rload vout 0 18k
+
+* Start the reference in the operating point. On the ramp VIN starts at 0 V, so the hint has no effect there.
+.nodeset v(xcore.xbias.ngate)=0.75 v(xcore.xbias.pgate)={vdd-1.15}
+
+* Gear integration, since the trapezoidal rule rings on the sensed branch current.
+.option method=gear
+
+.control
+set num_threads=1
+save vsense#branch v(vout)
+
+* forced-live supply current of the core
+op
+let live = vsense#branch
+set live_ua = "$&live"
+let live_vout = v(vout)
+set live_vout_v = "$&live_vout"
+echo "live core current $live_ua A, VOUT $live_vout_v V"
+* a shell variable, since each analysis opens a plot of its own
+set start_us = 999
+
+* ramp only a core that runs
+if (live < 10u) or (live_vout < 1.7)
+  echo core not running at VIN = vdd
+else
+  tran 20n 30u 0 20n
+  let reached = vsense#branch ge (0.9 * $live_ua)
+  let first = vecmin(time + (1 - reached))
+  if first < 30u
+    let first_us = first * 1e6
+    set start_us = "$&first_us"
+  end
+end
+echo "start_us = $start_us"
+.endc
+
+.end
