@@ -1,6 +1,6 @@
-* OLERA bias start-up
+* OLERA bias start-up, on the drawn core (bias, soft-start and OTA) in the regulator's loads
 
-.include ../cells/bias.spice
+.include ../cells/core.spice
 .param vdd=3.3
 
 * supply ramp and inputs
@@ -9,46 +9,44 @@ xenable vin en 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 vreference reference 0 1.2
 xreference reference vref 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 
-xbias vin 0 en vref nbias pcas ncas ready hold bias
+xcore vin 0 en vref vfb gate core
 
-* OTA tail, four units fed by a PMOS diode
-xtail1 tail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail2 tail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail3 tail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail4 tail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vsense feed tail 0
-xfeed feed feed vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-
-* OTA gate loads
-cpcas pcas 0 50f
-cncas ncas 0 50f
-cready ready 0 50f
-chold hold 0 50f
+* The core's loads as in the regulator (the same as benches/core_start.sp): the pass device's gate,
+* the Miller branch and the divider. Kit devices at the regulator's sizes.
+xpass vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.2
+xrz gate rz 0 sky130_fd_pr__res_high_po w=1.41 l=20.2
+xcc rz vout sky130_fd_pr__cap_mim_m3_1 w=94 l=94
+xd1 vout vfb 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
+xd2 vfb dmid 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
+xd3 dmid 0 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+rload vout 0 18k
 
 * Start the reference in the operating point. On the ramp VIN starts at 0 V, so the hint has no effect there.
-.nodeset v(xbias.ngate)=0.75 v(xbias.pgate)={vdd-1.15}
+.nodeset v(xcore.xbias.ngate)=0.75 v(xcore.xbias.pgate)={vdd-1.15}
 
-* Gear integration, since the trapezoidal rule rings on the sensed branch current.
+* Gear integration, as in benches/core_start.sp.
 .option method=gear
 
 .control
 set num_threads=1
-save vsense#branch
+* The bias current is the beta multiplier's: its PTAT drop across the resistor string R1 (rtop to VSS)
+* over R1's fixed value, so its share of the live value is that of v(rtop). A net of the drawn core.
+save v(xcore.xbias.rtop)
 
-* forced-live current of one unit
+* forced-live drop across R1
 op
-let live = vsense#branch/4
-set live_ua = "$&live"
+let live = v(xcore.xbias.rtop)
+set live_v = "$&live"
 * a shell variable, since each analysis opens a plot of its own
 set start_us = 999
 
 * ramp only a bias that runs
-if live < 1u
-  echo bias not running at VIN = vdd, unit current $live_ua A
+if live < 20m
+  echo bias not running at VIN = vdd, drop across R1 $live_v V
 else
   tran 20n 25u 0 20n
-  let unit = vsense#branch/4
-  let reached = unit ge (0.9 * $live_ua)
+  let reached = v(xcore.xbias.rtop) ge (0.9 * $live_v)
   let first = vecmin(time + (1 - reached))
   if first < 25u
     let first_us = first * 1e6

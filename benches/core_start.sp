@@ -43,6 +43,7 @@ set live_vout_v = "$&live_vout"
 echo "live core current $live_ua A, VOUT $live_vout_v V"
 * a shell variable, since each analysis opens a plot of its own
 set start_us = 999
+set held_us = 999
 
 * ramp only a core that runs
 if (live < 10u) or (live_vout < 1.7)
@@ -55,8 +56,18 @@ else
     let first_us = first * 1e6
     set start_us = "$&first_us"
   end
+  * The first crossing can be a spike: xmh charges the gate and the Miller branch from VIN while ready
+  * is low. held_us, printed for the record only, is the last time below 90 %, after which the current
+  * stays up; the OTA's share follows REFSS, so it waits for the soft-start.
+  let after = reached[length(reached)-1]
+  if after > 0.5
+    let below = vecmax(time * (1 - reached))
+    let held = below * 1e6
+    set held_us = "$&held"
+  end
 end
 echo "start_us = $start_us"
+echo "held_us = $held_us"
 .endc
 
 .end
