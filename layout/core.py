@@ -326,7 +326,17 @@ def bulk_of(devices, name):
 def resistor_row(name, devices, substrate):
     """res_high_po strips side by side, each one straight strip of its W and L, in one p+ guard ring."""
     s, terms, x = Shapes(), [], 0
+    bottom_net = top_net = None
     for dev in devices:
+        # Serpentine: a strip turns so that the net it shares with the strip before it is at the same end,
+        # and a string's inner nodes stay in one channel.
+        a, b = dev.nets[:2]
+        if top_net in (a, b):
+            bottom_net, top_net = (b, a) if a == top_net else (a, b)
+        elif bottom_net in (a, b):
+            bottom_net, top_net = (a, b) if a == bottom_net else (b, a)
+        else:
+            bottom_net, top_net = a, b
         if dev.nets[2] != substrate:
             sys.exit(f"layout/core.py: {dev.name} has its body on {dev.nets[2]}, but resistors sit on the substrate ({substrate})")
         w, l = nm(dev.w), nm(dev.l)
@@ -343,7 +353,7 @@ def resistor_row(name, devices, substrate):
         for y0, y1 in ((-2000, 0), (l, l + 2000)):
             for sx in slots:
                 s.box(LICON, sx, y0, sx + 190, y1)
-        for y0, y1, net, up in ((-2080, 80, dev.nets[0], False), (l - 80, l + 2080, dev.nets[1], True)):
+        for y0, y1, net, up in ((-2080, 80, bottom_net, False), (l - 80, l + 2080, top_net, True)):
             s.box(LI, x0, y0, x1, y1)
             contact_column(s, cx, y0 + 95, y1 - 95, pitch=360, layer=MCON)
             s.box(M1, x0 + 50, y0 + 30, x1 - 50, y1 - 30)
@@ -390,6 +400,9 @@ def mim_row(name, devices):
 
 
 # ---------------------------------------------------------------- placement by name
+
+LONG_RESISTOR = 120  # um; longer strips get a column of their own
+
 
 def take(pool, pattern):
     """The devices whose name matches pattern, taken out of pool; a name that is missing stops the script."""
@@ -516,81 +529,104 @@ def plan(devices):
     pool = [d for d in pool if d.model not in (RES, MIM)]
     if pool:
         sys.exit(f"layout/core.py: devices left undrawn: {[d.name for d in pool]}")
-    # resistors at the bottom, capacitors at the top
+    # The long resistors stand in a column of their own at the left; the short ones sit under the
+    # transistor rows, and the capacitors on top.
+    long = [d for d in resistors if d.l > LONG_RESISTOR]
+    short = [d for d in resistors if d.l <= LONG_RESISTOR]
     out = []
-    if resistors:
-        out.append(resistor_row("resistors", resistors, GROUND))
+    if short:
+        out.append(resistor_row("resistors", short, GROUND))
     out += rows
     if caps:
         out.append(mim_row("capacitors", caps))
-    return out
+    return [[resistor_row("long resistors", long, GROUND)], out] if long else [out]
 
 
 # ---------------------------------------------------------------- wiring
 
 TRACK_W, TRACK_PITCH, CHANNEL_MARGIN = 320, 600, 2000
-TRUNK_W, TRUNK_PITCH = 400, 1000
+TRUNK_W, TRUNK_PITCH = 400, 800
 
 
-def assemble(rows):
-    s = Shapes()
-    channels = []  # per channel: {"lower": [nets], "upper": [nets]}
+def channels_of(rows):
+    """The channel below each row and the one above the last: the nets of the stubs that reach each."""
+    channels = []
     for i in range(len(rows) + 1):
         below = rows[i - 1].terminals if i > 0 else []
         above = rows[i].terminals if i < len(rows) else []
-        lower = sorted({t.net for t in below if t.up})
-        upper = sorted({t.net for t in above if not t.up})
-        channels.append({"lower": lower, "upper": upper})
-    y = 0
-    placed, tracks = [], []  # tracks: [net, y, x0, x1]
-    for i in range(len(rows) + 1):
-        ch = channels[i]
+        channels.append({"lower": sorted({t.net for t in below if t.up}), "upper": sorted({t.net for t in above if not t.up})})
+    return channels
+
+
+def stack(rows, channels, x, y, last_at=0):
+    """Place rows upwards from (x, y) with their channels between; the last channel starts at last_at or above."""
+    placed = []
+    for i, ch in enumerate(channels):
         n = len(ch["lower"]) + len(ch["upper"])
+        if i == len(rows) and n:
+            y = max(y, last_at)
+        ch["y"] = {}
         if n:
-            height = 2 * CHANNEL_MARGIN + (n - 1) * TRACK_PITCH
             ty = y + CHANNEL_MARGIN
-            ch["y"] = {}
-            for net in ch["lower"]:
-                ch["y"][("lower", net)] = ty
-                ty += TRACK_PITCH
-            for net in ch["upper"]:
-                ch["y"][("upper", net)] = ty
-                ty += TRACK_PITCH
-            y += height
+            for half in ("lower", "upper"):
+                for net in ch[half]:
+                    ch["y"][(half, net)] = ty
+                    ty += TRACK_PITCH
+            y += 2 * CHANNEL_MARGIN + (n - 1) * TRACK_PITCH
         elif 0 < i < len(rows):
             y += 3000
         if i < len(rows):
-            placed.append(rows[i].moved(0, y))
+            placed.append(rows[i].moved(x, y))
             y += rows[i].height
-    width = max(r.width for r in placed)
+    return placed, y
+
+
+def assemble(columns):
+    """Rows in columns side by side, each column with its channels; trunks to the right of them all.
+    The first of two columns holds one tall row, whose channels run below and above the second column."""
+    s = Shapes()
+    chans = [channels_of(rows) for rows in columns]
+    if len(columns) == 1:
+        placed = [stack(columns[0], chans[0], 0, 0)]
+    else:
+        first, second = columns
+        n0 = len(chans[0][0]["lower"]) + len(chans[0][0]["upper"])
+        bottom = 2 * CHANNEL_MARGIN + (n0 - 1) * TRACK_PITCH if n0 else 0
+        left = max(r.width for r in first) + 3000
+        b_rows, b_top = stack(second, chans[1], left, bottom)
+        a_rows, a_top = stack(first, chans[0], 0, 0, last_at=b_top + 1000)
+        placed = [(a_rows, a_top), (b_rows, b_top)]
+    width = max(q[3] for rows, _ in placed for r in rows for q in r.shapes.rects)
     by_net = {}
-    for i, ch in enumerate(channels):
-        for (half, net), ty in ch.get("y", {}).items():
-            by_net.setdefault(net, []).append((i, half, ty))
+    for col in chans:
+        for ch in col:
+            for (half, net), ty in ch["y"].items():
+                by_net.setdefault(net, []).append(ty)
     trunk_nets = sorted(net for net, ts in by_net.items() if len(ts) > 1 or net in PORTS)
     trunk_x = {net: width + 3000 + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
     # stubs and vias
     spans = {}
-    for i, row in enumerate(placed):
-        for t in row.terminals:
-            ch = channels[i + 1] if t.up else channels[i]
-            ty = ch["y"][("lower" if t.up else "upper", t.net)]
-            xs = spans.setdefault((ty, t.net), [])
-            if t.metal == "m1":
-                y1 = ty + 160 if t.up else ty - 160
-                s.box(M1, t.x - STUB // 2, t.y, t.x + STUB // 2, y1)
-                s.box(VIA, t.x - 75, ty - 75, t.x + 75, ty + 75)
-                xs.append(t.x)
-            elif t.metal == "m3":
-                s.box(M3, t.x - 250, t.y, t.x + 250, ty - 200)
-                s.box(VIA2, t.x - 100, ty - 100, t.x + 100, ty + 100)
-                xs.append(t.x)
-            else:
-                s.box(M4, t.x - 500, t.y, t.x + 500, ty - 200)
-                s.box(VIA3, t.x - 100, ty - 100, t.x + 100, ty + 100)
-                s.box(M3, t.x - 250, ty - 250, t.x + 750, ty + 250)
-                s.box(VIA2, t.x + 400, ty - 100, t.x + 600, ty + 100)
-                xs += [t.x, t.x + 500]
+    for (rows, _), channels in zip(placed, chans):
+        for i, row in enumerate(rows):
+            for t in row.terminals:
+                ch = channels[i + 1] if t.up else channels[i]
+                ty = ch["y"][("lower" if t.up else "upper", t.net)]
+                xs = spans.setdefault((ty, t.net), [])
+                if t.metal == "m1":
+                    y1 = ty + 160 if t.up else ty - 160
+                    s.box(M1, t.x - STUB // 2, t.y, t.x + STUB // 2, y1)
+                    s.box(VIA, t.x - 75, ty - 75, t.x + 75, ty + 75)
+                    xs.append(t.x)
+                elif t.metal == "m3":
+                    s.box(M3, t.x - 250, t.y, t.x + 250, ty - 200)
+                    s.box(VIA2, t.x - 100, ty - 100, t.x + 100, ty + 100)
+                    xs.append(t.x)
+                else:
+                    s.box(M4, t.x - 500, t.y, t.x + 500, ty - 200)
+                    s.box(VIA3, t.x - 100, ty - 100, t.x + 100, ty + 100)
+                    s.box(M3, t.x - 250, ty - 250, t.x + 750, ty + 250)
+                    s.box(VIA2, t.x + 400, ty - 100, t.x + 600, ty + 100)
+                    xs += [t.x, t.x + 500]
     for (ty, net), xs in spans.items():
         x0, x1 = min(xs) - 250, max(xs) + 250
         if net in trunk_x:
@@ -598,16 +634,17 @@ def assemble(rows):
             s.box(VIA2, trunk_x[net] - 100, ty - 100, trunk_x[net] + 100, ty + 100)
         s.box(M2, x0, ty - TRACK_W // 2, x1, ty + TRACK_W // 2)
     for net, x in trunk_x.items():
-        ys = [ty for _, _, ty in by_net[net]]
+        ys = by_net[net]
         y0, y1 = min(ys) - 300, max(ys) + 300
         if y1 - y0 < 1000:
             y1 = y0 + 1000
         s.box(M3, x - TRUNK_W // 2, y0, x + TRUNK_W // 2, y1)
         if net in PORTS:
             s.labels.append((LABEL[M3], net, x, (y0 + y1) // 2 // GRID * GRID))
-    for r in placed:
+    rows = [r for col, _ in placed for r in col]
+    for r in rows:
         s.extend(r.shapes)
-    return s, placed, trunk_x, y
+    return s, rows, trunk_x
 
 
 def write(shapes, out, png=None):
@@ -657,7 +694,7 @@ def main():
         sys.exit(f"layout/core.py: core's ports are {subckts[TOP][0]}, not {PORTS}")
     devices = flatten(subckts, TOP)
     rows = plan(devices)
-    shapes, placed, trunks, height = assemble(rows)
+    shapes, placed, trunks = assemble(rows)
     write(shapes, ROOT / args.out, args.png and ROOT / args.png)
     xs = [r[1] for r in shapes.rects] + [r[3] for r in shapes.rects]
     ys = [r[2] for r in shapes.rects] + [r[4] for r in shapes.rects]
