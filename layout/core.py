@@ -383,13 +383,16 @@ def mim_row(name, devices):
         cx1, cy1 = cx0 + w, cy0 + l
         s.box(CAPM, cx0, cy0, cx1, cy1)
         s.box(M3, cx0 - 200, cy0 - 200, cx1 + 200, cy1 + 200)
-        s.box(M4, cx0 + 200, cy0 + 200, cx1 - 200, cy1 - 200)
-        # via3 on the top plate, two rows near the lower and upper edges
+        # via3 on the top plate in two rows near its lower and upper edges, joined by met4 strips along
+        # three sides only: a met4 sheet over the whole plate would add its own overlap with the met3
+        # bottom plate to the extracted capacitance
         for vy in (cy0 + 500, cy1 - 700):
             n = max(1, (w - 1000 - 200) // 1000 + 1)
             for k in range(n):
                 vx = cx0 + 500 + k * 1000
                 s.box(VIA3, vx, vy, vx + 200, vy + 200)
+            s.box(M4, cx0 + 400, vy - 100, cx1 - 700, vy + 300)
+        s.box(M4, cx1 - 1700, cy0 + 200, cx1 - 700, cy1 - 400)
         # bottom plate tab (met3) at the left, top plate tab (met4) at the right
         terms.append(Terminal(cx0 + 600, cy0 - 100, bottom_net, False, "m3"))
         terms.append(Terminal(cx1 - 1200, cy0 + 300, top_net, False, "m4"))
