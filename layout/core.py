@@ -668,13 +668,17 @@ def plot(shapes, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
-    colours = {NWELL: ("#c8e6c9", 1), HVI: ("#fff3e0", 0.5), DIFF: ("#66bb6a", 1), TAP: ("#2e7d32", 1), POLY: ("#e53935", 1),
-               POLYRES: ("#8e24aa", 1), M1: ("#1e88e5", 0.5), M2: ("#fdd835", 0.6), M3: ("#00acc1", 0.6), CAPM: ("#5d4037", 0.4)}
-    fig, ax = plt.subplots(figsize=(6, 6.5), dpi=110)
-    for layer, (colour, alpha) in colours.items():
+    from matplotlib.patches import Patch
+    colours = {NWELL: ("n-well", "#a5d6a7", 1), HVI: ("thick oxide", "#ffe0b2", 0.5), DIFF: ("diffusion", "#43a047", 1),
+               TAP: ("tap", "#1b5e20", 1), POLY: ("poly", "#e53935", 1), POLYRES: ("poly resistor", "#8e24aa", 1),
+               M1: ("met1", "#1e88e5", 0.5), M2: ("met2", "#fbc02d", 0.6), M3: ("met3", "#00acc1", 0.6), CAPM: ("MIM", "#5d4037", 0.4)}
+    fig, ax = plt.subplots(figsize=(6.4, 6.5), dpi=110)
+    for layer, (_, colour, alpha) in colours.items():
         boxes = [[(a / 1000, b / 1000), (c / 1000, b / 1000), (c / 1000, d / 1000), (a / 1000, d / 1000)]
                  for l, a, b, c, d in shapes.rects if l == layer]
         ax.add_collection(PolyCollection(boxes, facecolors=colour, edgecolors="none", alpha=alpha))
+    ax.legend(handles=[Patch(color=c, alpha=a, label=n) for n, c, a in colours.values()], loc="center left",
+              bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
     ax.autoscale()
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
