@@ -275,15 +275,12 @@ def mos_row(name, fingers, pmos, bulk):
     bx = rx0 + RING_TAP // 2
     s.box(MCON, bx - 85, ry1 - 285, bx + 85, ry1 - 115)
     terms.append(Terminal(bx, ry1 - 345, bulk, True))
+    # thick oxide over the devices and their ring; for PMOS the n-well has the same outline
     if pmos:
         s.box(NWELL, rx0 - 400, ry0 - 400, rx1 + 400, ry1 + 400)
-        s.box(HVI, rx0 - 400, ry0 - 400, rx1 + 400, ry1 + 400)
-        x0, y0 = rx0 - 400, ry0 - 400
-        w, h = rx1 - rx0 + 800, ry1 - ry0 + 800
-    else:
-        s.box(HVI, rx0 - 400, ry0 - 400, rx1 + 400, ry1 + 400)
-        x0, y0 = rx0 - 400, ry0 - 400
-        w, h = rx1 - rx0 + 800, ry1 - ry0 + 800
+    s.box(HVI, rx0 - 400, ry0 - 400, rx1 + 400, ry1 + 400)
+    x0, y0 = rx0 - 400, ry0 - 400
+    w, h = rx1 - rx0 + 800, ry1 - ry0 + 800
     row = Row(name, s, w, h, terms, len({f.device for f in fingers}))
     return row.moved(-x0, -y0)
 
@@ -499,7 +496,6 @@ def plan(devices):
     check_fingers(punits, 4, 4, "the PMOS unit row")
     order = sorted(punits, key=lambda d: d.name)
     fp = [f for d in order for f in fingers_of(d)]
-    half = len(fp) // 2
     # the reference pair in the middle
     ref = [f for f in fp if f.device in ("xbias/xmp1", "xbias/xmp2")]
     rest = [f for f in fp if f not in ref]
