@@ -5,18 +5,15 @@
 * series switch
 * Opens Rss from VREF while hold is high, so the reset draws nothing from the VREF pin and the
 * undervoltage comparator sees the same reference both ways. The PMOS sits in its own well tied
-* to VREF to avoid body effect at ss and -40 C, where its VSG is only 1.2 V. With four Rss
-* segments, W = 20 um made en_rise settle at slow in 13.4 us against 12.4 us at W = 40 um; with
-* three segments and W = 40 um it settles in 10.2 us.
-xm2 top hold VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* to VREF to avoid body effect, but at ss and -40 C its VSG of 1.2 V is barely above threshold,
+* so it is wide: at W = 40 um the core's start-up took 12.7 us at slow, -40 C.
+xm2 top hold VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 
-* Rss, 75 kOhm in three segments
-* tau = (Rss + 10 kOhm source + switch) Css. Three segments rather than four, because with
-* VREF rising in the same 10 us as VIN the fourth one made startup settle in 20.8 us at slow;
-* it now settles in 18.7 us there and in 15.4 us with VREF held.
-xr1 top r1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
-xr3 r2 REFSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
+* Rss, 25 kOhm
+* tau = (Rss + 10 kOhm source + switch) Css, near 1 us. The core must draw its live current
+* within 12 us of a 10 us ramp to 2.4 V, and the OTA's tail waits for REFSS, which leaves
+* about 4 us after ready at slow. Strings of 50, 75 and 100 kOhm missed that (12.5 to 13.0 us).
+xr1 top REFSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
 
 * Css, 20 pF
 * kT/C of 20 pF is 14 uV, 21 uV at VOUT.
