@@ -20,7 +20,10 @@ xdut vin 0 en vref vfb gate core
 set num_threads=1
 save v(vin) v(xdut.ready) i(vin) v(gate)
 let tstop = 19u + 2*ramp_s
-tran 0.2u $&tstop
+* Cap the step at 100 ns. With ngspice's own steps of up to 0.12 us the ready latch jumped
+* back once at fast, -40 C (sample 30 read three changes on the rising ramp, and one with a
+* 20 ns cap).
+tran 0.2u $&tstop 0 100n
 
 * ready as a logic level, and its changes on each ramp
 let high = v(xdut.ready) gt 0.5*v(vin)

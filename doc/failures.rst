@@ -282,3 +282,58 @@ a 10 us dip of VIN to 1.8 V. On VIN's return VOUT peaked at 1.906 V at 0.1 mA (t
 1.902 V (fast), because the OTA pulled the released gate down against the full reference.
 ``brownout`` now checks that the dip asserted the lockout and reset REFSS, and prints 999 us
 and 99 V otherwise, so both ``brownout_settle`` and ``brownout_peak`` fail on that copy.
+
+Start-up with a reference that rises with VIN
+---------------------------------------------
+
+With VREF rising from 0 to 1.2 V in the same 10 us as VIN (``startup`` with ``refrise=1``, as a
+reference on the same rail would behave), VOUT settled in 20.8 us at ss and -40 C (the
+``ss_cold_low`` crossing, schematic, Rss of 100 kOhm in four segments), against 20 us.
+
+Cause: the soft-start follows a reference that is itself still rising, so VOUT lags the ramp by
+tau = (Rss + 10 kOhm) Css and then settles with the same time constant after VREF stops.
+
+Fix: Rss was shortened, first to three segments (18.7 us at slow, -40 C) and then to one, with
+the series switch widened (next entry). The case is kept as the project row
+``tracking_startup_settle``, which the four-segment soft-start misses (20.79 us at slow, -40 C).
+
+Core start-up after ready at slow
+---------------------------------
+
+The drawn core's ``core_start`` (its VIN current at 90 % of a forced-live operating point
+within 12 us of a 10 us ramp to 2.4 V) read 13.03 us at slow and 125 C on the extracted core
+(12.82 us on the schematic), with Rss of 100 kOhm and a 40 um series switch.
+
+Cause: in the regulator's loads the OTA's tail draws nothing until one of its inputs is near
+1 V, so the core's current waits for ``ready`` (8.2 us into the ramp at slow, VIN near 1.97 V)
+and then for REFSS. At ss and -40 C the PMOS series switch has a VSG of only 1.2 V, so it adds
+a large resistance to Rss.
+
+Tries, each ``core_start`` at slow on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - -40 C
+     - 125 C
+     - result
+   * - Rss 75 kOhm, switch 40 um
+     - 5.9 us (first crossing on a spike; the current held above 90 % only after 16.8 us)
+     - 12.97 us
+     - missed
+   * - Rss 25 kOhm, switch 40 um
+     - 12.67 us
+     - not run
+     - missed
+   * - Rss 50 kOhm, switch 160 um
+     - 12.49 us
+     - 11.49 us
+     - missed
+   * - Rss 25 kOhm, switch 160 um
+     - 11.37 us
+     - 10.25 us
+     - met, kept
+
+The faster soft-start raises the start-up peak from 1.8003 V to 1.829 V (fast, 5 mA, 125 C),
+against the 1.9 V limit, and the output noise falls slightly (33.8 uVrms at fast).
