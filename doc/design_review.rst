@@ -1,11 +1,13 @@
 Design review
 =============
 
-This table keeps the faults found in OLERA's plan before design, the ones found in a second
-reading of it, and those found while the first circuit was built. Each has its failing case,
-its severity, the fix, and the bench, run or fault that now covers it. Unless a line says
-otherwise, a result is from the whole ``signoff run signoff/olera.toml`` on the schematic
-(no layout is drawn yet), the run that also gave the README's table.
+These tables keep the faults found in OLERA's plan before design, in a second reading of it,
+while the first circuit was built, and in a review of the first circuit. Each has its failing
+case, its severity, the fix, and the bench, run or fault that now covers it. The first three
+tables give the result seen when each finding was closed, from ``signoff run
+signoff/olera.toml`` on the schematic. The last table's results are from ``signoff run
+signoff/olera.toml`` with the core drawn and extracted (pass device, Miller branch and divider
+stay schematic), and from ``signoff run signoff/core.toml`` for the core alone.
 
 Review of the plan
 ------------------
@@ -152,3 +154,131 @@ Found while building
      - moderate
      - Tail and bias units widened to W = 4 um at 2 uA.
      - ``tail_headroom``: 82 mV at fast.
+
+Review of the first circuit
+---------------------------
+
+Findings 13 to 22 are the review's findings 8 to 17, in its order. Each row that was added for
+one of them was first shown failing on a scratch copy with the fault in place; that case is
+given under "failing case".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 8 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result seen
+   * - 13
+     - The undervoltage comparator chattered, because the soft-start reset drew 11 uA from
+       VREF through Rss and lowered the reference while ``ready`` was low
+     - Typical, 1 mA, VIN held at 1.86 to 1.92 V: ``ready`` changed 123 to 53 times in 110 us.
+       With the old soft-start in a scratch copy, ``uvlo`` saw 71 changes up and 79 down
+       (99 V printed), ``uvlo_park`` 84, 66, 52 and 36 changes at 1.86, 1.88, 1.90 and
+       1.92 V, and ``vref_held`` 9896 nA at slow. With the hysteresis switch's gate tied to VIN,
+       ``uvlo_hysteresis`` read 1.49 mV. With 10 MOhm from REFSS to ground, ``vref_settled``
+       read 118.7 nA.
+     - serious
+     - A PMOS series switch in its own well tied to VREF opens Rss from VREF while ``hold``
+       is high. It is 160 um wide, because at ss and -40 C its VSG is only 1.2 V.
+     - ``uvlo_rise`` (at most 2.05 V) and ``uvlo_hysteresis`` (at least 20 mV), 30 samples at
+       every corner and both temperature ends; ``uvlo_park``: 0 changes at every level and
+       corner; ``vref_held`` 0.052 nA and ``vref_settled`` 0.57 nA at worst (fast).
+   * - 14
+     - ``disabled_vout`` could not fail
+     - EN inverter inputs tied to VIN in a scratch copy: VOUT stayed at 1.800 V while the row
+       read 0 V. The new rows read 1800.4 mV and 5069640 nA on that copy.
+     - serious
+     - The end of the EN-low run is judged: VOUT and the VIN current over its last 5 us.
+     - ``disabled_off_vout`` (at most 50 mV): 0.014 mV; ``disabled_supply`` (at most 1 uA):
+       20.0 nA at worst (fast, 125 C). ``disabled_vout`` stays to show that the bench load
+       never drives VOUT below -0.3 V.
+   * - 15
+     - ``recovery_settle`` did not test recovery from dropout
+     - VIN 2.1 V at 5 mA is still in regulation, so the row read 0 us.
+     - moderate
+     - ``vin_recovery`` now looks for real dropout with ``ready`` high. At 5 mA the lockout
+       asserts at 1.935 to 1.939 V while the gate is still at 0.32 to 0.47 V, above its floor
+       of 0.01 to 0.08 V, so the state is unreachable at every corner and both ends, and the
+       recovery rows were removed. With one supply-divider unit removed in a scratch copy the
+       threshold falls to about 1.82 V and recovery settles in 2.3 to 4.0 us with peaks of
+       1.892 to 1.894 V. A brown-out carries recovery: with the soft-start reset held off in a
+       scratch copy, ``brownout_settle`` read 999 us.
+     - ``brownout_settle`` (at most 20 us): 5.1 us; ``brownout_peak`` (at most 1.9 V):
+       1.8004 V, both loads and every corner; ``make modes`` records ``vin_recovery``.
+   * - 16
+     - Benches printed margins from a failed operating point
+     - ``loop`` at slow, 125 C, VIN 2.1 V, 0.1 mA fell back to a transient operating point at
+       VOUT 1.7511 V and printed 75.9 degrees. The case did not recur on the present circuit,
+       so scratch copies were broken instead: a long divider unit (VOUT 1.8533 V), 50 MOhm
+       from REFSS to ground (REFSS 2.40 mV low) and an eight times wider bias diode (ground
+       current 20.6 uA). Each gave failing figures in every guarded bench.
+     - moderate
+     - ``loop``, ``psrr``, ``noise``, ``quiescent`` and ``load_step`` print failing figures
+       unless VOUT is within 36 mV of 1.8 V, REFSS within 1 mV of VREF and the ground current
+       at least 25 uA.
+     - Every row of these benches met in the run above.
+   * - 17
+     - The OTA's comments overstated B, its output current and its output resistance
+     - Typical: B = 2.81, not 3; output current 21.5 uA, not 24 uA; 88.0 and 132.7 MOhm on the
+       two sides, 51.2 MOhm together. The textbook's gm ro ro reads 23 and 27 % low without
+       the cascodes' body effect.
+     - minor
+     - ``ota``, an open-loop bench of the OTA's schematic, prints Gm, Rout, gain, the Gm corner,
+       B, the output currents and the tail's headroom. Comments and
+       ``doc/loop_analysis.rst`` follow it. With the tail at L = 1 um in a scratch copy,
+       ``tail_headroom`` read 0.0087, 0.0295 and -0.0158 V.
+     - ``tail_headroom`` (at least 0.05 V) moved to ``ota.tail_margin_v``: 0.073 V at worst
+       (slow, -40 C).
+   * - 18
+     - The load step had 14 mV of margin at slow and 125 C
+     - ``load_step`` at slow, 125 C: 136.0 mV of overshoot against 150 mV.
+     - moderate
+     - Cc 12.9 pF (80 x 80 um), Rz 4.42 kOhm and a 1 mm pass device. A smaller pass device, the
+       plan's second lever, made it worse (``doc/failures.rst``).
+     - ``overshoot`` 114.3 mV and ``undershoot`` 103.5 mV at worst (slow, 125 C), with the
+       extracted core; phase margin 51.0 deg at worst (fast, 0.1 mA, 125 C).
+   * - 19
+     - Start-up took 20.8 us with the reference rising with VIN
+     - ``startup`` with VREF ramped from 0 to 1.2 V in the same 10 us, ss and -40 C. The project
+       row ``tracking_startup_settle`` read 20.79 us with the four-segment soft-start.
+     - moderate
+     - Rss of 25 kOhm in place of 100 kOhm, with the wider series switch of finding 13.
+     - ``tracking_startup_settle`` (at most 20 us): 14.2 us at worst (slow, -40 C);
+       ``make crossings`` runs the case at the crossings.
+   * - 20
+     - Extraction removes what the rows read
+     - The benches read the OTA tail through ``@m`` device probes, ``bias_start`` ran ``bias``
+       alone, and ``loop`` printed device gm. On the extracted core every such bench stopped
+       with an ngspice error.
+     - serious
+     - Every bench of the regulator proves the bias alive from its ground current (at least
+       25 uA, where a dead bias leaves the divider's 10 uA), ``tail_headroom`` and the device
+       figures come from the OTA's schematic bench, ``bias_start`` times the bias current of
+       the drawn core from the voltage across its resistor, and ``core_start`` drives the
+       drawn core in the regulator's loads.
+     - Every row ran on the extracted core. ``bias_start`` 6.4 us and ``core_start`` 10.4 us
+       at worst (slow); the fault ``no_startup_leg`` (with the layout redrawn from the patched
+       netlist) is caught by ``bias_start`` at 999 us.
+   * - 21
+     - The res_high_po widths were not the kit's
+     - Every resistor was w = 1 or 0.7 um, which Magic's DRC and LVS accept as the generic
+       device.
+     - moderate
+     - Every resistor moved to 1.41 or 0.69 um, with lengths set for the same resistance at
+       typical.
+     - ``tests/test_cells.py`` checks every res_high_po width and every MOS's junction areas;
+       the first-cut divider fails it.
+   * - 22
+     - The CI budget counted only the locked rows
+     - Project rows, faults, 180 threshold samples and an extracted core come on top of the
+       228 locked simulations.
+     - moderate
+     - One extracted ``regulation`` sample (3.8 s against 1.3 s on the schematic) and one
+       threshold sample (about 3.5 s with its 100 ns step cap) were timed before the rows
+       were added.
+     - The whole ``signoff run`` of ``signoff/olera.toml`` took 14 min 39 s on 8 cores,
+       ``signoff/core.toml`` 11 s.

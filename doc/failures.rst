@@ -335,5 +335,9 @@ Tries, each ``core_start`` at slow on the schematic:
      - 10.25 us
      - met, kept
 
+On the extracted core the kept circuit reads 10.41 us at slow and 125 C. At -40 C its first
+crossing (8.38 us) comes from the gate's charging current at ``ready``, and the current stays
+above 90 % from 13.7 us.
+
 The faster soft-start raises the start-up peak from 1.8003 V to 1.829 V (fast, 5 mA, 125 C),
 against the 1.9 V limit, and the output noise falls slightly (33.8 uVrms at fast).
