@@ -62,8 +62,9 @@ crossings:
 	  $(CROSS) dropout --at vdd=2.1 || echo "crossings: a run failed"; \
 	} 2>&1 | tee doc/crossings.txt
 
-# datasheet plots
-plots: $(VENV)/installed
+# datasheet plots at typical, on the drawn core as extracted from the current layout
+plots: $(VENV)/installed layout
+	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) scripts/plots.py
 
 clean:
