@@ -22,7 +22,7 @@ xr1d r3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 * nbias, one unit at 2 uA
 xmp3a nbias pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp2, two give 2 uA
 xmp3b nbias pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp2
-xmn3 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the OTA's tail unit as a diode, 2 uA at 0.5 uA/um, gm/ID 9.3 (nfet_tt, L=4)
+xmn3 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the OTA's tail unit as a diode, 2 uA at 0.25 uA/um, gm/ID 12.3 (nfet_tt, L=4); two fingers of 4 um keep the tail's VDSAT low at ss, 125 C with low resistors
 
 * ncas, cascode replica on a PTAT drop
 xmp4a ncas pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp2, two give 2 uA
@@ -45,7 +45,7 @@ xr3e p4 p5 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xr3f p5 p6 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xr3g p6 psource VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xmp5 pcas pcas psource VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the OTA's PMOS cascode at the same density
-xmn5 pcas nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, 2 uA
+xmn5 pcas nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one tail unit, 2 uA
 
 * start-up
 xmp6 ngate current feed VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injects into the NMOS diode while the sensed current is low
@@ -81,7 +81,7 @@ xmp8 switched disable VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2
 * supply comparator
 xmn10 mirror tap tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, leaves headroom at VIN 1.9 V
 xmn11 compare VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn10
-xmn12 tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, 2 uA for speed on a VIN ramp
+xmn12 tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one tail unit, 2 uA for speed on a VIN ramp
 xmp10 mirror mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load diode
 xmp11 compare mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmp10
 

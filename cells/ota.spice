@@ -6,10 +6,10 @@
 .subckt ota VIN VSS inp inn out nbias pcas ncas ready
 
 * tail, 4 bias units
-* I_A = 4 x 2 uA = 8 uA by design, four units of the bias block's W=4 L=4 diode, and 7.55 uA
-* at typical as built. At 0.5 uA/um its VDSAT is 0.12 V at ss, -40 C, 0.073 V below the
-* 0.19 V of VDS that the pair leaves it there.
-xm0 tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* I_A = 4 x 2 uA = 8 uA by design, four units of the bias block's W=8 L=4 diode, and 7.55 uA
+* at typical as built. At 0.25 uA/um its VDS stays 0.10 V above VDSAT at ss, -40 C and
+* 0.11 V at ss, 125 C with low resistors, where units of W=4 left only 0.047 V.
+xm0 tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * input pair
 * 4 uA in W=40 L=4 is 0.1 uA/um, gm/ID 15.8 and VGS 0.84 V (nfet_tt, L=4); at ss, -40 C the

@@ -341,3 +341,17 @@ above 90 % from 13.7 us.
 
 The faster soft-start raises the start-up peak from 1.8003 V to 1.829 V (fast, 5 mA, 125 C),
 against the 1.9 V limit, and the output noise falls slightly (33.8 uVrms at fast).
+
+OTA tail headroom at the passives crossing
+------------------------------------------
+
+``make crossings`` ran the ``ota`` bench at ss and 125 C with low resistors and capacitors, a
+crossing outside the three sign-off corners. The tail's VDS was only 47 mV above its VDSAT
+(``tail_margin_v`` 0.0471 V, against the project row's 50 mV).
+
+Cause: low resistors raise the PTAT bias current, so the tail carried 10.75 uA in units of
+W = 4 um at L = 4 um and sat in moderate inversion at 125 C, with a VDSAT of 0.256 V.
+
+Fix: every tail unit (the bias diode, the cascode and comparator legs, and the OTA's tail) is
+now W = 8 um in two fingers at the same current, which halves the current density. The margin
+is 113 mV at that crossing and 103 mV at slow, -40 C (``ota``, schematic).

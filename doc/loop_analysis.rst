@@ -8,7 +8,7 @@ Cc, runs from the gate to VOUT. This is not the textbook use of the symmetric OT
 load capacitance compensates a single stage, so the poles, the zero and the slew limits are
 derived here for this loop.
 
-Every figure on this page is from the schematic (no block is drawn yet). Two benches make
+Every figure on this page is from the schematic, run before the core was drawn. Two benches make
 them:
 
 - ``ota`` is a bench of the schematics of ``bias`` and ``ota``, with the pass device, the

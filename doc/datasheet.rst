@@ -1,0 +1,191 @@
+OLERA datasheet
+===============
+
+OLERA is a capless low-dropout regulator in the SKY130 5 V devices. It turns a 2.4 to 3.6 V
+rail into 1.8 V for loads of 0.1 to 5 mA, with 200 pF of on-chip MIM capacitance as its only
+output capacitor, from -40 to 125 C. A symmetric CMOS OTA compares the divided output with
+a 1.2 V reference and drives the gate of a common-source PMOS pass device. A Miller capacitor
+with a nulling resistor, from VOUT to the gate, compensates the loop. A beta-multiplier
+biases the OTA, and an undervoltage lockout and a soft-start sequence the output.
+
+::
+
+     VIN ──────────────┬──────────────────────────────┬──────────────┐
+                       │                              │              │
+     EN ──► ┌──────┐ nbias, pcas, ncas ┌─────┐  GATE ┌┴─────┐        │
+            │ bias ├──────────────────►│ ota ├──┬───►│ pass │        │
+     VREF ─►│      │ ready             │     │  │    └┬─────┘        │
+       │    └──┬───┘                   └┬──┬─┘  │     │              │
+       │       │ hold                   │  │   Rz     │              │
+       │    ┌──▼────────┐  REFSS        │  │   Cc     │  (comp)      │
+       └───►│ softstart ├───────────────┘  │    └─────┤              │
+            └───────────┘                  │          ├──────────────┼──► VOUT
+                                    VFB ◄──┴──────┐   │              │
+                                              ┌───┴───┴──┐     200 pF MIM and
+                                              │ divider  │     0.1 to 5 mA load
+                                              └──────────┘
+
+``bias``, ``softstart`` and ``ota`` form ``core``, which is drawn by ``layout/core.py`` and
+simulated as its extracted netlist. The pass device, the Miller branch and the divider are
+simulated from their schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VIN
+     - supply
+     - 2.4 to 3.6 V; every device is a 5 V device
+   * - VSS
+     - ground
+     - ground and substrate
+   * - EN
+     - input
+     - VIN-domain CMOS level, high enables
+   * - VREF
+     - input
+     - 1.2 V reference; OLERA is specified with a 10 kOhm source. The pin carries gate current
+       only, apart from the soft-start capacitor's charge after release
+   * - VOUT
+     - output
+     - 1.8 V, 0.1 to 5 mA; place 200 pF of cap_mim_m3_1 at the pin
+
+Operating range
+---------------
+
+OLERA is specified for VIN from 2.4 to 3.6 V, loads from 0.1 to 5 mA and junction
+temperatures from -40 to 125 C. Every figure below was run at three corners, and each row
+that depends on temperature was also run at the other end of the temperature range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VIN
+     - temperature
+     - resistors and capacitors
+   * - typical
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 2.4 V
+     - -40 C (and 125 C)
+     - high
+   * - fast
+     - ff
+     - 3.6 V
+     - 125 C (and -40 C)
+     - low
+
+Rows that sweep VIN (regulation, line rejection) cover 2.4 to 3.6 V at every corner, and the
+dropout row runs at VIN = 2.1 V. ``make crossings`` runs each block's shortest bench once more
+at the crossings of these ranges (``doc/crossings.txt``).
+
+Operation
+---------
+
+Enable and start-up
+~~~~~~~~~~~~~~~~~~~
+
+With EN high and VIN rising, the beta-multiplier starts through its start-up leg, and
+``ready`` rises once the bias current is above half its design value and VIN is above the
+undervoltage threshold. Until then the OTA's output holds the pass gate at VIN, so VOUT stays
+near 0 V, and the soft-start capacitor Css (20 pF) is held at zero with its resistor opened
+from VREF. When ``ready`` rises, REFSS charges towards VREF through Rss (25 kOhm) and the
+10 kOhm source, with a time constant near 1 us, and VOUT follows at 1.5 times REFSS. The
+output does not overshoot, because VOUT's target rises more slowly than VIN can carry it.
+
+EN rising with VIN already present repeats the same sequence. EN low turns the bias off, pulls
+the gate to VIN and resets Css. OLERA then draws at most 1 uA.
+
+Undervoltage lockout and brown-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A comparator in ``bias`` compares a divided VIN with VREF. Its rising threshold is 1.95 to
+1.99 V and its falling threshold about 35 mV lower, over every corner, both temperature ends
+and 30 mismatch samples each. While VIN is between the thresholds ``ready`` keeps its state.
+When VIN falls below the falling threshold, the regulator turns off as with EN low, and when
+VIN returns it restarts through the soft-start.
+
+Dropout
+~~~~~~~
+
+At VIN = 2.1 V and 5 mA the output is still in regulation at every corner (1.7999 V at slow,
+both temperature ends), with the gate at 0.62 to 0.86 V. Deeper dropout, with the gate at its
+floor and ``ready`` high, cannot be reached: at 5 mA the lockout turns the regulator off at
+1.935 to 1.939 V, while the gate is still at 0.32 to 0.47 V. Recovery from a low VIN is
+therefore a restart through the soft-start, as for a brown-out.
+
+Logic
+~~~~~
+
+OLERA has no clocked logic. EN acts through transistor inverters and switches inside ``bias``
+and ``ota``, which are simulated as transistors in every bench. There is no logic bench,
+reset test or digital flow to look for.
+
+Characteristics
+---------------
+
+FIGURES_TABLE
+
+Typical curves
+--------------
+
+Each plot is drawn by ``make plots`` (``scripts/plots.py``) from typical-corner runs (tt,
+3.3 V, 27 C) of the project's benches with the core extracted.
+
+.. image:: plots/startup.png
+.. image:: plots/load_step.png
+.. image:: plots/loop.png
+.. image:: plots/line_regulation.png
+.. image:: plots/load_regulation.png
+.. image:: plots/noise.png
+
+The drawn core (``make layout``), 193.3 x 446.5 um:
+
+.. image:: plots/core_layout.png
+
+The error amplifier and its port from the textbook
+--------------------------------------------------
+
+The error amplifier is the symmetric OTA with cascode mirrors of "CMOS transconductance
+amplifier, OTA", chapter 4, section 4.1.3 (Fig. 4.3b). ``doc/loop_analysis.rst`` derives the
+loop, and the ``ota`` bench measures the amplifier as built. These are the changes from the
+textbook form and their reasons.
+
+- Input pair in weak inversion. The pair runs at 0.1 uA/um (gm/ID near 16) rather than in
+  strong inversion, because at ss and -40 C a pair near gm/ID 8 would need a VGS of 1.14 V and
+  leave the tail no headroom under a 1.2 V input. The tail's VDS stays at least 73 mV above
+  its VDSAT (slow, -40 C).
+- The OTA drives a Miller-compensated gate, not a load capacitance. In the textbook the load
+  capacitance sets the dominant pole of a single stage. Here the OTA's output is the pass
+  gate, the pass device is a second gain stage loaded by 200 pF, and Cc (12.9 pF) with Rz
+  (4.42 kOhm) splits the poles. The unity-gain frequency is beta Gm / (2 pi Cc), kept below
+  the light-load output pole, and the zero from Rz sits just above it.
+- Mirror factor as built. The mirrors are six fingers against two, but B as built is 2.72 to
+  2.88, because each copy sits at a VSD of 0.22 to 0.38 V under its cascode while its diode
+  has 1.0 to 1.27 V. The largest output current is B as built times the tail current (21.5 uA
+  at typical). The textbook's G = B gm1 holds within 1.1 % with B as built.
+- Cascode output resistance with body effect. The textbook's gm ro ro reads 23 and 27 % low on
+  the two output sides, because it leaves out the cascodes' body transconductance. With it,
+  the output resistance is 88.0 and 133 MOhm a side at typical, 51.2 MOhm together, and the
+  DC gain Gm Ro is 78.9 dB.
+- Poles, zero and slew re-derived for the loop. The light-load output pole, gm_p / (2 pi C_L)
+  at 0.1 mA and 125 C, is the binding case. The OTA's Gm corner (21.9 to 24.9 MHz) and the
+  divider's 40 kOhm against the input gate (near 12 MHz) add excess phase, and at 5 mA the
+  loop gain above the zero flattens at beta Gm Rz, which sets the gain margin. The gate slews
+  at B I_A / (Cc + C_g), and the load step is the row with least margin.
+
+Not met and not run
+-------------------
+
+PENDING_TEXT
