@@ -1,20 +1,4 @@
-"""Draw the OLERA core (bias, soft-start and OTA) as GDS for sky130.
-
-The device list is read from the cell netlists (cells/core.spice and the
-subcircuits it places), so every transistor, resistor and MIM capacitor that
-the schematic holds is drawn with its W, L and fingers, on its flattened nets.
-A few groups are placed by name (the OTA's input pair as a common-centroid
-array, its PMOS and NMOS mirrors interdigitated, the tail and the bias units in
-rows with dummies); every other device goes into a generic row of its type.
-
-Wiring is fixed, not routed: each row has a channel above it (and, for the
-resistors and capacitors, below it) with one straight met2 track per net,
-every terminal reaches its track by a straight vertical stub, and a net with
-tracks in more than one channel is joined by a straight vertical met3 trunk
-to the right of the rows.
-
-Usage: python layout/core.py [--out build/layout/core.gds] [--png doc/plots/core_layout.png]
-"""
+"""OLERA core layout"""
 
 import argparse
 import fnmatch

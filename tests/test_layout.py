@@ -1,8 +1,4 @@
-"""Tests of the core's layout script (layout/core.py): it reads the device list from the
-cell netlists, draws each device on the 5 nm grid, and stops on a named device that is gone.
-
-No Magic or KLayout here: DRC and LVS are signoff's (signoff run signoff/core.toml).
-"""
+"""Tests of the core layout script"""
 
 import re
 import sys
