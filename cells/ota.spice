@@ -29,16 +29,16 @@ xm4 d2 d2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=
 * mirrors, six fingers against two
 * Six fingers of the diode's 8 um finger, so the ratio follows the finger count and not an edge
 * effect. B as built is 2.81 and not 3, because each copy sits at VSD 0.29 V against its
-* diode's 1.15 V at L = 2 um. The output sources 21.5 uA and sinks 20.6 uA at most at
-* typical, and 14.6 and 13.8 uA at ss, -40 C; that is the current that slews the gate.
+* diode's 1.15 V at L = 2 um. The output sources 21.6 uA and sinks 21.0 uA at most at
+* typical, and 14.6 and 13.9 uA at ss, -40 C; that is the current that slews the gate.
 xm5 s5 d1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xm6 s6 d2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * PMOS cascodes
 * The design's 12 uA in W=48 L=1 is 0.25 uA/um, the density of the bias block's pcas
-* replica. The output resistance is 88 MOhm on this side and 133 MOhm on the NMOS side,
-* 51 MOhm together, at typical. gm ro ro without the cascodes' body effect gives 67 and
-* 97 MOhm, 23 % and 27 % low.
+* replica. The output resistance is 86 MOhm on this side and 128 MOhm on the NMOS side,
+* 50 MOhm together, at typical. gm ro ro without the cascodes' body effect gives 66 and
+* 94 MOhm, 23 % and 27 % low.
 xm5c n5 pcas s5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xm6c out pcas s6 VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 

@@ -164,23 +164,23 @@ textbook form and their reasons.
 
 - Input pair in weak inversion. The pair runs at 0.1 uA/um (gm/ID near 16) rather than in
   strong inversion, because at ss and -40 C a pair near gm/ID 8 would need a VGS of 1.14 V and
-  leave the tail no headroom under a 1.2 V input. The tail's VDS stays at least 73 mV above
+  leave the tail no headroom under a 1.2 V input. The tail's VDS stays at least 0.10 V above
   its VDSAT (slow, -40 C).
 - The OTA drives a Miller-compensated gate, not a load capacitance. In the textbook the load
   capacitance sets the dominant pole of a single stage. Here the OTA's output is the pass
   gate, the pass device is a second gain stage loaded by 200 pF, and Cc (12.9 pF) with Rz
   (4.42 kOhm) splits the poles. The unity-gain frequency is beta Gm / (2 pi Cc), kept below
   the light-load output pole, and the zero from Rz sits just above it.
-- Mirror factor as built. The mirrors are six fingers against two, but B as built is 2.72 to
+- Mirror factor as built. The mirrors are six fingers against two, but B as built is 2.73 to
   2.88, because each copy sits at a VSD of 0.22 to 0.38 V under its cascode while its diode
-  has 1.0 to 1.27 V. The largest output current is B as built times the tail current (21.5 uA
+  has 1.0 to 1.27 V. The largest output current is B as built times the tail current (21.6 uA
   at typical). The textbook's G = B gm1 holds within 1.1 % with B as built.
 - Cascode output resistance with body effect. The textbook's gm ro ro reads 23 and 27 % low on
   the two output sides, because it leaves out the cascodes' body transconductance. With it,
-  the output resistance is 88.0 and 133 MOhm a side at typical, 51.2 MOhm together, and the
-  DC gain Gm Ro is 78.9 dB.
+  the output resistance is 86.3 and 128 MOhm a side at typical, 49.8 MOhm together, and the
+  DC gain Gm Ro is 78.8 dB.
 - Poles, zero and slew re-derived for the loop. The light-load output pole, gm_p / (2 pi C_L)
-  at 0.1 mA and 125 C, is the binding case. The OTA's Gm corner (21.9 to 24.9 MHz) and the
+  at 0.1 mA and 125 C, is the binding case. The OTA's Gm corner (22.3 to 27.5 MHz) and the
   divider's 40 kOhm against the input gate (near 12 MHz) add excess phase, and at 5 mA the
   loop gain above the zero flattens at beta Gm Rz, which sets the gain margin. The gate slews
   at B I_A / (Cc + C_g), and the load step is the row with least margin.

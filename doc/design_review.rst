@@ -224,15 +224,15 @@ given under "failing case".
    * - 17
      - The OTA's comments overstated B, its output current and its output resistance
      - Typical: B = 2.81, not 3; output current 21.5 uA, not 24 uA; 88.0 and 132.7 MOhm on the
-       two sides, 51.2 MOhm together. The textbook's gm ro ro reads 23 and 27 % low without
+       two sides, 51.2 MOhm together (tail units of W = 4 um). The textbook's gm ro ro reads 23 and 27 % low without
        the cascodes' body effect.
      - minor
      - ``ota``, an open-loop bench of the OTA's schematic, prints Gm, Rout, gain, the Gm corner,
        B, the output currents and the tail's headroom. Comments and
        ``doc/loop_analysis.rst`` follow it. With the tail at L = 1 um in a scratch copy,
        ``tail_headroom`` read 0.0087, 0.0295 and -0.0158 V.
-     - ``tail_headroom`` (at least 0.05 V) moved to ``ota.tail_margin_v``: 0.073 V at worst
-       (slow, -40 C).
+     - ``tail_headroom`` (at least 0.05 V) moved to ``ota.tail_margin_v``: 0.103 V at worst
+       (slow, -40 C), after the tail units were widened for the passives crossing.
    * - 18
      - The load step had 14 mV of margin at slow and 125 C
      - ``load_step`` at slow, 125 C: 136.0 mV of overshoot against 150 mV.

@@ -8,7 +8,10 @@ Cc, runs from the gate to VOUT. This is not the textbook use of the symmetric OT
 load capacitance compensates a single stage, so the poles, the zero and the slew limits are
 derived here for this loop.
 
-Every figure on this page is from the schematic, run before the core was drawn. Two benches make
+The table of the error amplifier below is from the ``ota`` bench after the tail units were
+widened to W = 8 um. The rest of the page was computed before that change and before the core
+was drawn; the change moved the lowest phase margin from 51.0 to 50.8 deg (``loop``, fast,
+0.1 mA, 125 C, extracted core). Every figure is from the schematic unless it says so. Two benches make
 them:
 
 - ``ota`` is a bench of the schematics of ``bias`` and ``ota``, with the pass device, the
@@ -42,75 +45,75 @@ its own temperature.
      - slow, -40 C
      - fast, 125 C
    * - tail current (``tail_current_ua``)
-     - 7.55 uA
-     - 5.22 uA
-     - 11.0 uA
+     - 7.66 uA
+     - 5.26 uA
+     - 11.2 uA
    * - tail VDS above VDSAT (``tail_margin_v``)
-     - 0.083 V
-     - 0.073 V
-     - 0.082 V
+     - 0.126 V
+     - 0.103 V
+     - 0.146 V
    * - mirror factor as built (``b_factor``)
      - 2.81
-     - 2.72
+     - 2.73
      - 2.88
    * - mirror VSD against diode VSD
      - 0.29 against 1.15 V
      - 0.22 against 1.27 V
      - 0.38 against 1.00 V
    * - input device gm1 (``gm_pair_us``)
-     - 61.8 uS
-     - 57.2 uS
-     - 64.6 uS
+     - 62.5 uS
+     - 57.6 uS
+     - 65.5 uS
    * - Gm at low frequency (``gm_us``)
-     - 173 uS
-     - 155 uS
-     - 184 uS
+     - 175 uS
+     - 156 uS
+     - 186 uS
    * - Gm 3 dB corner (``gm_corner_mhz``)
-     - 23.8 MHz
-     - 21.9 MHz
-     - 24.9 MHz
+     - 25.0 MHz
+     - 23.0 MHz
+     - 26.1 MHz
    * - mirror poles from gate capacitance, PMOS and NMOS
-     - 34.0, 44.9 MHz
-     - 31.1, 42.8 MHz
-     - 36.7, 44.6 MHz
+     - 34.3, 45.1 MHz
+     - 31.2, 43.0 MHz
+     - 37.1, 44.7 MHz
    * - output resistance, PMOS side (``rout_source_mohm``)
-     - 88.0 MOhm
-     - 153 MOhm
-     - 21.2 MOhm
+     - 86.3 MOhm
+     - 151 MOhm
+     - 20.5 MOhm
    * - output resistance, NMOS side (``rout_sink_mohm``)
-     - 133 MOhm
-     - 116 MOhm
-     - 95.4 MOhm
+     - 128 MOhm
+     - 114 MOhm
+     - 90.0 MOhm
    * - output resistance together (``rout_mohm``)
-     - 51.2 MOhm
-     - 65.9 MOhm
-     - 14.4 MOhm
+     - 49.8 MOhm
+     - 65.0 MOhm
+     - 13.9 MOhm
    * - gm ro ro of both sides together (``rout_textbook_mohm``)
-     - 39.8 MOhm
-     - 49.0 MOhm
-     - 13.2 MOhm
+     - 38.8 MOhm
+     - 48.2 MOhm
+     - 12.7 MOhm
    * - DC gain Gm R_o (``gain_db``)
-     - 78.9 dB
-     - 80.2 dB
-     - 68.4 dB
+     - 78.8 dB
+     - 80.1 dB
+     - 68.2 dB
    * - largest output current, source and sink (``iout_source_ua``, ``iout_sink_ua``)
-     - 21.5, 20.6 uA
-     - 14.6, 13.8 uA
-     - 30.8, 29.6 uA
+     - 21.6, 21.0 uA
+     - 14.6, 13.9 uA
+     - 31.1, 30.4 uA
 
-The mirrors are six fingers against two, but B as built is 2.72 to 2.88, not 3. Each copy
+The mirrors are six fingers against two, but B as built is 2.73 to 2.88, not 3. Each copy
 sits at a VSD of 0.22 to 0.38 V under its cascode, against 1.0 to 1.27 V across its diode, and
 at L = 2 um the channel-length modulation of that difference costs 4 to 9 %. The textbook's
 G = B gm1 then holds within 1.1 % when B is taken as built. The largest output current is
-close to B as built times the tail current, 21.5 uA at typical, not the 24 uA that B = 3 and
+close to B as built times the tail current, 21.6 uA at typical, not the 24 uA that B = 3 and
 the design's 8 uA tail would give.
 
 Each output side is a cascode, and its resistance is ro_c + ro_m + (gm_c + gmb_c) ro_c ro_m.
 The textbook's gm ro ro leaves out the cascode's body transconductance, which is 0.29 gm on
 the PMOS side and 0.33 gm on the NMOS side at typical, so it reads 23 % and 27 % low on the
-two sides (67 and 97 MOhm against 88 and 133 MOhm). The bench measures each side from a
+two sides (66 and 94 MOhm against 86 and 128 MOhm). The bench measures each side from a
 40 mV sweep of the held output, and the sum above agrees with it within 0.1 %. The PMOS side
-loses most at 125 C, where its resistance falls to 21 MOhm at the fast corner.
+loses most at 125 C, where its resistance falls to 20.5 MOhm at the fast corner.
 
 The Gm corner is lower than both mirror poles, because those count only the gate capacitance
 of each diode and its copy. The drain junctions of the large mirror and cascode devices and
