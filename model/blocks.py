@@ -1,0 +1,453 @@
+"""Block simulations that give the model its parameters"""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import numeric
+from model.numeric import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+VREF = 1.2
+VOUT = 1.8
+LIGHT = 100e-6
+HEAVY = 5e-3
+NOISE_LOAD = 1e-3
+LINE_LOW = 2.4
+LINE_HIGH = 3.6
+CORE_ALIVE_UA = 15.0
+GROUND_ALIVE_UA = 25.0
+SERVO_GAIN = 1e7
+
+# ngspice's own reltol of 1e-3 leaves VOUT loose by a millivolt, ten times the load step
+OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+ERROR_LINE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|doanalyses:|.*measure.*failed)", re.I)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left the circuit off its operating point."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    directory: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                directory=Path(os.environ["SIGNOFF_DIR"]),
+            )
+        except KeyError as error:
+            raise SimulationError(f"{error.args[0]} is not set; run this through signoff") from None
+
+
+class Simulator:
+    def __init__(self, corner):
+        self.corner = corner
+        self.directory = corner.directory
+        self.directory.mkdir(parents=True, exist_ok=True)
+        (self.directory / ".spiceinit").write_text(SPICEINIT)
+        cells = corner.netlist.read_text()
+        self.core_included = re.search(r"^\s*\.subckt\s+core\s", cells, re.I | re.M) is not None
+
+    def deck(self, title, body, mismatch=False):
+        lines = [f"* OLERA model: {title}", f".include {self.corner.header}"]
+        if mismatch:
+            lines.append(".param MC_MM_SWITCH=1")
+        lines += [OPTIONS, f".include {self.corner.netlist}"]
+        if not self.core_included:
+            lines.append(f".include {ROOT / 'cells' / 'core.spice'}")
+        return "\n".join(lines + [body.strip(), ".end", ""])
+
+    def run(self, name, title, body, required=(), mismatch=False):
+        """Run one deck in the corner's folder and return its printed values."""
+        path = self.directory / f"{name}.sp"
+        path.write_text(self.deck(title, body, mismatch))
+        print(f"model: simulating {name}", flush=True)
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=self.directory, capture_output=True, text=True
+        )
+        output = result.stdout + result.stderr
+        (self.directory / f"{name}.log").write_text(output)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+        errors = [line for line in output.splitlines() if ERROR_LINE.match(line)]
+        if errors:
+            raise SimulationError(f"{name}: {errors[0].strip()}")
+        try:
+            return numeric.parse_values(output, required)
+        except MeasurementError as error:
+            raise SimulationError(f"{name}: {error}") from None
+
+    def columns(self, name):
+        return numeric.read_columns(self.directory / name, 2)
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", *lines, ".endc"])
+
+
+# pass device
+
+def measure_pass(sim, vdd, divider_current):
+    """Gate voltage, gm and gds of the pass device at each load, VOUT held at 1.8 V.
+
+    The pass device carries the divider's current on top of the load.
+    """
+    points = {"light": (vdd, LIGHT), "heavy": (vdd, HEAVY), "noise": (vdd, NOISE_LOAD),
+              "line_low": (LINE_LOW, HEAVY), "line_high": (LINE_HIGH, HEAVY)}
+    steps = []
+    for key, (vin, load) in points.items():
+        steps += [
+            f"alter vin dc = {vin}",
+            f"dc vg 0 {vin} 2m",
+            "let id = i(vo)",
+            f"wrdata pass_{key}_gate.txt id",
+        ]
+    body = f"""
+vin vin 0 {vdd}
+vg gate 0 {vdd}
+vo vout 0 {VOUT}
+xdut vin gate vout pass
+{control(steps)}
+"""
+    sim.run("pass_sweep", "pass device, gate swept at VOUT 1.8 V", body)
+    result = {"divider_current": divider_current}
+    gates = {}
+    for key, (vin, load) in points.items():
+        table = sim.columns(f"pass_{key}_gate.txt")
+        current = load + divider_current
+        gates[key] = numeric.crossing(table[:, 0], table[:, 1], current)
+
+    # refine gm and gds around each gate voltage
+    steps = []
+    for key, (vin, load) in points.items():
+        gate = gates[key]
+        steps += [
+            f"alter vin dc = {vin}",
+            f"alter vo dc = {VOUT}",
+            f"dc vg {gate - 0.005:.6f} {gate + 0.005:.6f} 0.5m",
+            "let id = i(vo)",
+            f"wrdata pass_{key}_gm.txt id",
+            f"alter vg dc = {gate:.6f}",
+            f"dc vo {VOUT - 0.01} {VOUT + 0.01} 1m",
+            "let id = i(vo)",
+            f"wrdata pass_{key}_gds.txt id",
+        ]
+    body = f"""
+vin vin 0 {vdd}
+vg gate 0 {gates['light']:.6f}
+vo vout 0 {VOUT}
+xdut vin gate vout pass
+{control(steps)}
+"""
+    sim.run("pass_small_signal", "pass device, gm and gds at each load", body)
+    for key, (vin, load) in points.items():
+        gm_curve = sim.columns(f"pass_{key}_gm.txt")
+        gds_curve = sim.columns(f"pass_{key}_gds.txt")
+        gate = numeric.crossing(gm_curve[:, 0], gm_curve[:, 1], load + divider_current)
+        gm = -numeric.slope_at(gm_curve[:, 0], gm_curve[:, 1], gate, 0.0011)
+        gds = -numeric.slope_at(gds_curve[:, 0], gds_curve[:, 1], VOUT, 0.0051)
+        if gm <= 0 or gds <= 0:
+            raise MeasurementError(f"pass device at {key}: gm {gm:g} S, gds {gds:g} S")
+        result[key] = {"vin": vin, "load": load, "gate": gate, "gm": gm, "gds": gds}
+    return result
+
+
+# divider
+
+def measure_divider(sim):
+    """Ratio, resistance and thermal noise of the divider with VOUT held at 1.8 V."""
+    body = f"""
+vo vout 0 dc {VOUT} ac 1
+xdut vout vfb 0 divider
+{control([
+    "op",
+    "let ratio = v(vfb)/v(vout)",
+    "let r_total = -v(vout)/i(vo)",
+    "print ratio r_total",
+    "noise v(vfb) vo dec 20 10 100k",
+    "setplot previous",
+    "wrdata divider_noise.txt onoise_spectrum",
+])}
+"""
+    values = sim.run("divider", "divider, ratio and noise at VFB", body, ["ratio", "r_total"])
+    noise = sim.columns("divider_noise.txt")
+    return {"beta": values["ratio"], "r_total": values["r_total"],
+            "frequency": noise[:, 0], "density": noise[:, 1] ** 2}
+
+
+# OTA at the core's ports
+
+def core_fixture(vdd, gate, vfb=VREF, gate_resistance="1m"):
+    return f"""
+vin vin 0 {vdd}
+ren vin en 10k
+vref vrefsrc 0 dc {VREF} ac 1
+rref vrefsrc vref 10k
+vfb vfb 0 dc {vfb:.7f} ac 1
+vg held 0 {gate:.6f}
+rgate gate held {gate_resistance}
+xcore vin 0 en vref vfb gate core
+"""
+
+
+def alive_check(tag):
+    return [
+        f"let core_ua_{tag} = 1e6*(-i(vin))",
+        f"let ready_v_{tag} = v(xcore.ready)",
+        f"print core_ua_{tag} ready_v_{tag}",
+    ]
+
+
+def check_alive(values, tag, vin):
+    current = values[f"core_ua_{tag}"]
+    ready = values[f"ready_v_{tag}"]
+    if current < CORE_ALIVE_UA or ready < 0.5 * vin:
+        raise SimulationError(
+            f"core at {tag}: supply current {current:.1f} uA, ready {ready:.2f} V; the bias is not alive"
+        )
+    return current
+
+
+def measure_ota(sim, vdd, pass_device):
+    """Offset, Gm and Rout of the OTA through the core's ports at each gate voltage."""
+    vsg_heavy = pass_device["heavy"]["vin"] - pass_device["heavy"]["gate"]
+    conditions = {
+        "light": (vdd, pass_device["light"]["gate"]),
+        "heavy": (vdd, pass_device["heavy"]["gate"]),
+        "noise": (vdd, pass_device["noise"]["gate"]),
+        "supply_low": (LINE_LOW, LINE_LOW - vsg_heavy),
+        "supply_high": (LINE_HIGH, LINE_HIGH - vsg_heavy),
+    }
+
+    # servo each offset close, with VFB driven from the gate current
+    steps = []
+    for tag, (vin, gate) in conditions.items():
+        steps += [f"alter vin dc = {vin}", f"alter vg dc = {gate:.6f}", "op", *alive_check(tag),
+                  f"let servo_vfb_{tag} = v(vfb)", f"print servo_vfb_{tag}"]
+    body = core_fixture(vdd, conditions["light"][1]).replace(
+        f"vfb vfb 0 dc {VREF:.7f} ac 1", f"bservo vfb 0 v = {VREF} - {SERVO_GAIN:g}*i(vg)"
+    ) + control(steps)
+    required = [f"core_ua_{tag}" for tag in conditions] + [f"ready_v_{tag}" for tag in conditions]
+    values = sim.run("ota_servo", "OTA at the core's ports, offset by servo", body,
+                     required + [f"servo_vfb_{tag}" for tag in conditions])
+    coarse = {}
+    for tag, (vin, gate) in conditions.items():
+        check_alive(values, tag, vin)
+        coarse[tag] = values[f"servo_vfb_{tag}"]
+
+    # fine sweep, then the held gate swept for Rout
+    steps = []
+    for tag, (vin, gate) in conditions.items():
+        center = coarse[tag]
+        steps += [f"alter vin dc = {vin}", f"alter vg dc = {gate:.6f}", f"alter vfb dc = {center:.7f}",
+                  "op", *alive_check(tag),
+                  f"dc vfb {center - 0.0003:.7f} {center + 0.0003:.7f} 30u", "let ig = i(vg)",
+                  f"wrdata ota_{tag}_fine.txt ig",
+                  f"dc vg {gate - 0.02:.6f} {gate + 0.02:.6f} 10m", "let ig = i(vg)",
+                  f"wrdata ota_{tag}_rout.txt ig"]
+    body = core_fixture(vdd, conditions["light"][1]) + control(steps)
+    values = sim.run("ota_fine", "OTA at the core's ports, offset, Gm and Rout", body, required)
+    result = {}
+    for tag, (vin, gate) in conditions.items():
+        supply = check_alive(values, tag, vin)
+        fine = sim.columns(f"ota_{tag}_fine.txt")
+        held = sim.columns(f"ota_{tag}_rout.txt")
+        vfb0 = numeric.crossing(fine[:, 0], fine[:, 1])
+        gm = numeric.slope_at(fine[:, 0], fine[:, 1], vfb0, 0.0002)
+        rout = -1.0 / numeric.slope(held[:, 0], held[:, 1])
+        if gm <= 0 or rout <= 0:
+            raise MeasurementError(f"OTA at {tag}: Gm {gm:g} S, Rout {rout:g} Ohm")
+        result[tag] = {"vin": vin, "gate": gate, "vos": vfb0 - VREF, "gm": gm, "rout": rout,
+                       "supply_ua": supply}
+    return result
+
+
+def measure_core_noise(sim, vdd, ota):
+    """Input-referred noise of the core at VFB, and the soft-start's own at REFSS."""
+    point = ota["noise"]
+    # Load the gate through 1 MOhm, whose noise is below 1 nV/rtHz at the input, so that
+    # v(gate) can carry the output noise while the offset holds the gate current at zero.
+    body = core_fixture(vdd, point["gate"], VREF + point["vos"], "1meg")
+    steps = [
+        "op", *alive_check("noise"),
+        "noise v(gate) vfb dec 20 10 100k",
+        "setplot previous",
+        "wrdata core_noise.txt inoise_spectrum",
+        "noise v(xcore.refss) vref dec 20 10 100k",
+        "setplot previous",
+        "wrdata softstart_noise.txt onoise_spectrum",
+        "alter rref = 1m",
+        "noise v(xcore.refss) vref dec 20 10 100k",
+        "setplot previous",
+        "wrdata rss_noise.txt onoise_spectrum",
+    ]
+    values = sim.run("core_noise", "core noise at 1 mA gate voltage", body + control(steps),
+                     ["core_ua_noise", "ready_v_noise"])
+    check_alive(values, "noise", vdd)
+    core = sim.columns("core_noise.txt")
+    refss = sim.columns("softstart_noise.txt")
+    rss = sim.columns("rss_noise.txt")
+    frequency = core[:, 0]
+    for table in (refss, rss):
+        if table.shape != core.shape or not np.allclose(table[:, 0], frequency):
+            raise MeasurementError("noise runs on different frequency grids")
+    core_density = core[:, 1] ** 2
+    refss_density = refss[:, 1] ** 2
+    ota_density = core_density - refss_density
+    if np.any(ota_density < -1e-3 * core_density):
+        raise MeasurementError("the REFSS noise exceeds the core's input-referred noise")
+
+    # split REFSS noise by resistance: Rss and the 10 kOhm source sit in series, so their
+    # noise has one transfer to REFSS, and the lowest frequency gives their ratio.
+    rss_share = rss[0, 1] ** 2 / refss_density[0]
+    if not 0.0 < rss_share <= 1.0 + 1e-6:
+        raise MeasurementError(f"soft-start share of the REFSS noise is {rss_share:g}")
+    return {
+        "frequency": frequency,
+        "core": core_density,
+        "ota": np.clip(ota_density, 0.0, None),
+        "softstart": rss_share * refss_density,
+        "reference": (1.0 - rss_share) * refss_density,
+    }
+
+
+# mismatch spread
+
+def measure_spread(sim, vdd, gate, copies):
+    """Offset of copies of the core and ratio of copies of the divider, with mismatch on.
+
+    Each core has its own servo, which sets VFB where its gate current is zero, so one
+    operating point gives every offset.
+    """
+    lines = []
+    for index in range(copies):
+        lines += [
+            f"vin{index} vin{index} 0 {vdd}",
+            f"ren{index} vin{index} en{index} 10k",
+            f"rref{index} vrefsrc vref{index} 10k",
+            f"vg{index} gate{index} 0 {gate:.6f}",
+            f"bservo{index} vfb{index} 0 v = {VREF} - {SERVO_GAIN:g}*i(vg{index})",
+            f"xcore{index} vin{index} 0 en{index} vref{index} vfb{index} gate{index} core",
+            f"xdiv{index} vout vfb_div{index} 0 divider",
+        ]
+    steps = ["op"]
+    for index in range(copies):
+        steps += [f"let core_ua_{index} = 1e6*(-i(vin{index}))",
+                  f"let ready_v_{index} = v(xcore{index}.ready)",
+                  f"let vfb_{index} = v(vfb{index})",
+                  f"let gate_na_{index} = 1e9*i(vg{index})",
+                  f"let ratio_{index} = v(vfb_div{index})/v(vout)",
+                  f"print core_ua_{index} ready_v_{index} vfb_{index} gate_na_{index} ratio_{index}"]
+    body = f"""
+vref vrefsrc 0 {VREF}
+vo vout 0 {VOUT}
+{chr(10).join(lines)}
+{control(steps)}
+"""
+    names = ("core_ua", "ready_v", "vfb", "gate_na", "ratio")
+    required = [f"{name}_{index}" for index in range(copies) for name in names]
+    values = sim.run("spread", f"{copies} cores and dividers with mismatch", body, required, mismatch=True)
+    offsets, ratios = [], []
+    for index in range(copies):
+        check_alive(values, str(index), vdd)
+        offset = values[f"vfb_{index}"] - VREF
+        # the servo leaves a residual current of offset / (gain Rout); anything more is a rail
+        if abs(values[f"gate_na_{index}"]) > 1.0:
+            raise MeasurementError(f"core copy {index}: servo left {values[f'gate_na_{index}']:.2f} nA")
+        offsets.append(offset)
+        ratios.append(values[f"ratio_{index}"])
+    return {"offsets": np.array(offsets), "ratios": np.array(ratios)}
+
+
+# whole regulator
+
+def measure_regulator(sim, vdd):
+    """Transistor figures of the regulator assembled from core, pass, comp and divider."""
+    body = f"""
+vin vin 0 {vdd}
+ren vin en 10k
+vref vrefsrc 0 dc {VREF} ac 1
+rref vrefsrc vref 10k
+xcore vin 0 en vref vfb gate core
+xpass vin gate vout pass
+xcomp gate vout 0 comp
+xdiv vout vfb 0 divider
+cwg gate 0 10f
+cwf vfb 0 10f
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+vload ctl 0 {LIGHT}
+vsense vout vl 0
+bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
+{control([
+    "op",
+    "let ground_ua = 1e6*(-i(vin) - i(vsense))",
+    "let refss_error_mv = 1e3*(v(xcore.refss) - v(vref))",
+    "let vout_op_v = v(vout)",
+    "print ground_ua refss_error_mv vout_op_v",
+    f"dc vload {LIGHT} {HEAVY} {HEAVY - LIGHT}",
+    "let ground = 1e6*(-i(vin) - i(vsense))",
+    "let vout_light_v = v(vout)[0]",
+    "let vout_heavy_v = v(vout)[1]",
+    "let ground_load_min_ua = vecmin(ground)",
+    "print vout_light_v vout_heavy_v ground_load_min_ua",
+    f"alter vload dc = {HEAVY}",
+    f"dc vin {LINE_LOW} {LINE_HIGH} 0.05",
+    "let ground = 1e6*(-i(vin) - i(vsense))",
+    "let ground_line_min_ua = vecmin(ground)",
+    "let vout_line = v(vout)",
+    "print ground_line_min_ua",
+    "wrdata regulator_line.txt vout_line",
+    f"alter vin dc = {vdd}",
+    f"alter vload dc = {NOISE_LOAD}",
+    "op",
+    "let ground_noise_ua = 1e6*(-i(vin) - i(vsense))",
+    "let refss_noise_mv = 1e3*(v(xcore.refss) - v(vref))",
+    "let vout_noise_v = v(vout)",
+    "print ground_noise_ua refss_noise_mv vout_noise_v",
+    "noise v(vout) vref dec 20 10 100k",
+    "setplot previous",
+    "wrdata regulator_noise.txt onoise_spectrum",
+])}
+"""
+    required = ["ground_ua", "refss_error_mv", "vout_op_v", "vout_light_v", "vout_heavy_v",
+                "ground_load_min_ua", "ground_line_min_ua", "ground_noise_ua", "refss_noise_mv",
+                "vout_noise_v"]
+    values = sim.run("regulator", "regulator transistors at 0.1, 1 and 5 mA", body, required)
+    for name in ("ground_ua", "ground_load_min_ua", "ground_line_min_ua", "ground_noise_ua"):
+        if values[name] < GROUND_ALIVE_UA:
+            raise SimulationError(f"regulator: {name} = {values[name]:.1f} uA, the bias is not alive")
+    for name in ("vout_op_v", "vout_noise_v"):
+        if abs(values[name] - VOUT) > 0.036:
+            raise SimulationError(f"regulator: {name} = {values[name]:.4f} V, off regulation")
+    for name in ("refss_error_mv", "refss_noise_mv"):
+        if abs(values[name]) > 1.0:
+            raise SimulationError(f"regulator: {name} = {values[name]:.3f} mV, REFSS not settled")
+    line = sim.columns("regulator_line.txt")
+    noise = sim.columns("regulator_noise.txt")
+    return {
+        "vout_light": values["vout_light_v"],
+        "vout_heavy": values["vout_heavy_v"],
+        "ground_ua": values["ground_ua"],
+        "line_vin": line[:, 0],
+        "line_vout": line[:, 1],
+        "noise_frequency": noise[:, 0],
+        "noise_density": noise[:, 1] ** 2,
+    }
