@@ -7,7 +7,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim test check modes crossings plots clean
+.PHONY: all tables sim test check modes crossings model-records plots clean
 
 all: sim
 
@@ -57,6 +57,20 @@ crossings:
 	  $(CROSS) startup --at iload=100u,5m --at refrise=0,1 || echo "crossings: a run failed"; \
 	  $(CROSS) dropout --at vdd=2.1 || echo "crossings: a run failed"; \
 	} 2>&1 | tee doc/crossings.txt
+
+# model at every corner beside the regulation samples, recorded with its failures
+MODEL_RUNS := build/model-records
+MODEL_JOBS ?= 2
+model-records: $(VENV)/installed
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	{ for corner in typical slow fast; do \
+		$(SIGNOFF) sim signoff/olera.toml model --corner $$corner --out $(MODEL_RUNS)/model-$$corner \
+			|| echo "model-records: model at $$corner failed"; \
+	  done; \
+	  $(SIGNOFF) sim signoff/olera.toml regulation --corner typical,slow,fast -j $(MODEL_JOBS) \
+		--out $(MODEL_RUNS)/regulation || echo "model-records: regulation failed"; \
+	} 2>&1 | tee $(MODEL_RUNS)/signoff.log
+	$(PYTHON) model/records.py $(MODEL_RUNS) doc/model_runs.txt
 
 # datasheet plots
 plots: $(VENV)/installed

@@ -136,6 +136,8 @@ def compare(corner, sim, model):
     figure("agreement_ratio", ratio)
     return {"transistor_step": step, "transistor_line": line, "transistor_line_spread": line_spread,
             "transistor_noise": noise, "transistor_vout": regulator["vout_light"],
+            "transistor_frequency": regulator["noise_frequency"].tolist(),
+            "transistor_density": regulator["noise_density"].tolist(),
             "agreement_ratio": ratio}
 
 

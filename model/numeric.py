@@ -10,8 +10,7 @@ class MeasurementError(ValueError):
     """Simulator output that cannot give the figure asked for."""
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.()#\[\]]*)\s*=\s*({NUMBER})\s*$")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()#\[\]]*)\s*=\s*(\S+)\s*$")
 
 
 def parse_values(text, required=()):
@@ -20,7 +19,11 @@ def parse_values(text, required=()):
     for line in text.splitlines():
         match = VALUE_LINE.match(line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
+            name, token = match.group(1).lower(), match.group(2)
+            try:
+                values[name] = float(token)
+            except ValueError:
+                raise MeasurementError(f"{name} = {token} is not a number") from None
     missing = [name for name in required if name.lower() not in values]
     if missing:
         raise MeasurementError(f"missing from the output: {', '.join(missing)}")

@@ -1,0 +1,292 @@
+"""Tests of the model's measurement code and equations"""
+
+import math
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, equations, numeric  # noqa: E402
+from model.numeric import MeasurementError  # noqa: E402
+
+FREQUENCY = np.logspace(1, 5, 81)
+
+
+# zero and level crossings
+
+@pytest.mark.parametrize("root", [1.2013, 1.19937])
+def test_crossing_of_rising_line(root):
+    x = np.arange(1.14, 1.26, 0.001)
+    assert numeric.crossing(x, 173e-6 * (x - root)) == pytest.approx(root, abs=1e-9)
+
+
+def test_crossing_of_falling_line():
+    x = np.linspace(0.0, 3.3, 331)
+    y = 5e-3 - 2e-3 * x
+    assert numeric.crossing(x, y) == pytest.approx(2.5, abs=1e-9)
+
+
+def test_crossing_of_level_on_exponential():
+    gate = np.arange(1.8, 2.6, 0.002)
+    current = 1e-2 * np.exp(-(gate - 1.8) / 0.06)
+    expected = 1.8 - 0.06 * math.log(110e-6 / 1e-2)
+    assert numeric.crossing(gate, current, 110e-6) == pytest.approx(expected, abs=2e-5)
+
+
+def test_crossing_takes_the_first_of_two():
+    x = np.linspace(0, 4, 401)
+    y = (x - 1.0) * (x - 3.0)
+    assert numeric.crossing(x, y) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_crossing_on_a_grid_point():
+    assert numeric.crossing([0.0, 1.0, 2.0], [-1.0, 0.0, 1.0]) == 1.0
+
+
+def test_crossing_from_wrdata_file():
+    table = numeric.read_columns(CASES / "model_wrdata_line.txt", 2)
+    assert table.shape == (9, 2)
+    assert numeric.crossing(table[:, 0], table[:, 1]) == pytest.approx(1.2013, abs=1e-9)
+    assert numeric.slope(table[:, 0], table[:, 1]) == pytest.approx(173e-6, rel=1e-9)
+
+
+def test_crossing_never_reached_raises():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError):
+        numeric.crossing(x, x + 0.5)
+
+
+def test_crossing_rejects_bad_curves():
+    with pytest.raises(MeasurementError):
+        numeric.crossing([1.0], [0.0])
+    with pytest.raises(MeasurementError):
+        numeric.crossing([0.0, 1.0, 2.0], [-1.0, 1.0])
+    with pytest.raises(MeasurementError):
+        numeric.crossing([0.0, 1.0, 2.0], [-1.0, float("nan"), 1.0])
+
+
+# slopes
+
+def test_slope_of_known_lines():
+    x = np.linspace(-0.02, 0.02, 5)
+    assert numeric.slope(x, 2.5 - x / 51e6) == pytest.approx(-1 / 51e6, rel=1e-9)
+    assert numeric.slope(x[::-1], 3.0 * x[::-1] + 1.0) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_slope_at_uses_only_the_window():
+    x = np.linspace(0.0, 2.0, 201)
+    y = np.where(x < 1.0, 2.0 * x, 2.0 + 5.0 * (x - 1.0))
+    assert numeric.slope_at(x, y, 0.5, 0.1) == pytest.approx(2.0, rel=1e-9)
+    assert numeric.slope_at(x, y, 1.5, 0.1) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_slope_needs_spread_in_x():
+    with pytest.raises(MeasurementError):
+        numeric.slope([1.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        numeric.slope_at([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 5.0, 0.5)
+
+
+# noise integrals
+
+def test_flat_density_integral():
+    density = np.full_like(FREQUENCY, (25.7e-9) ** 2)
+    expected = (25.7e-9) ** 2 * (1e5 - 10)
+    assert numeric.integrate_density(FREQUENCY, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_one_over_f_density_integral():
+    corner = 1e-12
+    density = corner * 10 / FREQUENCY
+    expected = corner * 10 * math.log(1e4)
+    assert numeric.integrate_density(FREQUENCY, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flat_plus_one_over_f_on_a_coarse_grid():
+    frequency = np.logspace(1, 5, 9)
+    white, flicker = 4e-16, 2e-13
+    density = white + flicker / frequency
+    expected = white * (1e5 - 10) + flicker * math.log(1e4)
+    assert numeric.integrate_density(frequency, density) == pytest.approx(expected, rel=0.02)
+    assert numeric.rms(frequency, density) == pytest.approx(math.sqrt(expected), rel=0.01)
+
+
+def test_noise_integral_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        numeric.integrate_density(FREQUENCY[::-1], np.ones_like(FREQUENCY))
+    with pytest.raises(MeasurementError):
+        numeric.integrate_density(FREQUENCY, -np.ones_like(FREQUENCY))
+    with pytest.raises(MeasurementError):
+        numeric.integrate_density(np.linspace(0, 10, 5), np.ones(5))
+
+
+# worst of several
+
+@pytest.mark.parametrize("values", [[0.012, -0.031, 0.020], [-0.031, 0.020, 0.012]])
+def test_worst_picks_farthest_from_zero(values):
+    assert numeric.worst(values) == -0.031
+
+
+@pytest.mark.parametrize("values", [[1.7892, 1.8076], [1.8076, 1.7892]])
+def test_worst_picks_farthest_from_target(values):
+    assert numeric.worst(values, 1.8) == 1.7892
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(MeasurementError):
+        numeric.worst([])
+    with pytest.raises(MeasurementError):
+        numeric.worst([1.0, float("nan")])
+
+
+# ngspice output
+
+def test_parse_values_of_a_run():
+    text = (CASES / "model_ngspice_values.log").read_text()
+    values = numeric.parse_values(text, ["ground_ua", "vout_light_v", "vout_heavy_v"])
+    assert values["ground_ua"] == pytest.approx(49.96268)
+    assert values["refss_error_mv"] == pytest.approx(-3.0368e-4)
+    assert values["vout_heavy_v"] - values["vout_light_v"] == pytest.approx(-49e-6, abs=1e-9)
+    assert values["v(xcore.ready)"] == pytest.approx(3.2999997511)
+    assert "reference" not in values
+
+
+def test_parse_values_missing_name_raises():
+    text = (CASES / "model_ngspice_truncated.log").read_text()
+    with pytest.raises(MeasurementError, match="vout_light_v"):
+        numeric.parse_values(text, ["ground_ua", "vout_light_v"])
+
+
+def test_parse_values_nan_raises():
+    text = (CASES / "model_ngspice_nan.log").read_text()
+    with pytest.raises(MeasurementError):
+        numeric.parse_values(text)
+
+
+@pytest.mark.parametrize("name", ["model_wrdata_short_row.txt", "model_wrdata_text.txt",
+                                  "model_wrdata_empty.txt"])
+def test_garbled_wrdata_raises(name):
+    with pytest.raises(MeasurementError):
+        numeric.read_columns(CASES / name, 2)
+
+
+def test_missing_wrdata_raises():
+    with pytest.raises(OSError):
+        numeric.read_columns(CASES / "model_no_such_file.txt", 2)
+
+
+# equations
+
+def test_vout_from_offset_and_ratio():
+    assert equations.vout(1.2, 1e-3, 2 / 3) == pytest.approx(1.8015, rel=1e-12)
+    assert equations.vout(1.2, -1e-3, 0.6) == pytest.approx(1.998333333, rel=1e-9)
+
+
+def test_load_step_sign_and_size():
+    dvos = equations.offset_step(-0.318, equations.ota_gain(173e-6, 56e6))
+    assert dvos == pytest.approx(-0.318 / 9688, rel=1e-9)
+    assert equations.load_step(dvos, 2 / 3) == pytest.approx(-49.2e-6, rel=0.01)
+
+
+def test_line_regulation_terms():
+    assert equations.line_regulation(0.0, 1.0, 1e4, 2 / 3) == 0.0
+    assert equations.line_regulation(86e-6, 1.0, 1e4, 2 / 3) == pytest.approx(129e-6, rel=1e-9)
+    assert equations.line_regulation(0.0, 1.05, 1e4, 0.5) == pytest.approx(10e-6, rel=1e-9)
+    assert equations.gate_tracking(31e-3, 1.04e-3) == pytest.approx(1.03355, rel=1e-4)
+
+
+def test_sigma_adds_in_quadrature():
+    assert equations.sigma_vout(3e-3, 0.0, 0.75, 1.8) == pytest.approx(4e-3)
+    assert equations.sigma_vout(0.0, 1e-3, 0.6, 1.8) == pytest.approx(3e-3)
+    assert equations.sigma_vout(3e-3, 1e-3, 0.6, 1.8) == pytest.approx(math.hypot(5e-3, 3e-3))
+
+
+def test_output_noise_scales_by_one_over_beta():
+    density = np.full_like(FREQUENCY, 1e-16)
+    expected = math.sqrt(1e-16 * (1e5 - 10)) * 1.5
+    assert equations.output_noise(FREQUENCY, [density], 2 / 3) == pytest.approx(expected, rel=1e-9)
+    both = equations.output_noise(FREQUENCY, [density, 3 * density], 2 / 3)
+    assert both == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_agreement_ratio_floor_and_fraction():
+    assert equations.agreement_ratio(-48e-6, -49e-6) == pytest.approx(1e-6 / 0.3e-3)
+    assert equations.agreement_ratio(-1.0e-3, -2.0e-3) == pytest.approx(2.0)
+    assert equations.agreement_ratio(-2.0e-3, -1.0e-3) == pytest.approx(1e-3 / 0.3e-3)
+    assert equations.agreement_ratio(49e-6, -49e-6) == pytest.approx(98e-6 / 0.3e-3)
+
+
+def test_rejection_of_line_spread():
+    assert equations.rejection_db(1.2, 1.2e-3) == pytest.approx(60.0)
+    assert equations.rejection_db(1.2, -1.2e-4) == pytest.approx(80.0)
+
+
+# simulator harness
+
+def corner(tmp_path, netlist_text):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return blocks.Corner("typical", 3.3, 27, header, netlist, tmp_path / "run")
+
+
+def test_deck_adds_core_only_when_missing(tmp_path):
+    schematic = blocks.Simulator(corner(tmp_path, ".subckt ota VIN VSS inp inn out\n.ends\n"))
+    assert "cells/core.spice" in schematic.deck("t", "r1 a 0 1k")
+    flat = blocks.Simulator(corner(tmp_path, ".SUBCKT core VIN VSS EN VREF VFB GATE\n.ends\n"))
+    deck = flat.deck("t", "r1 a 0 1k", mismatch=True)
+    assert "cells/core.spice" not in deck
+    assert deck.splitlines()[0].startswith("* ")
+    assert ".param MC_MM_SWITCH=1" in deck
+
+
+def test_environment_must_come_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(blocks.SimulationError):
+        blocks.Corner.from_environment()
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, code=0):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'EOF'\n{output}\nEOF\nexit {code}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_run_returns_values(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "ground_ua = 4.99e+01")
+    sim = blocks.Simulator(corner(tmp_path, "* cells\n"))
+    assert sim.run("probe", "probe", "r1 a 0 1k", ["ground_ua"]) == {"ground_ua": 49.9}
+
+
+@pytest.mark.parametrize("output, code", [
+    ("ground_ua = 4.99e+01", 1),
+    ("Error: measure  vfb0  when(WHEN) : out of interval\nground_ua = 4.99e+01", 0),
+    ("doAnalyses: Too many iterations without convergence\nground_ua = 4.99e+01", 0),
+    ("ground_min_ua = 4.99e+01", 0),
+])
+def test_run_fails_on_a_failed_simulation(tmp_path, monkeypatch, output, code):
+    fake_ngspice(tmp_path, monkeypatch, output, code)
+    sim = blocks.Simulator(corner(tmp_path, "* cells\n"))
+    with pytest.raises(blocks.SimulationError):
+        sim.run("probe", "probe", "r1 a 0 1k", ["ground_ua"])
+
+
+@pytest.mark.parametrize("current, ready", [(0.4, 3.3), (39.9, 0.0)])
+def test_dead_core_raises(current, ready):
+    with pytest.raises(blocks.SimulationError):
+        blocks.check_alive({"core_ua_x": current, "ready_v_x": ready}, "x", 3.3)
+
+
+def test_live_core_passes():
+    assert blocks.check_alive({"core_ua_x": 39.9, "ready_v_x": 3.3}, "x", 3.3) == 39.9
