@@ -187,3 +187,47 @@ Fix: the ``ota`` bench measures the OTA open-loop on its schematic. At typical i
 2.81, 21.5 uA of output current, 88 and 133 MOhm for the two sides and 51 MOhm together,
 where gm ro ro gives 67 and 97 MOhm. The comments and ``doc/loop_analysis.rst`` now use these
 figures, and the ``tail_headroom`` row reads ``tail_margin_v`` from this bench.
+
+Model spread run that never finished
+------------------------------------
+
+The first ``model`` bench took the OTA's offset spread from 30 copies of the core, each with
+its own bias and gate source, in one deck with a shared VFB swept over 120 mV in 0.5 mV
+steps. At typical the run had not finished after 20 minutes and was stopped.
+
+Cause: every one of the 241 sweep points solved all 30 cores, about 4000 devices, with
+reltol = 1e-5. Most of that work went into copies far from their own zero crossing.
+
+Fix: each copy now has its own servo that sets its VFB from its GATE current, so one
+operating point gives all 30 offsets. The spread deck takes about 20 s, and the whole bench
+runs in 30 to 60 s a corner. The same change was made for the offsets at each gate voltage,
+which are then refined by a sweep of 0.6 mV around the servo's value.
+
+Reference noise below zero above 70 kHz
+---------------------------------------
+
+The model split the noise at REFSS into the soft-start resistor and the bench's 10 kOhm
+reference resistor by running ``.noise`` twice, once with the reference resistor set to
+1 mOhm, and subtracting. The reference share came out negative above about 70 kHz at
+typical.
+
+Cause: removing the 10 kOhm resistor also moved the pole of Rss and Css from 72 kHz to
+about 80 kHz, so the second run was filtered less than the first at high frequency.
+
+Fix: Rss and the reference resistor are in series and share one transfer to REFSS, so the
+model splits the REFSS density by their ratio, which it reads from the two runs at 10 Hz.
+The parts then add up to the REFSS density at every frequency (``model`` bench, typical:
+soft-start 15.9 uVrms, reference 5.0 uVrms at VOUT).
+
+Noise vectors missing from the model's regulator deck
+-----------------------------------------------------
+
+The regulator deck of the ``model`` bench stopped with "no data saved for Noise analysis",
+and on the next try could not find its spectrum under the plot name ``noise1``.
+
+Cause: a ``save`` line for the DC figures also limited what ``.noise`` could keep, and
+ngspice numbers noise plots across the whole run, so the name of the spectrum depends on
+the analyses before it.
+
+Fix: the deck saves everything, and each spectrum is read with ``setplot previous`` right
+after its ``noise`` line, which is the spectral density plot whatever its number.

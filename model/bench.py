@@ -34,8 +34,9 @@ def build(corner, sim):
     """Measure every block at the corner and evaluate the model's equations."""
     divider = blocks.measure_divider(sim)
     beta = divider["beta"]
-    divider_current = blocks.VOUT / divider["r_total"]
-    pass_device = blocks.measure_pass(sim, corner.vdd, divider_current)
+    vout_divided = blocks.VREF / beta
+    divider_current = vout_divided / divider["r_total"]
+    pass_device = blocks.measure_pass(sim, corner.vdd, divider_current, vout_divided)
     ota = blocks.measure_ota(sim, corner.vdd, pass_device)
     noise = blocks.measure_core_noise(sim, corner.vdd, ota)
     spread = blocks.measure_spread(sim, corner.vdd, pass_device["noise"]["gate"], COPIES)
@@ -89,7 +90,7 @@ def build(corner, sim):
 
 def compare(corner, sim, model):
     """Simulate the regulator's transistors and print them beside the model."""
-    regulator = blocks.measure_regulator(sim, corner.vdd)
+    regulator = blocks.measure_regulator(sim, corner.vdd, model["vout"])
     step = regulator["vout_heavy"] - regulator["vout_light"]
     vin, vout_line = regulator["line_vin"], regulator["line_vout"]
     line = (vout_line[-1] - vout_line[0]) / (vin[-1] - vin[0])
@@ -132,6 +133,20 @@ def compare(corner, sim, model):
     figure("model_noise_uvrms", 1e6 * model["noise_total"])
     figure("noise_uvrms", 1e6 * noise)
     figure("ground_current_ua", regulator["ground_ua"])
+
+    # explain the differences
+    gain_change = 100 * (model["gain_heavy"] / model["gain_light"] - 1)
+    note(f"load step: model {1e6 * (model['step'] - step):+.2f} uV from the transistors; the offset is "
+         f"read at each load's gate voltage, while Gm Rout alone misses by "
+         f"{1e6 * (model['step_linear'] - step):+.2f} uV because the gain moves {gain_change:+.0f} % over the "
+         f"gate swing")
+    note(f"line: model {100 * (model['line'] / line - 1):+.1f} % from the transistors; the supply term is "
+         f"taken at the 5 mA VSG of VIN {corner.vdd:g} V and the gate term with the gain there, while "
+         f"the pass device's VSG and the OTA's gain change along the VIN sweep")
+    note(f"noise: model {100 * (model['noise_total'] / noise - 1):+.2f} % from .noise; the model takes "
+         f"the closed-loop gain as 1/beta up to 100 kHz and leaves out the pass device's own noise")
+    note("sigma: from copies of the core and divider at this corner's temperature; the regulation "
+         "samples are other draws at -40 and 125 C, and 30 draws fix a sigma to about 13 %")
     ratio = equations.agreement_ratio(model["step"], step)
     figure("agreement_ratio", ratio)
     return {"transistor_step": step, "transistor_line": line, "transistor_line_spread": line_spread,

@@ -105,8 +105,8 @@ def control(lines):
 
 # pass device
 
-def measure_pass(sim, vdd, divider_current):
-    """Gate voltage, gm and gds of the pass device at each load, VOUT held at 1.8 V.
+def measure_pass(sim, vdd, divider_current, vout=VOUT):
+    """Gate voltage, gm and gds of the pass device at each load, VOUT held where the divider sets it.
 
     The pass device carries the divider's current on top of the load.
     """
@@ -123,11 +123,11 @@ def measure_pass(sim, vdd, divider_current):
     body = f"""
 vin vin 0 {vdd}
 vg gate 0 {vdd}
-vo vout 0 {VOUT}
+vo vout 0 {vout:.6f}
 xdut vin gate vout pass
 {control(steps)}
 """
-    sim.run("pass_sweep", "pass device, gate swept at VOUT 1.8 V", body)
+    sim.run("pass_sweep", "pass device, gate swept at the divider's VOUT", body)
     result = {"divider_current": divider_current}
     gates = {}
     for key, (vin, load) in points.items():
@@ -141,19 +141,19 @@ xdut vin gate vout pass
         gate = gates[key]
         steps += [
             f"alter vin dc = {vin}",
-            f"alter vo dc = {VOUT}",
+            f"alter vo dc = {vout:.6f}",
             f"dc vg {gate - 0.005:.6f} {gate + 0.005:.6f} 0.5m",
             "let id = i(vo)",
             f"wrdata pass_{key}_gm.txt id",
             f"alter vg dc = {gate:.6f}",
-            f"dc vo {VOUT - 0.01} {VOUT + 0.01} 1m",
+            f"dc vo {vout - 0.01:.6f} {vout + 0.01:.6f} 1m",
             "let id = i(vo)",
             f"wrdata pass_{key}_gds.txt id",
         ]
     body = f"""
 vin vin 0 {vdd}
 vg gate 0 {gates['light']:.6f}
-vo vout 0 {VOUT}
+vo vout 0 {vout:.6f}
 xdut vin gate vout pass
 {control(steps)}
 """
@@ -163,7 +163,7 @@ xdut vin gate vout pass
         gds_curve = sim.columns(f"pass_{key}_gds.txt")
         gate = numeric.crossing(gm_curve[:, 0], gm_curve[:, 1], load + divider_current)
         gm = -numeric.slope_at(gm_curve[:, 0], gm_curve[:, 1], gate, 0.0011)
-        gds = -numeric.slope_at(gds_curve[:, 0], gds_curve[:, 1], VOUT, 0.0051)
+        gds = -numeric.slope_at(gds_curve[:, 0], gds_curve[:, 1], vout, 0.0051)
         if gm <= 0 or gds <= 0:
             raise MeasurementError(f"pass device at {key}: gm {gm:g} S, gds {gds:g} S")
         result[key] = {"vin": vin, "load": load, "gate": gate, "gm": gm, "gds": gds}
@@ -379,8 +379,12 @@ vo vout 0 {VOUT}
 
 # whole regulator
 
-def measure_regulator(sim, vdd):
-    """Transistor figures of the regulator assembled from core, pass, comp and divider."""
+def measure_regulator(sim, vdd, expected):
+    """Transistor figures of the regulator assembled from core, pass, comp and divider.
+
+    VOUT must lie within 36 mV of the model's expected value, or the operating point is taken
+    as failed.
+    """
     body = f"""
 vin vin 0 {vdd}
 ren vin en 10k
@@ -435,8 +439,9 @@ bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
         if values[name] < GROUND_ALIVE_UA:
             raise SimulationError(f"regulator: {name} = {values[name]:.1f} uA, the bias is not alive")
     for name in ("vout_op_v", "vout_noise_v"):
-        if abs(values[name] - VOUT) > 0.036:
-            raise SimulationError(f"regulator: {name} = {values[name]:.4f} V, off regulation")
+        if abs(values[name] - expected) > 0.036:
+            raise SimulationError(
+                f"regulator: {name} = {values[name]:.4f} V against {expected:.4f} V, off regulation")
     for name in ("refss_error_mv", "refss_noise_mv"):
         if abs(values[name]) > 1.0:
             raise SimulationError(f"regulator: {name} = {values[name]:.3f} mV, REFSS not settled")
