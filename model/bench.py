@@ -136,7 +136,7 @@ def compare(corner, sim, model):
 
     # explain the differences
     gain_change = 100 * (model["gain_heavy"] / model["gain_light"] - 1)
-    note(f"load step: model {1e6 * (model['step'] - step):+.2f} uV from the transistors; the offset is "
+    note(f"load step: model {1e6 * (model['step'] - step):+.3f} uV from the transistors; the offset is "
          f"read at each load's gate voltage, while Gm Rout alone misses by "
          f"{1e6 * (model['step_linear'] - step):+.2f} uV because the gain moves {gain_change:+.0f} % over the "
          f"gate swing")
