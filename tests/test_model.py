@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, equations, numeric  # noqa: E402
+from model import blocks, equations, numeric, records  # noqa: E402
 from model.numeric import MeasurementError  # noqa: E402
 
 FREQUENCY = np.logspace(1, 5, 81)
@@ -290,3 +290,34 @@ def test_dead_core_raises(current, ready):
 
 def test_live_core_passes():
     assert blocks.check_alive({"core_ua_x": 39.9, "ready_v_x": 3.3}, "x", 3.3) == 39.9
+
+
+# records over corners
+
+def records_model(**changes):
+    model = {"ota": {"light": {"vos": 1e-3}}, "sigma_vos": 0.0, "beta": 2 / 3, "sigma_beta": 0.0,
+             "step": -50e-6, "line": 100e-6, "vdd": 3.3}
+    model.update(changes)
+    return model
+
+
+def test_vout_draws_without_spread_span_load_and_line():
+    low, high = records.vout_draws(records_model(), np.random.default_rng(1))
+    base = 1.201 / (2 / 3) - 1.8
+    assert low.min() == pytest.approx(base - 50e-6 - 0.9 * 100e-6, abs=1e-12)
+    assert high.max() == pytest.approx(base + 0.3 * 100e-6, abs=1e-12)
+
+
+def test_vout_draws_follow_the_offset_spread():
+    low, high = records.vout_draws(records_model(sigma_vos=2e-3), np.random.default_rng(1))
+    assert np.std(low) == pytest.approx(3e-3, rel=0.02)
+
+
+def test_regulation_samples_grouped_by_sample(tmp_path):
+    folder = tmp_path / "regulation" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text((CASES / "model_regulation_values.csv").read_text())
+    samples = records.regulation_samples(tmp_path)
+    assert samples["typical temp=-40 sample 2"] == {"vout_low": 1.8028674688, "vout_high": 1.8031}
+    assert len(samples) == 3
+    assert records.regulation_samples(tmp_path / "missing") is None
