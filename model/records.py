@@ -106,9 +106,12 @@ def main(runs, target):
            "(model bench and regulation, schematic netlist)."]
     write(out)
     failed = False
+    sigmas = {}
     for corner in CORNERS:
         model, log = load_model(runs, corner)
         failed |= model_section(out, corner, model, log, rng) is None
+        if model is not None:
+            sigmas[corner] = model["sigma"]
 
     write(out, "Regulation samples (transistors, schematic, 30 mismatch samples at each corner and end)")
     write(out, "-" * 88)
@@ -138,6 +141,9 @@ def main(runs, target):
         if lows:
             write(out, f"    all {len(lows)} samples: {min(lows):.4f} to {max(highs):.4f} V, worst error "
                        f"{1e3 * (numeric.worst(lows + highs, NOMINAL) - NOMINAL):+.2f} mV against +-36 mV")
+        if sigmas:
+            model_text = ", ".join(f"{corner} {1e3 * sigma:.2f} mV" for corner, sigma in sigmas.items())
+            write(out, f"    model sigma at each corner's own temperature: {model_text}")
     Path(target).write_text("\n".join(out) + "\n")
     print("\n".join(out))
     return 1 if failed else 0
