@@ -135,7 +135,228 @@ reset test or digital flow to look for.
 Characteristics
 ---------------
 
-FIGURES_TABLE
+Every figure in these tables is from ``signoff run signoff/olera.toml`` (RUN_NAME) with the core
+drawn and extracted and the pass device, Miller branch and divider from their schematics,
+except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
+which comes from ``signoff run signoff/core.toml`` on the extracted core alone. The typical
+corner column covers that corner's own temperatures, loads and samples; minimum and maximum
+cover every corner, temperature, load and mismatch sample that the row runs. The margin is
+the distance of the worst value from the limit.
+
+Rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical corner
+     - minimum
+     - maximum
+     - margin
+   * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout_low``, ``vout_high``)
+     - 1.764 to 1.836 V
+     - 1.7933 to 1.8114 V
+     - 1.7932 V (slow, 125 C)
+     - 1.8115 V (slow, 125 C)
+     - 24.5 mV
+   * - VOUT at 1 mA after start-up (``function``)
+     - 1.764 to 1.836 V
+     - 1.8002 V
+     - 1.8000 V (slow)
+     - 1.8004 V (fast)
+     - 35.6 mV
+   * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin``)
+     - at least 45 deg
+     - 55.3 deg
+     - 50.8 deg (fast, 0.1 mA, 125 C)
+     - 99.4 deg
+     - 5.8 deg
+   * - undershoot, 0.1 to 5 mA in 1 us (``undershoot``)
+     - at most 150 mV
+     - 94.7 mV
+     - 55.7 mV
+     - 103.0 mV (slow, 125 C)
+     - 47.0 mV
+   * - overshoot, 5 to 0.1 mA in 1 us (``overshoot``)
+     - at most 150 mV
+     - 97.8 mV
+     - 58.5 mV
+     - 113.5 mV (slow, 125 C)
+     - 36.5 mV
+   * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection``)
+     - at least 46 dB
+     - 74.8 dB
+     - 73.5 dB (fast, 125 C)
+     - 79.1 dB
+     - 27.5 dB
+   * - VOUT at VIN 2.1 V and 5 mA, slow, -40 and 125 C (``dropout``)
+     - at least 1.76 V
+     - 
+     - 1.7999 V
+     - 1.7999 V
+     - 39.9 mV
+   * - start-up, VIN 0 to 3.3 V in 10 us, time to stay within 2 % (``startup_settle``)
+     - at most 20 us
+     - 9.36 us
+     - 8.12 us
+     - 10.64 us (slow, 5 mA, -40 C)
+     - 9.4 us
+   * - start-up peak (``startup_peak``)
+     - at most 1.9 V
+     - 1.8279 V
+     - 1.8001 V
+     - 1.8287 V (fast, 5 mA, 125 C)
+     - 71 mV
+   * - bias start-up against a forced-live point (``bias_start``)
+     - at most 12 us
+     - 4.67 us
+     - 3.62 us
+     - 6.42 us (slow, -40 C)
+     - 5.6 us
+   * - core start-up, its VIN current against a forced-live point (``core_start``, core configuration)
+     - at most 12 us
+     - 6.08 to 7.37 us
+     - 5.55 us
+     - 9.94 us (slow, 125 C)
+     - 2.06 us
+   * - ground current at 0.1 mA, typical (``ground_current``)
+     - at most 80 uA
+     - 50.4 uA
+     - 
+     - 
+     - 29.6 uA
+   * - model against transistors, 0.1 to 5 mA load step (``model_agreement``)
+     - at most 1
+     - MODEL_TYP
+     - MODEL_MIN
+     - MODEL_MAX
+     - MODEL_MARGIN
+   * - output noise, 10 Hz to 100 kHz, 1 mA (``noise``, stretch)
+     - at most 60 uVrms
+     - 29.6 uVrms
+     - 26.5 uVrms (slow)
+     - 33.7 uVrms (fast)
+     - 26.3 uVrms
+   * - rejection at 1 MHz (``psrr_1mhz``, stretch)
+     - at least 20 dB
+     - 5.1 dB
+     - 4.1 dB (slow)
+     - 5.9 dB (fast)
+     - missed by 15.9 dB
+
+The project's own rows, which cover the modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical corner
+     - minimum
+     - maximum
+     - margin
+   * - gain margin, 0.1 and 5 mA, -40, 27 and 125 C (``gain_margin``)
+     - at least 10 dB
+     - 13.2 dB
+     - 13.2 dB (typical, 5 mA, 125 C)
+     - 23.4 dB
+     - 3.2 dB
+   * - OTA tail VDS above VDSAT, OTA schematic bench (``tail_headroom``)
+     - at least 0.05 V
+     - 0.109 V
+     - 0.103 V (slow, -40 C)
+     - 0.151 V
+     - 53 mV
+   * - start-up with VREF rising with VIN (``tracking_startup_settle``)
+     - at most 20 us
+     - 12.57 us
+     - 10.73 us
+     - 14.11 us (slow)
+     - 5.9 us
+   * - peak on VIN ramps of 30 us, 66 us and 1 ms at 0.1 mA (``slow_ramp_peak``)
+     - at most 1.9 V
+     - 1.8128 V
+     - 1.8000 V
+     - 1.8128 V (typical, 30 us)
+     - 87 mV
+   * - EN rising with VIN at 2.4 V, time to settle (``en_rise_settle``)
+     - at most 20 us
+     - 4.20 us
+     - 3.07 us
+     - 7.02 us (slow, 5 mA)
+     - 13.0 us
+   * - EN rising with VIN at 2.4 V, peak (``en_rise_peak``)
+     - at most 1.9 V
+     - 1.8001 V
+     - 1.8000 V
+     - 1.8002 V
+     - 100 mV
+   * - VOUT at the end of 40 us with EN low (``disabled_off_vout``)
+     - at most 50 mV
+     - 0.0048 mV
+     - 
+     - 0.014 mV (fast, 125 C)
+     - 50 mV
+   * - VIN current at the end of 40 us with EN low (``disabled_supply``)
+     - at most 1 uA
+     - 12.8 nA
+     - 0.45 nA
+     - 20.0 nA (fast, 125 C)
+     - 0.98 uA
+   * - rising undervoltage threshold, 30 samples at -40 and 125 C (``uvlo_rise``)
+     - at most 2.05 V
+     - 1.9553 to 1.9918 V
+     - 1.9550 V
+     - 1.9924 V (slow)
+     - 58 mV
+   * - undervoltage hysteresis, same samples (``uvlo_hysteresis``)
+     - at least 20 mV
+     - 33.4 to 38.6 mV
+     - 32.9 mV (fast)
+     - 39.5 mV
+     - 12.9 mV
+   * - ``ready`` changes with VIN held at 1.86 to 1.98 V (``uvlo_park``)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 1
+   * - VREF pin current while held (``vref_held``)
+     - at most 10 nA
+     - 0.013 nA
+     - 0.010 nA
+     - 0.054 nA (fast)
+     - 9.9 nA
+   * - VREF pin current once settled (``vref_settled``)
+     - at most 10 nA
+     - 0.0032 nA
+     - 0.0013 nA
+     - 0.57 nA (fast)
+     - 9.4 nA
+   * - brown-out to 1.8 V and back, time to settle (``brownout_settle``)
+     - at most 20 us
+     - 3.36 us
+     - 2.72 us
+     - 5.00 us (slow, 5 mA)
+     - 15.0 us
+   * - brown-out peak (``brownout_peak``)
+     - at most 1.9 V
+     - 1.8002 V
+     - 1.8001 V
+     - 1.8004 V (fast)
+     - 96 mV
+
+``make crossings`` ran each block's shortest bench once more at six crossings of process,
+supply, temperature and passives (``doc/crossings.txt``). Every figure there meets its row's
+limit. The least margins there were a phase margin of 51.5 deg (ss, 125 C, low passives,
+0.1 mA), a core start-up of 10.56 us (ff, 125 C, VIN 2.1 V) and a start-up with a rising
+reference of 15.45 us (ss, -40 C, 2.4 V).
+
+The model (``model/``, the ``model`` bench) takes its parameters from block simulations at the
+same corner and predicts the static error and the noise:
+
+MODEL_TABLE
 
 Typical curves
 --------------

@@ -186,7 +186,8 @@ given under "failing case".
        is high. It is 160 um wide, because at ss and -40 C its VSG is only 1.2 V.
      - ``uvlo_rise`` (at most 2.05 V) and ``uvlo_hysteresis`` (at least 20 mV), 30 samples at
        every corner and both temperature ends; ``uvlo_park``: 0 changes at every level and
-       corner; ``vref_held`` 0.052 nA and ``vref_settled`` 0.57 nA at worst (fast).
+       corner; ``vref_held`` 0.054 nA and ``vref_settled`` 0.57 nA at worst (fast); ``uvlo_rise`` 1.955
+       to 1.992 V and ``uvlo_hysteresis`` 32.9 to 39.5 mV over the 180 samples.
    * - 14
      - ``disabled_vout`` could not fail
      - EN inverter inputs tied to VIN in a scratch copy: VOUT stayed at 1.800 V while the row
@@ -207,7 +208,7 @@ given under "failing case".
        threshold falls to about 1.82 V and recovery settles in 2.3 to 4.0 us with peaks of
        1.892 to 1.894 V. A brown-out carries recovery: with the soft-start reset held off in a
        scratch copy, ``brownout_settle`` read 999 us.
-     - ``brownout_settle`` (at most 20 us): 5.1 us; ``brownout_peak`` (at most 1.9 V):
+     - ``brownout_settle`` (at most 20 us): 5.0 us; ``brownout_peak`` (at most 1.9 V):
        1.8004 V, both loads and every corner; ``make modes`` records ``vin_recovery``.
    * - 16
      - Benches printed margins from a failed operating point
@@ -239,15 +240,15 @@ given under "failing case".
      - moderate
      - Cc 12.9 pF (80 x 80 um), Rz 4.42 kOhm and a 1 mm pass device. A smaller pass device, the
        plan's second lever, made it worse (``doc/failures.rst``).
-     - ``overshoot`` 114.3 mV and ``undershoot`` 103.5 mV at worst (slow, 125 C), with the
-       extracted core; phase margin 51.0 deg at worst (fast, 0.1 mA, 125 C).
+     - ``overshoot`` 113.5 mV and ``undershoot`` 103.0 mV at worst (slow, 125 C), with the
+       extracted core; phase margin 50.8 deg at worst (fast, 0.1 mA, 125 C).
    * - 19
      - Start-up took 20.8 us with the reference rising with VIN
      - ``startup`` with VREF ramped from 0 to 1.2 V in the same 10 us, ss and -40 C. The project
        row ``tracking_startup_settle`` read 20.79 us with the four-segment soft-start.
      - moderate
      - Rss of 25 kOhm in place of 100 kOhm, with the wider series switch of finding 13.
-     - ``tracking_startup_settle`` (at most 20 us): 14.2 us at worst (slow, -40 C);
+     - ``tracking_startup_settle`` (at most 20 us): 14.1 us at worst (slow);
        ``make crossings`` runs the case at the crossings.
    * - 20
      - Extraction removes what the rows read
@@ -260,7 +261,7 @@ given under "failing case".
        figures come from the OTA's schematic bench, ``bias_start`` times the bias current of
        the drawn core from the voltage across its resistor, and ``core_start`` drives the
        drawn core in the regulator's loads.
-     - Every row ran on the extracted core. ``bias_start`` 6.4 us and ``core_start`` 10.4 us
+     - Every row ran on the extracted core. ``bias_start`` 6.4 us and ``core_start`` 9.9 us
        at worst (slow); the fault ``no_startup_leg`` (with the layout redrawn from the patched
        netlist) is caught by ``bias_start`` at 999 us.
    * - 21

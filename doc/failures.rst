@@ -335,7 +335,8 @@ Tries, each ``core_start`` at slow on the schematic:
      - 10.25 us
      - met, kept
 
-On the extracted core the kept circuit reads 10.41 us at slow and 125 C. At -40 C its first
+On the extracted core the kept circuit reads 10.41 us at slow and 125 C (9.94 us once the tail
+units were widened, in a later entry). At -40 C its first
 crossing (8.38 us) comes from the gate's charging current at ``ready``, and the current stays
 above 90 % from 13.7 us.
 
