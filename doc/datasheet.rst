@@ -409,4 +409,27 @@ textbook form and their reasons.
 Not met and not run
 -------------------
 
-PENDING_TEXT
+The rejection at 1 MHz, a stretch row, is not met: 4.1 dB at slow against 20 dB (5.1 dB at
+typical). At 1 MHz the Miller capacitor holds the gate to VOUT, so the VIN ripple appears across
+the pass device's gate and source. A VIN-referred path into the gate would be needed, and it is
+not built. The row is printed and gates nothing, and it stands in ``signoff/pending``. Every
+other row of the specification and of the project is met.
+
+These were not run or are not covered:
+
+- The pass device, the Miller branch and the divider are not drawn. They are simulated from
+  their schematics with estimated wire loads of 10 fF.
+- Antenna and density rules are not run on the core, and no check compares the voltage across
+  each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.
+- ``core_start`` runs without mismatch; the rows with ``samples`` run 30 fixed-seed samples
+  at each corner and temperature end.
+- Recovery from deep dropout with ``ready`` high cannot be reached, because the lockout turns
+  the regulator off first (see Dropout). ``make modes`` records ``vin_recovery``, which
+  reports that, and no row judges it. The brown-out rows judge the restart instead.
+- The model's VOUT spread is 4.7 to 5.2 mV (one sigma) against 3.9 to 4.5 mV from the 180
+  ``regulation`` samples: a sigma from 30 draws is good to about 13 %, and the model runs at
+  each corner's own temperature while the samples run at -40 and 125 C.
+- In some ``regulation`` samples ngspice reached the first operating point only by its
+  transient fallback. Every such sample still passes the bench's ground-current check, and
+  its VOUT figures come from the DC sweep that follows.
+- ngspice has no noise in transient analysis, so the noise figures come from ``.noise``.
