@@ -135,7 +135,7 @@ reset test or digital flow to look for.
 Characteristics
 ---------------
 
-Every figure in these tables is from ``signoff run signoff/olera.toml`` (RUN_NAME) with the core
+Every figure in these tables is from ``signoff run signoff/olera.toml`` (run with ``--release`` on 2026-12-25) with the core
 drawn and extracted and the pass device, Miller branch and divider from their schematics,
 except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
 which comes from ``signoff run signoff/core.toml`` on the extracted core alone. The typical
@@ -228,10 +228,10 @@ Rows of the specification:
      - 29.6 uA
    * - model against transistors, 0.1 to 5 mA load step (``model_agreement``)
      - at most 1
-     - MODEL_TYP
-     - MODEL_MIN
-     - MODEL_MAX
-     - MODEL_MARGIN
+     - 2.0e-5
+     - 3.2e-6 (slow)
+     - 2.0e-5 (typical)
+     - 1.0
    * - output noise, 10 Hz to 100 kHz, 1 mA (``noise``, stretch)
      - at most 60 uVrms
      - 29.6 uVrms
@@ -356,7 +356,61 @@ reference of 15.45 us (ss, -40 C, 2.4 V).
 The model (``model/``, the ``model`` bench) takes its parameters from block simulations at the
 same corner and predicts the static error and the noise:
 
-MODEL_TABLE
+Each column is one corner of the same ``signoff run``. The model reads the OTA's offset at the
+gate voltage that carries each load, so its step follows the loop's own equation, dVOUT =
+dVos / beta, and it agrees with the transistors to a few nanovolts. Taking the OTA as one
+Gm Rout instead misses by 0.4 to 0.6 uV, because the OTA's gain changes over the 0.3 V gate
+swing. The line regulation differs by up to 2.2 %, since the model takes its supply and gate
+terms at one VIN. The noise differs by less than 0.2 %, since the model takes the closed-loop
+gain as 1/beta up to 100 kHz and leaves out the pass device's own noise. The model's sigma is
+10 to 25 % above the samples' because a sigma from 30 draws is good to about 13 % and the
+model runs at each corner's own temperature. Over 100,000 draws of its own parameters the
+model stays within the specification's 36 mV every time (``make model-records``,
+``doc/model_runs.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - load-regulation step, 0.1 to 5 mA, model (``model_step_uv``)
+     - -49.49 uV
+     - -44.98 uV
+     - -131.55 uV
+   * - the same step from the transistors, same run (``transistor_step_uv``)
+     - -49.50 uV
+     - -44.98 uV
+     - -131.55 uV
+   * - the step from Gm Rout alone, at 0.1 mA (``model_step_linear_uv``)
+     - -50.09 uV
+     - -45.52 uV
+     - -131.15 uV
+   * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
+     - 2.0e-5
+     - 3.2e-6
+     - 6.1e-6
+   * - line regulation, model and transistors (``model_line_uv_per_v``)
+     - 139.0 and 141.3 uV/V
+     - 113.2 and 110.9 uV/V
+     - 207.3 and 212.0 uV/V
+   * - VOUT at 1 mA, model and transistors (``model_vout_v``)
+     - 1.80020 V, both
+     - 1.80003 V, both
+     - 1.80045 V, both
+   * - output noise, model and .noise (``model_noise_uvrms``)
+     - 29.57 and 29.55 uVrms
+     - 26.58 and 26.54 uVrms
+     - 33.73 and 33.71 uVrms
+   * - VOUT sigma from mismatch, model (``model_sigma_mv``)
+     - 5.15 mV
+     - 5.03 mV
+     - 5.40 mV
+   * - VOUT sigma of the 30 ``regulation`` samples at -40 and 125 C
+     - 4.14 and 4.61 mV
+     - 4.21 and 4.67 mV
+     - 4.07 and 4.53 mV
 
 Typical curves
 --------------
@@ -426,7 +480,7 @@ These were not run or are not covered:
 - Recovery from deep dropout with ``ready`` high cannot be reached, because the lockout turns
   the regulator off first (see Dropout). ``make modes`` records ``vin_recovery``, which
   reports that, and no row judges it. The brown-out rows judge the restart instead.
-- The model's VOUT spread is 4.7 to 5.2 mV (one sigma) against 3.9 to 4.5 mV from the 180
+- The model's VOUT spread is 5.0 to 5.4 mV (one sigma) against 4.1 to 4.7 mV from the 180
   ``regulation`` samples: a sigma from 30 draws is good to about 13 %, and the model runs at
   each corner's own temperature while the samples run at -40 and 125 C.
 - In some ``regulation`` samples ngspice reached the first operating point only by its
