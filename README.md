@@ -28,9 +28,9 @@ the soft-start capacitor empty until the bias runs and VIN is above the undervol
 
 ## Results
 
-Every figure below is from one `signoff run signoff/olera.toml --release` on 2026-12-25, 18 min 27 s on 8 cores, with the
-core (bias, soft-start and OTA) drawn by `layout/core.py` and extracted, and the pass device,
-Miller branch and divider from their schematics. `tail_headroom` is from the OTA's schematic
+Every figure below is from one `signoff run signoff/olera.toml --release` on 2026-12-25
+(18 min 27 s on 8 cores), with the core (bias, soft-start and OTA) drawn by `layout/core.py`
+and extracted, and the pass device, Miller branch and divider from their schematics. `tail_headroom` is from the OTA's schematic
 bench and `core_start` from `signoff run signoff/core.toml --release` on the extracted core.
 A corner's figure is its worst case over the row's temperatures, loads and mismatch samples.
 Typical is tt, 3.3 V, 27 C; slow is ss, 2.4 V, -40 C with high resistors and capacitors;
