@@ -101,8 +101,9 @@ With EN high and VIN rising, the beta-multiplier starts through its start-up leg
 undervoltage threshold. Until then the OTA's output holds the pass gate at VIN, so VOUT stays
 near 0 V, and the soft-start capacitor Css (20 pF) is held at zero with its resistor opened
 from VREF. When ``ready`` rises, REFSS charges towards VREF through Rss (25 kOhm) and the
-10 kOhm source, with a time constant near 1 us, and VOUT follows at 1.5 times REFSS. The
-output does not overshoot, because VOUT's target rises more slowly than VIN can carry it.
+10 kOhm source, with a time constant near 1 us, and VOUT follows at 1.5 times REFSS. VOUT's
+target rises more slowly than VIN can carry it, so the OTA does not wind up, and the output
+peaks at most 29 mV above 1.8 V (1.8287 V, fast, 5 mA, 125 C).
 
 EN rising with VIN already present repeats the same sequence. EN low turns the bias off, pulls
 the gate to VIN and resets Css. OLERA then draws at most 1 uA.
@@ -120,9 +121,10 @@ Dropout
 ~~~~~~~
 
 At VIN = 2.1 V and 5 mA the output is still in regulation at every corner (1.7999 V at slow,
-both temperature ends), with the gate at 0.62 to 0.86 V. Deeper dropout, with the gate at its
+both temperature ends), with the gate at 0.67 to 0.86 V. Deeper dropout, with the gate at its
 floor and ``ready`` high, cannot be reached: at 5 mA the lockout turns the regulator off at
-1.935 to 1.939 V, while the gate is still at 0.32 to 0.47 V. Recovery from a low VIN is
+1.935 to 1.939 V, while the gate is still at 0.40 to 0.61 V (``make modes``,
+``vin_recovery``). Recovery from a low VIN is
 therefore a restart through the soft-start, as for a brown-out.
 
 Logic

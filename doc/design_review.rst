@@ -202,8 +202,8 @@ given under "failing case".
      - VIN 2.1 V at 5 mA is still in regulation, so the row read 0 us.
      - moderate
      - ``vin_recovery`` now looks for real dropout with ``ready`` high. At 5 mA the lockout
-       asserts at 1.935 to 1.939 V while the gate is still at 0.32 to 0.47 V, above its floor
-       of 0.01 to 0.08 V, so the state is unreachable at every corner and both ends, and the
+       asserts at 1.935 to 1.939 V while the gate is still at 0.40 to 0.61 V (``make modes``),
+       above its floor of 0.01 to 0.08 V, so the state is unreachable at every corner and both ends, and the
        recovery rows were removed. With one supply-divider unit removed in a scratch copy the
        threshold falls to about 1.82 V and recovery settles in 2.3 to 4.0 us with peaks of
        1.892 to 1.894 V. A brown-out carries recovery: with the soft-start reset held off in a
