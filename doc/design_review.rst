@@ -281,5 +281,7 @@ given under "failing case".
      - One extracted ``regulation`` sample (3.8 s against 1.3 s on the schematic) and one
        threshold sample (about 3.5 s with its 100 ns step cap) were timed before the rows
        were added.
-     - The whole ``signoff run`` of ``signoff/olera.toml`` took 14 min 39 s on 8 cores,
-       ``signoff/core.toml`` 11 s.
+     - ``signoff run signoff/olera.toml --release`` took 18 min 27 s on 8 cores (the model
+       bench is the longest single run, about 2 min a corner), ``signoff/core.toml`` 12 s. The
+       whole ``.ci/run`` on a clean clone took 32 min 18 s while another job used seven of the
+       eight cores for its first 17 minutes.
