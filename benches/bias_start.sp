@@ -1,6 +1,9 @@
 * OLERA bias start-up, on the drawn core (bias, soft-start and OTA) in the regulator's loads
 
 .include ../cells/core.spice
+.include ../cells/pass.spice
+.include ../cells/comp.spice
+.include ../cells/divider.spice
 .param vdd=3.3
 
 * supply ramp and inputs
@@ -11,14 +14,10 @@ xreference reference vref 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 
 xcore vin 0 en vref vfb gate core
 
-* The core's loads as in the regulator (the same as benches/core_start.sp): the pass device's gate,
-* the Miller branch and the divider. Kit devices at the regulator's sizes.
-xpass vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.2
-xrz gate rz 0 sky130_fd_pr__res_high_po w=1.41 l=20.2
-xcc rz vout sky130_fd_pr__cap_mim_m3_1 w=94 l=94
-xd1 vout vfb 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
-xd2 vfb dmid 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
-xd3 dmid 0 0 sky130_fd_pr__res_high_po w=1.41 l=257.15
+* the core's loads as in the regulator, at 0.1 mA
+xpass vin gate vout pass
+xcomp gate vout 0 comp
+xdiv vout vfb 0 divider
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 rload vout 0 18k
 

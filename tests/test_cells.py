@@ -1,11 +1,15 @@
 """Netlist rules of the cells."""
 
-import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import core  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 CELLS = sorted((ROOT / "cells").glob("*.spice"))
 
@@ -15,30 +19,12 @@ MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 
 
 def instances(path):
-    """(name, model, {param: value}) of every kit instance, continuation lines joined."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
+    """(name, model, {param: value}) of every instance in the file's subcircuits."""
     found = []
-    for line in lines:
-        words = line.split()
-        if not words[0].lower().startswith("x"):
-            continue
-        model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
-        if model is None:
-            continue
-        params = {}
-        for word in words:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                params[key.lower()] = float(value)
-        found.append((words[0], model, params))
+    for _, elements in core.read_subckts([path]).values():
+        for name, _, model, params in elements:
+            if model.startswith("sky130_fd_pr__"):
+                found.append((name, model, {key: float(value) for key, value in params.items()}))
     return found
 
 
