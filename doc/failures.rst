@@ -400,3 +400,29 @@ the analyses before it.
 
 Fix: the deck saves everything, and each spectrum is read with ``setplot previous`` right
 after its ``noise`` line, which is the spectral density plot whatever its number.
+
+Undervoltage bench read a false chatter
+---------------------------------------
+
+The first ``signoff run`` with the drawn core failed ``uvlo_rise`` and ``uvlo_hysteresis`` at
+fast, -40 C, sample 30: ``ready`` changed three times on the rising ramp, and the bench printed
+99 V and -999 mV.
+
+Cause: ngspice took a step of 0.12 us across the moment when the soft-start's charge current
+pulls the VREF pin down by about 0.19 V, and the ``ready`` latch landed in its other state. The
+same sample with the step capped at 20 ns changed once each way (rise 1.9766 V, fall 1.9391 V).
+
+Fix: ``benches/uvlo.sp`` caps the step at 100 ns, which gives the same thresholds within
+0.1 mV at 3.5 s a sample. The 180 samples then read 1.955 to 1.992 V and 32.9 to 39.5 mV.
+
+Bias start-up bench with stale loads
+------------------------------------
+
+``bias_start`` on the drawn core carried its own copies of the pass device, the Miller branch
+and the divider, at the sizes of the first cut (800 um, 17.7 pF), after ``comp`` and ``pass``
+had changed.
+
+Cause: the loads were typed into the bench rather than taken from the cells.
+
+Fix: the bench instantiates ``pass``, ``comp`` and ``divider`` as ``core_start`` does. The row
+reads 6.42 us at worst (slow, -40 C) as before, and ``no_startup_leg`` still gives 999 us.
