@@ -283,5 +283,4 @@ given under "failing case".
        were added.
      - ``signoff run signoff/olera.toml --release`` took 18 min 27 s on 8 cores (the model
        bench is the longest single run, about 2 min a corner), ``signoff/core.toml`` 12 s. The
-       whole ``.ci/run`` on a clean clone took 32 min 18 s while another job used seven of the
-       eight cores for its first 17 minutes.
+       whole ``.ci/run`` on a clean clone took 23 min 48 s on 8 cores.
