@@ -23,8 +23,8 @@ tables: $(VENV)/installed
 	$(PYTHON) sizing/sweep.py
 	$(PYTHON) sizing/mismatch.py
 
-# main bench at the typical corner
-sim:
+# main bench at the typical corner, on the drawn core that signoff/olera.toml names
+sim: layout
 	$(SIGNOFF) sim signoff/olera.toml function --corner typical
 
 # the drawn core (bias, soft-start and OTA): GDS from the cell netlists, and its picture

@@ -2,15 +2,18 @@
 .include ../cells/olera.spice
 .param vdd=3.3
 
-vin vin 0 {vdd}
+* VIN ramps 2.4 to 3.6 V at 0.1 mA, the load rises to 5 mA, and VIN ramps back down.
+* Slow ramps in one transient stand in for a DC sweep: signoff's simulator mode solves every
+* point of a .dc from scratch through gmin stepping, which cost 50 operating points a sample.
+vin vin 0 pwl(0 {vdd} 5u 2.4 10u 2.4 1010u 3.6 1026u 3.6 2026u 2.4)
 ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
 xdut vin 0 en vref vout olera
 
-* load current set by vload (amperes per volt), collapsing near 0 V
-vload ctl 0 100u
+* load current set by ctl (amperes per volt), collapsing near 0 V
+vload ctl 0 pwl(0 100u 1010u 100u 1016u 5m)
 vsense vout vl 0
 bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
 
@@ -24,14 +27,22 @@ let ground_ua = 1e6*(-i(vin) - i(vsense))
 let alive = ground_ua ge 25
 print ground_ua
 
-* sweep VIN at 0.1 and 5 mA
-dc vin 2.4 3.6 0.05 vload 100u 5m 4.9m
-let ground_min_ua = 1e6*vecmin(-i(vin) - i(vsense))
-let vout_min_v = vecmin(v(vout))
-let vout_max_v = vecmax(v(vout))
-print ground_min_ua
+* each load over its own VIN ramp; the load's change between them is the load step's business
+tran 2u 2026u 0 4u
+let light = (time ge 10u)*(time le 1010u)
+let heavy = (time ge 1026u)*(time le 2026u)
+let judged = light + heavy
+let ground = -i(vin) - i(vsense)
+let ground_min_ua = 1e6*vecmin(ground + 1*(1 - judged))
+let vout_min_v = vecmin(v(vout) + 99*(1 - judged))
+let vout_max_v = vecmax(v(vout)*judged)
+let light_min_v = vecmin(v(vout) + 99*(1 - light))
+let light_max_v = vecmax(v(vout)*light)
+let heavy_min_v = vecmin(v(vout) + 99*(1 - heavy))
+let heavy_max_v = vecmax(v(vout)*heavy)
+print ground_min_ua light_min_v light_max_v heavy_min_v heavy_max_v
 
-* report failing figures for a dead bias anywhere in the sweep
+* report failing figures for a dead bias anywhere in the ramps
 if (op1.alive eq 0) or (ground_min_ua lt 25)
   echo "bias dead: ground current below half its 50 uA at typical"
   let vout_min_v = 0

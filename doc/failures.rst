@@ -426,3 +426,23 @@ Cause: the loads were typed into the bench rather than taken from the cells.
 
 Fix: the bench instantiates ``pass``, ``comp`` and ``divider`` as ``core_start`` does. The row
 reads 6.42 us at worst (slow, -40 C) as before, and ``no_startup_leg`` still gives 999 us.
+
+Regulation sweep that paid for fifty operating points
+-----------------------------------------------------
+
+One ``regulation`` sample took 34.4 s on an idle core at typical (``signoff sim signoff/olera.toml
+regulation --corner typical --samples 0``), and the 180 samples were most of CI's simulation time.
+
+Cause: ``signoff`` runs ngspice in HSPICE compatibility mode, and in that mode every point of a
+``.dc`` sweep is solved from scratch through the whole operating-point ladder instead of from the
+point before. This regulator's operating point needs gmin stepping, so the 50 points of the VIN and
+load sweep cost 50 operating points. Nodesets on every node only cut the fallbacks from 48 to 32.
+
+Fix: ``benches/regulation.sp`` solves one operating point and then runs a transient in which VIN
+ramps from 2.4 to 3.6 V over 1 ms at 0.1 mA, the load rises to 5 mA in 6 us, and VIN ramps back
+over 1 ms. Each load is judged over its own ramp only, since the load's change is the load step's
+business. The same sample takes 3.6 s, and the 60 samples at typical take 32 s on 4 cores against
+4 min 15 s on 8. Against the DC sweep, every sample's lowest VOUT is 0.08 to 0.17 mV lower and its
+highest 0.12 to 0.16 mV higher, which is the ramp's own dynamic error (the gate must follow VIN
+through Cc and the pass device's capacitance, which takes an input error of the OTA). The error
+widens the band that the rows judge, so the figures err on the safe side.

@@ -121,11 +121,12 @@ def decks():
     for iload in ("100u", "5m"):
         text = deck("loop.sp", {"vdd": VDD, "iload": iload}, ["gain_db", "phase_deg"])
         jobs.append((f"loop_{iload}", text, 3))
-    vectors = ["v(vout)", "i(vsense)"]
-    sweep = "dc vin 2.4 3.6 0.05 vload 100u 5m 4.9m"
-    jobs.append(("regulation_vin", deck("regulation.sp", {"vdd": VDD}, vectors), 3))
-    text = deck("regulation.sp", {"vdd": VDD}, vectors, swaps={sweep: "dc vload 100u 5m 100u"})
-    jobs.append(("regulation_load", text, 3))
+    vectors = ["v(vin)", "v(vout)", "i(vsense)"]
+    jobs.append(("regulation_vin", deck("regulation.sp", {"vdd": VDD}, vectors, ["v(vin)"]), 4))
+    # VIN held at 3.3 V while the load ramps slowly over the whole run
+    swaps = {"vin vin 0 pwl(0 {vdd} 5u 2.4 10u 2.4 1010u 3.6 1026u 3.6 2026u 2.4)": "vin vin 0 {vdd}",
+             "vload ctl 0 pwl(0 100u 1010u 100u 1016u 5m)": "vload ctl 0 pwl(0 100u 10u 100u 2026u 5m)"}
+    jobs.append(("regulation_load", deck("regulation.sp", {"vdd": VDD}, vectors, ["v(vin)"], swaps), 4))
     jobs.append(("noise", deck("noise.sp", {"vdd": VDD}, ["onoise_spectrum"], plot="noise1"), 2))
     return jobs
 
@@ -237,34 +238,37 @@ def regulation(results):
     for name in ("regulation_vin", "regulation_load"):
         guard("regulation.sp", "bias dead", results[name][1], name)
 
-    # split the nested VIN sweep at the load step
-    values = results["regulation_vin"][0]
-    breaks = np.flatnonzero(np.diff(values[:, 0]) < 0) + 1
-    if len(breaks) != 1:
-        raise SystemExit(f"plots: regulation_vin has {len(breaks) + 1} sweeps, expected 2")
+    # each load over its own VIN ramp, as the bench judges them
+    time_s, vin_all, vout_all, _ = results["regulation_vin"][0].T
+    windows = {"0.1 mA": (10e-6, 1010e-6), "5 mA": (1026e-6, 2026e-6)}
     fig, axis = plt.subplots(figsize=(6, 3.5))
     notes = []
-    for part, iload in zip(np.split(values, breaks), ("0.1 mA", "5 mA")):
-        vin, vout, _ = part.T
+    for iload, (start, stop) in windows.items():
+        inside = (time_s >= start) & (time_s <= stop)
+        if inside.sum() < 50:
+            raise SystemExit(f"plots: regulation_vin has {inside.sum()} points in its {iload} ramp")
+        vin, vout = vin_all[inside], vout_all[inside]
         error = (vout - 1.8) * 1e3
-        axis.plot(vin, error, marker=".", label=f"{iload}")
+        axis.plot(vin, error, label=f"{iload}")
         notes.append(f"{iload}: {error.min():+.2f} to {error.max():+.2f} mV "
                      f"({error.max() - error.min():.2f} mV over VIN)")
     axis.set_xlabel("VIN (V)")
     axis.set_ylabel("VOUT - 1.8 V (mV)")
-    axis.set_title(f"regulation: VOUT over VIN, DC sweep\n{SOURCE}", fontsize=10)
+    axis.set_title(f"regulation: VOUT over VIN, 1 ms ramps\n{SOURCE}", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(True, alpha=0.3)
     save(fig, "line_regulation.png")
     print(f"plots: regulation over VIN ({SOURCE}): " + "; ".join(notes))
 
-    _, vout, current = results["regulation_load"][0].T
+    time_s, _, vout, current = results["regulation_load"][0].T
+    inside = time_s >= 10e-6
+    vout, current = vout[inside], current[inside]
     error = (vout - 1.8) * 1e3
     fig, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot(current * 1e3, error, marker=".")
+    axis.plot(current * 1e3, error)
     axis.set_xlabel("load current (mA)")
     axis.set_ylabel("VOUT - 1.8 V (mV)")
-    axis.set_title(f"regulation: VOUT over load at VIN 3.3 V, DC sweep\n{SOURCE}", fontsize=10)
+    axis.set_title(f"regulation: VOUT over load at VIN 3.3 V, 2 ms ramp\n{SOURCE}", fontsize=10)
     axis.grid(True, alpha=0.3)
     save(fig, "load_regulation.png")
     print(f"plots: regulation over load ({SOURCE}): {error[0]:+.2f} mV at {current[0] * 1e3:.1f} mA, "
