@@ -23,7 +23,7 @@ bload vl 0 i = {iload}*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) i(vin) i(vsense)
+save v(vout) v(vref) i(vin) i(vsense)
 tran 20n $&stop_s
 
 * peak, and the last time outside 1.8 V +- 2 %
@@ -31,6 +31,9 @@ let outside = abs(v(vout) - 1.8) gt 0.036
 let settle_us = 1e6*vecmax(time*outside)
 let vout_peak_v = vecmax(v(vout))
 let vout_lowest_v = vecmin(v(vout))
+
+* largest excursion of the VREF pin from its source's 1.2 V
+let vref_excursion_mv = 1000*vecmax(abs(v(vref) - 1.2))
 meas tran vin_current avg i(vin) from=$&settled_s to=$&stop_s
 meas tran load_current avg i(vsense) from=$&settled_s to=$&stop_s
 let ground_ua = 1e6*(-vin_current - load_current)
@@ -38,7 +41,8 @@ print ground_ua vout_lowest_v settle_us
 if (ground_ua lt 25) or (vout_lowest_v lt -0.3)
   echo "bias dead, or VOUT below -0.3 V"
   let vout_peak_v = 99
+  let vref_excursion_mv = 9999
 end
-print vout_peak_v
+print vout_peak_v vref_excursion_mv
 .endc
 .end
