@@ -43,29 +43,49 @@ echo "live core current $live_ua A, VOUT $live_vout_v V"
 * a shell variable, since each analysis opens a plot of its own
 set start_us = 999
 set held_us = 999
+set raw_us = 999
 
 * ramp only a core that runs
 if (live < 10u) or (live_vout < 1.7)
   echo core not running at VIN = vdd
 else
   tran 20n 30u 0 20n
+
+  * raw_us and held_us are printed for the record only: the first time the raw current reaches
+  * 90 %, and the last time below it. The OTA's share follows REFSS, so it waits for the
+  * soft-start, and the raw current dips below 90 % once more as VOUT lands at 1.8 V and the
+  * gate steps up, so held_us can lie well after start_us.
   let reached = vsense#branch ge (0.9 * $live_ua)
-  let first = vecmin(time + (1 - reached))
-  if first < 30u
-    let first_us = first * 1e6
-    set start_us = "$&first_us"
+  let raw = vecmin(time + (1 - reached))
+  if raw < 30u
+    let raw_first = raw * 1e6
+    set raw_us = "$&raw_first"
   end
-  * The first crossing can be a spike: xmh charges the gate and the Miller branch from VIN while ready
-  * is low. held_us, printed for the record only, is the last time below 90 %, after which the current
-  * stays up; the OTA's share follows REFSS, so it waits for the soft-start.
   let after = reached[length(reached)-1]
   if after > 0.5
     let below = vecmax(time * (1 - reached))
     let held = below * 1e6
     set held_us = "$&held"
   end
+
+  * Judge the current averaged over 100 ns, from its integral on the 20 ns grid of linearize.
+  * The raw current can cross 90 % in a spike of a few ns while ready rises (xmh charges the
+  * gate and the Miller branch from VIN), so spikes much shorter than 100 ns are ignored.
+  * The time is that of the window's middle.
+  let charge = integ(vsense#branch)
+  linearize charge
+  let points = length(charge)
+  let average = (charge[5,points-1] - charge[0,points-6]) / 100n
+  let middle = time[5,points-1] - 50n
+  let averaged = average ge (0.9 * $live_ua)
+  let first = vecmin(middle + (1 - averaged))
+  if first < 30u
+    let first_us = first * 1e6
+    set start_us = "$&first_us"
+  end
 end
 echo "start_us = $start_us"
+echo "raw_us = $raw_us"
 echo "held_us = $held_us"
 .endc
 
