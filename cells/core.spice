@@ -2,6 +2,6 @@
 
 .subckt core VIN VSS EN VREF VFB GATE
 xbias VIN VSS EN VREF nbias pcas ncas ready hold bias
-xss VREF REFSS VSS hold softstart
+xss VIN VSS VREF REFSS nbias ready hold softstart
 xota VIN VSS VFB REFSS GATE nbias pcas ncas ready ota
 .ends core

@@ -1,19 +1,18 @@
 * OLERA soft-start
 
-.subckt softstart VREF REFSS VSS hold
+.subckt softstart VIN VSS VREF REFSS nbias ready hold
+
+* Rss, 186 kOhm
+* The pin gives Css only the last tens of millivolts. Even with an ideal switch, the pin's
+* 10 kOhm source would drop 1.2 V x 10k / (Rss + 10k) = 61 mV at release.
+xr1 VREF far VSS sky130_fd_pr__res_high_po w=0.69 l=394.25
 
 * series switch
-* Opens Rss from VREF while hold is high, so the reset draws nothing from the VREF pin and the
-* undervoltage comparator sees the same reference both ways. The PMOS sits in its own well tied
-* to VREF to avoid body effect, but at ss and -40 C its VSG of 1.2 V is barely above threshold,
-* so it is wide: at W = 40 um the core's start-up took 12.7 us at slow, -40 C.
-xm2 top hold VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-
-* Rss, 25 kOhm
-* tau = (Rss + 10 kOhm source + switch) Css, near 1 us. The core must draw its live current
-* within 12 us of a 10 us ramp to 2.4 V, and the OTA's tail waits for REFSS, which leaves
-* about 4 us after ready at slow. Strings of 50, 75 and 100 kOhm missed that (12.5 to 13.0 us).
-xr1 top REFSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.65
+* Opens Rss from Css while hold is high, so the reset draws nothing from the VREF pin and the
+* undervoltage comparator sees the same reference both ways. It sits at the Css end so that Rss
+* stays charged to VREF and filters hold's edge; at the pin end the same switch drew the strip's
+* own charge and pulled the pin down by 67 mV at release. Its well follows its source.
+xm2 REFSS hold far far sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Css, 20 pF
 * kT/C of 20 pF is 14 uV, 21 uV at VOUT.
@@ -22,5 +21,33 @@ xc1 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * reset switch
 * Holds Css at zero while hold is high. Off in regulation, so its noise never reaches REFSS.
 xm1 REFSS hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pre-charge comparator, half a bias unit
+xm3 tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 sense REFSS tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm5 drive VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* offset mirror, three to two
+* The copy returns 1.5 times the REFSS side's current to the VREF side, so the drive diode
+* carries current only while REFSS is below VREF by more than the offset. In regulation the copy
+* takes all of xm5's current and the driver is off. 32 and 48 um2 against the pair's 32 um2
+* keep the offset's spread near 4 mV.
+xm6 sense sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm7 drive sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* sense keep-alive, an eighth of a bias unit
+* Keeps xm6 conducting while REFSS is far below VREF, so that its gate does not have to slew
+* from off when REFSS arrives. Without it REFSS passed VREF at ss, -40 C. It also widens the
+* offset.
+xm11 sense nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* driver, 12 to one
+* Charges Css from VIN with up to 12 times the tail current, and tapers to zero at the offset.
+xm8 drive drive VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9 REFSS drive VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+
+* driver hold
+* Holds the driver's gate at VIN until ready.
+xm10 drive ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends softstart
