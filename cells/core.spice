@@ -1,7 +1,7 @@
 * OLERA core: bias, soft-start and error amplifier
 
 .subckt core VIN VSS EN VREF VFB GATE
-xbias VIN VSS EN VREF nbias pcas ncas ready hold bias
+xbias VIN VSS EN VREF REFSS nbias pcas ncas ready hold bias
 xss VREF REFSS VSS hold softstart
 xota VIN VSS VFB REFSS GATE nbias pcas ncas ready ota
 .ends core
