@@ -105,7 +105,7 @@ xmn44 compare dip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as
 
 * reference check
 xmp45 sense pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xmp2, 0.5 uA
-xc45 sense VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ lifts sense with VIN, so the check starts absent while the bias current is still zero
+xc45 sense VIN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ lifts sense with VIN, so the check starts absent while the bias current is still zero
 xmn45 sense VREF degenerate VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide, so the rising threshold stays near 1 V at ss, -40 C; L = 2 um, because at 0.5 um the drain's pull on the threshold left VREF reading present down to 0.11 V
 xr45a degenerate h1 VSS sky130_fd_pr__res_high_po w=0.69 l=285 $ 2 units set the hysteresis, near 190 mV at -40 C
 xr45b h1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=285 $ unit
