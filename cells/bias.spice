@@ -88,7 +88,7 @@ xmp11 compare mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 a
 * dip detector
 xmn40 dleft tap dtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ tap against REFSS; three fingers against two of xmn41 offset the divider switch's drop and the output stage's early trip
 xmn41 dright REFSS dtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two fingers of xmn40's 4 um
-xmn42 dtail REFSS dsource VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the pair's W/L leaves the tail 0.1 V of VDS
+xmn42 dtail VREF dsource VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the pair's W/L leaves the tail 0.1 V of VDS; on VREF and not on nbias, which sags while VIN falls
 xr42a dsource s1 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ 4 units of 21 kOhm, about 3 uA at typical
 xr42b s1 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xr42c s2 s3 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
