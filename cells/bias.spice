@@ -89,16 +89,16 @@ xmp11 compare mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 a
 xmn40 dleft tap dtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ tap against REFSS; three fingers against two of xmn41 offset the divider switch's drop and the output stage's early trip
 xmn41 dright REFSS dtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two fingers of xmn40's 4 um
 xmn42 dtail VREF dsource VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the pair's W/L leaves the tail 0.1 V of VDS; on VREF and not on nbias, which sags while VIN falls
-xr42a dsource s1 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ 4 units of 21 kOhm, about 3 uA at typical
+xr42a dsource s1 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ 4 units of 21 kOhm set the tail current
 xr42b s1 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xr42c s2 s3 VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xr42d s3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=87.9 $ unit
 xmp40 dleft dleft VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ load diode, 5 um against the copy's 4 um to center the trip
 xmp41 dright dleft VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy
-xmp48 dright pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of xmp2 holds the output high while REFSS is too low to run the pair
-xmp44 dright ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the output while ready is low, since a reset REFSS leaves the pair without current
+xmp48 dright pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of xmp2 holds the output high while the pair has no tail current
+xmp44 dright ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the output while ready is low, so a restart never sees a stale trip
 xmp43 armed hold VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charging only while ready is high
-xmp42 dip dright armed VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges the stretch capacitor within a few ns
+xmp42 dip dright armed VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges the stretch capacitor
 xc40 dip VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ stretch
 xmn43 dip nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of a tail unit discharges the stretch capacitor
 xmn44 compare dip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the supply comparator
@@ -106,8 +106,8 @@ xmn44 compare dip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as
 * reference check
 xmp45 sense pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xmp2, 0.5 uA
 xc45 sense VIN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ lifts sense with VIN, so the check starts absent while the bias current is still zero
-xmn45 sense VREF degenerate VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide, so the rising threshold stays near 1 V at ss, -40 C; L = 2 um, because at 0.5 um the drain's pull on the threshold left VREF reading present down to 0.11 V
-xr45a degenerate h1 VSS sky130_fd_pr__res_high_po w=0.69 l=285 $ 2 units set the hysteresis, near 190 mV at -40 C
+xmn45 sense VREF degenerate VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide, so the rising threshold stays near 1 V at ss, -40 C; L = 2 um, because at 0.5 um the drain's pull on the threshold left VREF reading present down to 0.11 V at typical (schematic)
+xr45a degenerate h1 VSS sky130_fd_pr__res_high_po w=0.69 l=285 $ 2 units set the hysteresis
 xr45b h1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=285 $ unit
 xmn46 degenerate present VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the degeneration once VREF is present
 xmp47 present sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow input, long against crowbar current
