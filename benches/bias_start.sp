@@ -29,6 +29,9 @@ rload vout 0 18k
 
 .control
 set num_threads=1
+* Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
+* leaves the soft-start's 3.7 us node unsettled.
+optran 1 1 1 100n 60u 0
 * The bias current is the beta multiplier's: its PTAT drop across the resistor string R1 (rtop to VSS)
 * over R1's fixed value, so its share of the live value is that of v(rtop). A net of the drawn core.
 save v(xcore.xbias.rtop)

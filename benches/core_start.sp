@@ -5,9 +5,10 @@
 .include ../cells/comp.spice
 .include ../cells/divider.spice
 .param vdd=3.3
+.csparam vdd_v={vdd}
 
-* supply ramp and inputs
-vin vin 0 dc {vdd} pwl(0 0 10u {vdd})
+* supply at vdd for the operating point; the control block turns it into the ramp
+vin vin 0 {vdd}
 * the core's own supply current, at its VIN port
 vsense vin vcore 0
 xenable vin en 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
@@ -31,6 +32,9 @@ rload vout 0 18k
 
 .control
 set num_threads=1
+* Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
+* leaves the soft-start's 3.7 us node unsettled.
+optran 1 1 1 100n 60u 0
 save vsense#branch v(vout)
 
 * forced-live supply current of the core
@@ -49,6 +53,13 @@ set raw_us = 999
 if (live < 10u) or (live_vout < 1.7)
   echo core not running at VIN = vdd
 else
+  * Ramp VIN from 0 to vdd in 10 us. A PWL in the netlist would hold VIN at 0 V in ngspice's
+  * transient fallback of the operating point above.
+  let ramp = vector(4)
+  let ramp[1] = 0
+  let ramp[2] = 10u
+  let ramp[3] = vdd_v
+  alter @vin[pwl] = ramp
   tran 20n 30u 0 20n
 
   * raw_us and held_us are printed for the record only: the first time the raw current reaches

@@ -25,6 +25,9 @@ bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
 
 .control
 set num_threads=1
+* Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
+* leaves the soft-start's 3.7 us node unsettled.
+optran 1 1 1 100n 60u 0
 save v(vin) v(vout) i(vsupply) v(xdut.xcore.ready) v(xdut.xcore.REFSS)
 tran 10n $&stop_s
 
