@@ -12,7 +12,7 @@ xenable vin en 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 vreference reference 0 1.2
 xreference reference vref 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 
-xcore vin 0 en vref vfb gate core
+xcore vin 0 en vref vfb gate hold core
 
 * the core's loads as in the regulator, at 0.1 mA
 xpass vin gate vout pass

@@ -11,7 +11,7 @@ ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
-xcore vin 0 en vref vfb_ota gate core
+xcore vin 0 en vref vfb_ota gate hold core
 xpass vin gate vout pass
 xcomp gate vout 0 comp
 xdiv vout vfb_div 0 divider

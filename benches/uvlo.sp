@@ -12,7 +12,7 @@ rref vrefsrc vref 10k
 * core alone, feedback input held low as in dropout
 vfb vfbsrc 0 1.1
 rfb vfbsrc vfb 10k
-xdut vin 0 en vref vfb gate core
+xdut vin 0 en vref vfb gate hold core
 
 .csparam ramp_s={ramp}
 

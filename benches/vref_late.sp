@@ -46,6 +46,9 @@ print ground_ua vout_lowest_v ready_early vout_drift_mv
 if ready_early gt 0.5
   echo "ready rose before the reference arrived"
   let vout_early_mv = 999
+  * the start-up that follows is then not one from the lockout, so it is not judged either
+  let vout_peak_v = 99
+  let settle_us = 999
 end
 if (ground_ua lt 25) or (vout_lowest_v lt -0.3)
   echo "bias dead, or VOUT below -0.3 V"

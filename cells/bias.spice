@@ -135,7 +135,16 @@ xmp29 ready low nor2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=
 xmn27 ready disable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down
 xmn28 ready short VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down
 xmn29 ready low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down
-xmp30 hold ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xmp30 hold ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverter; 4 um lifts hold, its 1.8 pF and the discharge's gate in tens of ns
 xmn30 hold ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+
+* power-up state
+* Below the PMOS threshold, near 1 V of VIN, no device drives ready or hold. The capacitors
+* keep ready at VSS and hold at VIN through that stretch, so the gate hold (xmh in the OTA)
+* conducts as soon as VIN passes its threshold and the output discharge as soon as VIN passes
+* the NMOS threshold, before the pass device does. Without them ready sat near 0.45 VIN and
+* VOUT rose 178 mV at slow, 0.1 mA while VREF was still absent (doc/failures.rst).
+xc30 ready VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times ready's gate load, most of it the gate hold's 8 um2
+xc31 hold VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds hold within a few % of VIN against the discharge's 25 um2 gate; 20 x 20 left 34 mV at typical
 
 .ends bias

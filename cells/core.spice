@@ -1,7 +1,7 @@
 * OLERA core: bias, soft-start and error amplifier
 
-.subckt core VIN VSS EN VREF VFB GATE
-xbias VIN VSS EN VREF REFSS nbias pcas ncas ready hold bias
-xss VIN VSS VREF REFSS nbias ready hold softstart
+.subckt core VIN VSS EN VREF VFB GATE HOLD
+xbias VIN VSS EN VREF REFSS nbias pcas ncas ready HOLD bias
+xss VIN VSS VREF REFSS nbias ready HOLD softstart
 xota VIN VSS VFB REFSS GATE nbias pcas ncas ready ota
 .ends core

@@ -12,7 +12,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "core"
-PORTS = ["VIN", "VSS", "EN", "VREF", "VFB", "GATE"]
+PORTS = ["VIN", "VSS", "EN", "VREF", "VFB", "GATE", "HOLD"]
 SUPPLY, GROUND = "VIN", "VSS"
 
 # GDS layers (layer, datatype), from the Magic tech file's calma lines

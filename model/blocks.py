@@ -204,7 +204,7 @@ rref vrefsrc vref 10k
 vfb vfb 0 dc {vfb:.7f} ac 1
 vg held 0 {gate:.6f}
 rgate gate held {gate_resistance}
-xcore vin 0 en vref vfb gate core
+xcore vin 0 en vref vfb gate hold core
 """
 
 
@@ -390,7 +390,7 @@ vin vin 0 {vdd}
 ren vin en 10k
 vref vrefsrc 0 dc {VREF} ac 1
 rref vrefsrc vref 10k
-xcore vin 0 en vref vfb gate core
+xcore vin 0 en vref vfb gate hold core
 xpass vin gate vout pass
 xcomp gate vout 0 comp
 xdiv vout vfb 0 divider

@@ -36,8 +36,8 @@ def top():
     """Write the regulator's top level with the extracted core in place of the schematic one."""
     if not EXTRACTED.exists():
         raise SystemExit(f"plots: {EXTRACTED} not found: run make layout, then signoff extract signoff/core.toml core")
-    if not re.search(r"^\.subckt core VIN VSS EN VREF VFB GATE\s*$", EXTRACTED.read_text(), flags=re.M | re.I):
-        raise SystemExit(f"plots: {EXTRACTED} has no subcircuit core VIN VSS EN VREF VFB GATE")
+    if not re.search(r"^\.subckt core VIN VSS EN VREF VFB GATE HOLD\s*$", EXTRACTED.read_text(), flags=re.M | re.I):
+        raise SystemExit(f"plots: {EXTRACTED} has no subcircuit core VIN VSS EN VREF VFB GATE HOLD")
     text = (ROOT / "cells" / "olera.spice").read_text()
     for cell in ("bias", "softstart", "ota", "core"):
         text, count = re.subn(rf"^\.include {cell}\.spice\n", "", text, flags=re.M)

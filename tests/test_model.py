@@ -241,7 +241,7 @@ def corner(tmp_path, netlist_text):
 def test_deck_adds_core_only_when_missing(tmp_path):
     schematic = blocks.Simulator(corner(tmp_path, ".subckt ota VIN VSS inp inn out\n.ends\n"))
     assert "cells/core.spice" in schematic.deck("t", "r1 a 0 1k")
-    flat = blocks.Simulator(corner(tmp_path, ".SUBCKT core VIN VSS EN VREF VFB GATE\n.ends\n"))
+    flat = blocks.Simulator(corner(tmp_path, ".SUBCKT core VIN VSS EN VREF VFB GATE HOLD\n.ends\n"))
     deck = flat.deck("t", "r1 a 0 1k", mismatch=True)
     assert "cells/core.spice" not in deck
     assert deck.splitlines()[0].startswith("* ")
