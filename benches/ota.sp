@@ -13,7 +13,9 @@ ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
-xbias vin 0 en vref nbias pcas ncas ready hold bias
+* REFSS on VREF, where the soft-start leaves it in regulation; the dip detector compares the
+* supply tap with it
+xbias vin 0 en vref vref nbias pcas ncas ready hold bias
 xota vin 0 inp inn out nbias pcas ncas ready ota
 
 * inputs, driven from sources so that the Gm corner is the OTA's own

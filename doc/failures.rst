@@ -613,3 +613,50 @@ each ramp by 100 to 230 uV, with opposite signs on the two ramps, so the bench t
 the two at each VIN as the static curve. The six runs take 14 s together. On the design before
 the dip detector, the ramps read 70.5 to 74.3 dB where the DC sweep had read 73.5 to 75.8 dB, so
 the ramp figure errs low.
+
+VOUT rising on a VIN ramp with VREF absent
+------------------------------------------
+
+With VREF held at 0 V while VIN ramps from 0 to vdd in 10 us, the lockout held (``ready`` low)
+but VOUT rose by 143 mV (typical), 178 mV (slow) and 102 mV (fast) at 0.1 mA, against the 50 mV
+of ``vref_late_off`` (extracted core, ``signoff sim``).
+
+Cause: below the PMOS threshold, near 1 V of VIN, nothing drives ``ready`` (it sat near 0.45
+VIN) and the gate hold cannot conduct, while Cc holds the pass gate near VOUT, that is near
+VSS. The pass device, 250 times the gate hold's W/L, conducts from about 1 V of VIN. When the
+logic resolves near 1.4 V the gate is pulled up by about 1 V in 0.25 us, and Cc couples 6 % of
+that step into VOUT.
+
+Attempts, at slow and 0.1 mA unless named:
+
+1. A 0.5 pF MIM from ``ready`` to VSS keeps ``ready`` low through that stretch: 95 mV.
+2. With the gate hold 16 um wide in place of 4 um as well: 62 mV (typical 64 mV, fast 55 mV).
+3. The gate hold 40 um wide: 67 mV, since its gate lifts ``ready`` through the capacitance.
+
+Fix: an output discharge, a 50 um NMOS from VOUT to VSS on ``hold``, with a 1.8 pF MIM from
+``hold`` to VIN so that ``hold`` follows VIN from the start. The NMOS threshold lies below the
+pass device's, and the discharge also takes Cc's kick: 19 mV (slow), 29 mV (typical) and 37 mV
+(fast). A 100 um discharge gave 32 mV at fast and 200 um 29 mV, as both devices sit near
+threshold there; a 20 x 20 um capacitor on ``hold`` left 34 mV at typical.
+
+Model's heavy-load operating point
+----------------------------------
+
+With the dip detector and the reference check in the core, the model bench failed at typical:
+its OTA deck steps five gate voltages with ``alter``, and the heavy-load operating point after
+the light-load one failed gmin stepping, source stepping and the transient fallback. The same
+point in a deck of its own converged at once.
+
+Fix: one deck for each gate voltage.
+
+Model's mismatch copies past the time-out
+-----------------------------------------
+
+The model's 30 mismatch copies of the core, each with a servo on VFB, ran as one deck: 11.5 min
+at fast, and at slow past signoff's time-out, which failed ``model_agreement``. One copy alone
+takes about 1.3 s and five together 40 s. Alone, the copy of seed 4 at typical failed every
+step of the operating-point ladder, whose transient fallback cannot follow the servo.
+
+Fix: a deck for each copy, with the corner's seed plus the copy's index, and no servo: the
+offset is where the gate current crosses zero on the line through its values at VREF - 4 mV
+and VREF + 4 mV. The model bench took 283 s at typical.

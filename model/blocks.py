@@ -22,6 +22,7 @@ LINE_HIGH = 3.6
 CORE_ALIVE_UA = 15.0
 GROUND_ALIVE_UA = 25.0
 SERVO_GAIN = 1e7
+SPREAD_STEP = 0.004  # V either side of VREF at which each mismatch copy's gate current is read
 
 # ngspice's own reltol of 1e-3 leaves VOUT loose by a millivolt, ten times the load step
 OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15"
@@ -66,8 +67,8 @@ class Simulator:
         cells = corner.netlist.read_text()
         self.core_included = re.search(r"^\s*\.subckt\s+core\s", cells, re.I | re.M) is not None
 
-    def deck(self, title, body, mismatch=False):
-        lines = [f"* OLERA model: {title}", f".include {self.corner.header}"]
+    def deck(self, title, body, mismatch=False, header=None):
+        lines = [f"* OLERA model: {title}", f".include {header or self.corner.header}"]
         if mismatch:
             lines.append(".param MC_MM_SWITCH=1")
         lines += [OPTIONS, f".include {self.corner.netlist}"]
@@ -75,10 +76,10 @@ class Simulator:
             lines.append(f".include {ROOT / 'cells' / 'core.spice'}")
         return "\n".join(lines + [body.strip(), ".end", ""])
 
-    def run(self, name, title, body, required=(), mismatch=False):
+    def run(self, name, title, body, required=(), mismatch=False, header=None):
         """Run one deck in the corner's folder and return its printed values."""
         path = self.directory / f"{name}.sp"
-        path.write_text(self.deck(title, body, mismatch))
+        path.write_text(self.deck(title, body, mismatch, header))
         print(f"model: simulating {name}", flush=True)
         result = subprocess.run(
             ["ngspice", "-b", path.name], cwd=self.directory, capture_output=True, text=True
@@ -94,6 +95,20 @@ class Simulator:
             return numeric.parse_values(output, required)
         except MeasurementError as error:
             raise SimulationError(f"{name}: {error}") from None
+
+    def seeded_header(self, offset):
+        """A copy of the corner's header whose mismatch seed is its own plus offset.
+
+        A `.option seed` after the header's own changed no draw, so the copy replaces it.
+        """
+        text = self.corner.header.read_text()
+        found = re.search(r"^\.option\s+seed\s*=\s*(\d+)\s*$", text, re.I | re.M)
+        if found is None:
+            raise SimulationError(f"{self.corner.header} sets no mismatch seed")
+        seed = int(found.group(1)) + offset
+        path = self.directory / f"header_seed_{seed}.spice"
+        path.write_text(text[:found.start()] + f".option seed={seed}" + text[found.end():])
+        return path
 
     def columns(self, name):
         return numeric.read_columns(self.directory / name, 2)
@@ -237,34 +252,30 @@ def measure_ota(sim, vdd, pass_device):
         "supply_high": (LINE_HIGH, LINE_HIGH - vsg_heavy),
     }
 
-    # servo each offset close, with VFB driven from the gate current
-    steps = []
+    # One deck a condition. With all five in one deck, stepped by `alter`, the heavy-load
+    # operating point after the light-load one failed to converge at typical (gmin and source
+    # stepping and the transient fallback all failed), while the same point in a deck of its
+    # own converged at once.
+    values = {}
     for tag, (vin, gate) in conditions.items():
-        steps += [f"alter vin dc = {vin}", f"alter vg dc = {gate:.6f}", "op", *alive_check(tag),
-                  f"let servo_vfb_{tag} = v(vfb)", f"print servo_vfb_{tag}"]
-    body = core_fixture(vdd, conditions["light"][1]).replace(
-        f"vfb vfb 0 dc {VREF:.7f} ac 1", f"bservo vfb 0 v = {VREF} - {SERVO_GAIN:g}*i(vg)"
-    ) + control(steps)
-    required = [f"core_ua_{tag}" for tag in conditions] + [f"ready_v_{tag}" for tag in conditions]
-    values = sim.run("ota_servo", "OTA at the core's ports, offset by servo", body,
-                     required + [f"servo_vfb_{tag}" for tag in conditions])
-    coarse = {}
-    for tag, (vin, gate) in conditions.items():
-        check_alive(values, tag, vin)
-        coarse[tag] = values[f"servo_vfb_{tag}"]
+        # servo the offset close, with VFB driven from the gate current
+        body = core_fixture(vin, gate).replace(
+            f"vfb vfb 0 dc {VREF:.7f} ac 1", f"bservo vfb 0 v = {VREF} - {SERVO_GAIN:g}*i(vg)"
+        ) + control(["op", *alive_check(tag), f"let servo_vfb_{tag} = v(vfb)", f"print servo_vfb_{tag}"])
+        coarse = sim.run(f"ota_servo_{tag}", f"OTA at the core's ports, offset by servo, {tag}", body,
+                         [f"core_ua_{tag}", f"ready_v_{tag}", f"servo_vfb_{tag}"])
+        check_alive(coarse, tag, vin)
+        center = coarse[f"servo_vfb_{tag}"]
 
-    # fine sweep, then the held gate swept for Rout
-    steps = []
-    for tag, (vin, gate) in conditions.items():
-        center = coarse[tag]
-        steps += [f"alter vin dc = {vin}", f"alter vg dc = {gate:.6f}", f"alter vfb dc = {center:.7f}",
-                  "op", *alive_check(tag),
-                  f"dc vfb {center - 0.0003:.7f} {center + 0.0003:.7f} 30u", "let ig = i(vg)",
-                  f"wrdata ota_{tag}_fine.txt ig",
-                  f"dc vg {gate - 0.02:.6f} {gate + 0.02:.6f} 10m", "let ig = i(vg)",
-                  f"wrdata ota_{tag}_rout.txt ig"]
-    body = core_fixture(vdd, conditions["light"][1]) + control(steps)
-    values = sim.run("ota_fine", "OTA at the core's ports, offset, Gm and Rout", body, required)
+        # fine sweep, then the held gate swept for Rout
+        steps = ["op", *alive_check(tag),
+                 f"dc vfb {center - 0.0003:.7f} {center + 0.0003:.7f} 30u", "let ig = i(vg)",
+                 f"wrdata ota_{tag}_fine.txt ig",
+                 f"dc vg {gate - 0.02:.6f} {gate + 0.02:.6f} 10m", "let ig = i(vg)",
+                 f"wrdata ota_{tag}_rout.txt ig"]
+        body = core_fixture(vin, gate, vfb=center) + control(steps)
+        values.update(sim.run(f"ota_fine_{tag}", f"OTA at the core's ports, offset, Gm and Rout, {tag}",
+                              body, [f"core_ua_{tag}", f"ready_v_{tag}"]))
     result = {}
     for tag, (vin, gate) in conditions.items():
         supply = check_alive(values, tag, vin)
@@ -334,45 +345,45 @@ def measure_core_noise(sim, vdd, ota):
 def measure_spread(sim, vdd, gate, copies):
     """Offset of copies of the core and ratio of copies of the divider, with mismatch on.
 
-    Each core has its own servo, which sets VFB where its gate current is zero, so one
-    operating point gives every offset.
+    Each copy runs in a deck of its own, with the corner's seed plus its index. Its offset is
+    VFB where the held gate's current would cross zero, on the line through that current at
+    VREF - 4 mV and VREF + 4 mV. For the 30 copies at typical (offsets -4.8 to 4.4 mV), the
+    crossing interpolated from seven points 4 mV apart differed from this one by at most 2.3 uV.
+    The 30 copies in one deck, each with a servo on VFB, took 11.5 min at fast and
+    ran past signoff's time-out at slow; alone, a copy with the servo failed to converge at
+    typical (seed 4), while the two points converge in a few seconds.
     """
-    lines = []
+    offsets, ratios = [], []
+    low, high = VREF - SPREAD_STEP, VREF + SPREAD_STEP
     for index in range(copies):
-        lines += [
-            f"vin{index} vin{index} 0 {vdd}",
-            f"ren{index} vin{index} en{index} 10k",
-            f"rref{index} vrefsrc vref{index} 10k",
-            f"vg{index} gate{index} 0 {gate:.6f}",
-            f"bservo{index} vfb{index} 0 v = {VREF} - {SERVO_GAIN:g}*i(vg{index})",
-            f"xcore{index} vin{index} 0 en{index} vref{index} vfb{index} gate{index} core",
-            f"xdiv{index} vout vfb_div{index} 0 divider",
-        ]
-    steps = ["op"]
-    for index in range(copies):
-        steps += [f"let core_ua_{index} = 1e6*(-i(vin{index}))",
-                  f"let ready_v_{index} = v(xcore{index}.ready)",
-                  f"let vfb_{index} = v(vfb{index})",
-                  f"let gate_na_{index} = 1e9*i(vg{index})",
-                  f"let ratio_{index} = v(vfb_div{index})/v(vout)",
-                  f"print core_ua_{index} ready_v_{index} vfb_{index} gate_na_{index} ratio_{index}"]
-    body = f"""
+        steps = [f"dc vfb {low:.4f} {high:.4f} {2 * SPREAD_STEP:.4f}",
+                 f"let core_ua_{index} = 1e6*(-i(vin)[0])",
+                 f"let ready_v_{index} = v(xcore.ready)[0]",
+                 f"let ratio_{index} = v(vfb_div)[0]/v(vout)[0]",
+                 f"let ig_low_{index} = i(vg)[0]",
+                 f"let ig_high_{index} = i(vg)[1]",
+                 f"print core_ua_{index} ready_v_{index} ratio_{index} ig_low_{index} ig_high_{index}"]
+        body = f"""
 vref vrefsrc 0 {VREF}
 vo vout 0 {VOUT}
-{chr(10).join(lines)}
+vin vin 0 {vdd}
+ren vin en 10k
+rref vrefsrc vref 10k
+vg gate 0 {gate:.6f}
+vfb vfb 0 dc {VREF}
+xcore vin 0 en vref vfb gate hold core
+xdiv vout vfb_div 0 divider
 {control(steps)}
 """
-    names = ("core_ua", "ready_v", "vfb", "gate_na", "ratio")
-    required = [f"{name}_{index}" for index in range(copies) for name in names]
-    values = sim.run("spread", f"{copies} cores and dividers with mismatch", body, required, mismatch=True)
-    offsets, ratios = [], []
-    for index in range(copies):
+        names = ("core_ua", "ready_v", "ratio", "ig_low", "ig_high")
+        values = sim.run(f"spread_{index}", f"core and divider with mismatch, copy {index}", body,
+                         [f"{name}_{index}" for name in names], mismatch=True,
+                         header=sim.seeded_header(index))
         check_alive(values, str(index), vdd)
-        offset = values[f"vfb_{index}"] - VREF
-        # the servo leaves a residual current of offset / (gain Rout); anything more is a rail
-        if abs(values[f"gate_na_{index}"]) > 1.0:
-            raise MeasurementError(f"core copy {index}: servo left {values[f'gate_na_{index}']:.2f} nA")
-        offsets.append(offset)
+        first, second = values[f"ig_low_{index}"], values[f"ig_high_{index}"]
+        if second == first:
+            raise MeasurementError(f"core copy {index}: the gate current does not move with VFB")
+        offsets.append(low + (high - low) * first / (first - second) - VREF)
         ratios.append(values[f"ratio_{index}"])
     return {"offsets": np.array(offsets), "ratios": np.array(ratios)}
 
