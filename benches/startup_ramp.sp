@@ -24,8 +24,9 @@ bload vl 0 i = {iload}*tanh(max(v(vl),0)/0.2)
 .control
 set num_threads=1
 * Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
-* leaves the soft-start's 3.7 us node unsettled.
-optran 1 1 1 100n 60u 0
+* leaves the soft-start's 3.7 us node unsettled. The supplies ramp over its first 10 us: stepped,
+* they left the bias dead in one sample of regulation (slow, -40 C).
+optran 1 1 1 100n 60u 10u
 save v(vout) v(vref) i(vin) i(vsense)
 tran 20n $&stop_s
 

@@ -19,8 +19,9 @@ xdut vin 0 en vref vfb gate hold core
 .control
 set num_threads=1
 * Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
-* leaves the soft-start's 3.7 us node unsettled.
-optran 1 1 1 100n 60u 0
+* leaves the soft-start's 3.7 us node unsettled. The supplies ramp over its first 10 us: stepped,
+* they left the bias dead in one sample of regulation (slow, -40 C).
+optran 1 1 1 100n 60u 10u
 save v(vin) v(xdut.ready) i(vin) v(gate)
 let tstop = 19u + 2*ramp_s
 * Cap the step at 100 ns. With ngspice's own steps of up to 0.12 us the ready latch jumped

@@ -20,9 +20,10 @@ bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)
 .control
 set num_threads=1
 * Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
-* leaves the soft-start's 3.7 us node unsettled.
-optran 1 1 1 100n 60u 0
-save v(vin) v(vout) i(vin) i(vref) v(xdut.xcore.hold)
+* leaves the soft-start's 3.7 us node unsettled. The supplies ramp over its first 10 us: stepped,
+* they left the bias dead in one sample of regulation (slow, -40 C).
+optran 1 1 1 100n 60u 10u
+save v(vin) v(vout) i(vin) i(vref) v(xdut.hold)
 tran 20n 95u
 
 * VREF pin current while held, and once Css has settled
@@ -30,7 +31,7 @@ let held = (time ge 15u)*(time le 20u) + (time ge 40u)*(time le 45u)
 let settled = time ge 90u
 let vref_held_na = 1e9*vecmax(abs(i(vref))*held)
 let vref_settled_na = 1e9*vecmax(abs(i(vref))*settled)
-let hold_v = vecmin(v(xdut.xcore.hold) - 0.6*v(vin) + 99*(1 - held))
+let hold_v = vecmin(v(xdut.hold) - 0.6*v(vin) + 99*(1 - held))
 
 * bias alive and VOUT in regulation at the end
 let vout_all = v(vout)

@@ -660,3 +660,36 @@ step of the operating-point ladder, whose transient fallback cannot follow the s
 Fix: a deck for each copy, with the corner's seed plus the copy's index, and no servo: the
 offset is where the gate current crosses zero on the line through its values at VREF - 4 mV
 and VREF + 4 mV. The model bench took 283 s at typical.
+
+Power-up fallback with stepped supplies
+---------------------------------------
+
+With the power-up state's capacitors added, one ``regulation`` sample (slow, -40 C, sample 6)
+read a dead bias (15 uA of ground current), and ``bias_start`` read 999 us at typical, -40 C,
+where the same decks had passed before; on the design before them ``bias_start`` had read
+999 us at fast, -40 C.
+
+Cause: both operating points failed the ladder and fell back to ngspice's transient, which
+starts the supplies at their full value and, in ``bias_start``, held the netlist's PWL VIN at
+its value at time zero, 0 V. A transient from zero with VIN stepped in 10 ns starts the bias
+in about 1 us on the same deck, so the dead state belongs to the fallback and not to the
+circuit.
+
+Fix: every bench's fallback ramps the supplies over its first 10 us
+(``optran 1 1 1 100n 60u 10u``), after which the regulation sample reads 36.8 uA, and
+``bias_start`` keeps VIN at vdd for its operating point and turns it into its ramp with
+``alter``, as ``core_start`` does.
+
+Model's line sweep and servo at slow
+------------------------------------
+
+At slow, -40 C the model bench failed twice more. Its OTA deck with a servo on VFB failed to
+converge at the noise point, and its DC sweep of VIN at 5 mA read 23 uA of ground current at
+one point: where the ladder fell back to the transient, 9 of the 25 points lay off the others'
+smooth curve (23 to 55 uA against about 40 uA, VOUT up to 1.4 mV off).
+
+Fix: the OTA's offset is found, as for the mismatch copies, on the line through the gate
+current at VREF - 4 mV and VREF + 4 mV, with no servo. The line curve comes from slow ramps of
+VIN up and back, as in the ``line`` bench, less the first and last 50 mV, where the two ramps'
+lags differ. The transistors' line regulation then reads 118 uV/V against the model's 122 uV/V
+(slow, from the ramp run alone).

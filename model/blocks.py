@@ -21,7 +21,6 @@ LINE_LOW = 2.4
 LINE_HIGH = 3.6
 CORE_ALIVE_UA = 15.0
 GROUND_ALIVE_UA = 25.0
-SERVO_GAIN = 1e7
 SPREAD_STEP = 0.004  # V either side of VREF at which each mismatch copy's gate current is read
 
 # ngspice's own reltol of 1e-3 leaves VOUT loose by a millivolt, ten times the load step
@@ -255,17 +254,21 @@ def measure_ota(sim, vdd, pass_device):
     # One deck a condition. With all five in one deck, stepped by `alter`, the heavy-load
     # operating point after the light-load one failed to converge at typical (gmin and source
     # stepping and the transient fallback all failed), while the same point in a deck of its
-    # own converged at once.
+    # own converged at once. The offset is first found on the line through the gate current at
+    # VREF - 4 mV and VREF + 4 mV, as for the mismatch copies: a servo on VFB failed to converge
+    # at slow (the noise point), since the transient fallback cannot follow it.
     values = {}
+    low, high = VREF - SPREAD_STEP, VREF + SPREAD_STEP
     for tag, (vin, gate) in conditions.items():
-        # servo the offset close, with VFB driven from the gate current
-        body = core_fixture(vin, gate).replace(
-            f"vfb vfb 0 dc {VREF:.7f} ac 1", f"bservo vfb 0 v = {VREF} - {SERVO_GAIN:g}*i(vg)"
-        ) + control(["op", *alive_check(tag), f"let servo_vfb_{tag} = v(vfb)", f"print servo_vfb_{tag}"])
-        coarse = sim.run(f"ota_servo_{tag}", f"OTA at the core's ports, offset by servo, {tag}", body,
-                         [f"core_ua_{tag}", f"ready_v_{tag}", f"servo_vfb_{tag}"])
-        check_alive(coarse, tag, vin)
-        center = coarse[f"servo_vfb_{tag}"]
+        steps = [f"dc vfb {low:.4f} {high:.4f} {2 * SPREAD_STEP:.4f}",
+                 f"let ig_low_{tag} = i(vg)[0]", f"let ig_high_{tag} = i(vg)[1]",
+                 f"print ig_low_{tag} ig_high_{tag}"]
+        coarse = sim.run(f"ota_coarse_{tag}", f"OTA at the core's ports, offset from two points, {tag}",
+                         core_fixture(vin, gate) + control(steps), [f"ig_low_{tag}", f"ig_high_{tag}"])
+        first, second = coarse[f"ig_low_{tag}"], coarse[f"ig_high_{tag}"]
+        if second == first:
+            raise MeasurementError(f"OTA at {tag}: the gate current does not move with VFB")
+        center = low + (high - low) * first / (first - second)
 
         # fine sweep, then the held gate swept for Rout
         steps = ["op", *alive_check(tag),
@@ -390,6 +393,56 @@ xdiv vout vfb_div 0 divider
 
 # whole regulator
 
+def measure_regulator_line(sim):
+    """VOUT against VIN from LINE_LOW to LINE_HIGH at the heavy load, from slow ramps.
+
+    As in the ``line`` bench, VIN ramps up over 1.2 ms and back after 100 us at LINE_LOW (with
+    40 us the first 10 mV of the ramp read a 0.1 mV step at slow), and the mean of the two ramps
+    at each VIN is the static curve, since VOUT lags each ramp by a small error of opposite
+    sign. A DC sweep of VIN is solved point by point from scratch under signoff's simulator
+    mode; at slow, -40 C, where the ladder fell back to the transient, 9 of its 25 points read
+    a ground current off the others' smooth curve near 40 uA (23 to 55 uA) and VOUT up to
+    1.4 mV off.
+    """
+    body = f"""
+vin vin 0 pwl(0 {LINE_LOW} 100u {LINE_LOW} 1300u {LINE_HIGH} 1310u {LINE_HIGH} 2510u {LINE_LOW})
+ren vin en 10k
+vref vrefsrc 0 {VREF}
+rref vrefsrc vref 10k
+xcore vin 0 en vref vfb gate hold core
+xpass vin gate vout pass
+xcomp gate vout 0 comp
+xdiv vout vfb 0 divider
+cwg gate 0 10f
+cwf vfb 0 10f
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+vsense vout vl 0
+bload vl 0 i = {HEAVY}*tanh(max(v(vl),0)/0.2)
+{control([
+    "optran 1 1 1 100n 60u 10u",
+    "save v(vin) v(vout) i(vin) i(vsense)",
+    "tran 10u 2510u 0 4u",
+    "let ramps = (time ge 100u)",
+    "let ground_line_min_ua = 1e6*vecmin(-i(vin) - i(vsense) + 1*(1 - ramps))",
+    "print ground_line_min_ua",
+    "linearize v(vin) v(vout)",
+    "let vline = v(vin)[10,130]",
+    "let vout = v(vout)",
+    "let up = vout[10,130]",
+    "let down = vout[251,131]",
+    "let static = (up + down)/2",
+    "let points = length(static)",
+    "print points",
+    "wrdata regulator_line.txt vline static",
+])}
+"""
+    values = sim.run("regulator_line", "regulator transistors over VIN at 5 mA, slow ramps", body,
+                     ["ground_line_min_ua", "points"])
+    if values["points"] != 121:
+        raise SimulationError(f"regulator_line: {values['points']:g} points on the ramps, expected 121")
+    return values
+
+
 def measure_regulator(sim, vdd, expected):
     """Transistor figures of the regulator assembled from core, pass, comp and divider.
 
@@ -423,14 +476,6 @@ bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
     "let vout_heavy_v = v(vout)[1]",
     "let ground_load_min_ua = vecmin(ground)",
     "print vout_light_v vout_heavy_v ground_load_min_ua",
-    f"alter vload dc = {HEAVY}",
-    f"dc vin {LINE_LOW} {LINE_HIGH} 0.05",
-    "let ground = 1e6*(-i(vin) - i(vsense))",
-    "let ground_line_min_ua = vecmin(ground)",
-    "let vout_line = v(vout)",
-    "print ground_line_min_ua",
-    "wrdata regulator_line.txt vout_line",
-    f"alter vin dc = {vdd}",
     f"alter vload dc = {NOISE_LOAD}",
     "op",
     "let ground_noise_ua = 1e6*(-i(vin) - i(vsense))",
@@ -443,9 +488,9 @@ bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
 ])}
 """
     required = ["ground_ua", "refss_error_mv", "vout_op_v", "vout_light_v", "vout_heavy_v",
-                "ground_load_min_ua", "ground_line_min_ua", "ground_noise_ua", "refss_noise_mv",
-                "vout_noise_v"]
+                "ground_load_min_ua", "ground_noise_ua", "refss_noise_mv", "vout_noise_v"]
     values = sim.run("regulator", "regulator transistors at 0.1, 1 and 5 mA", body, required)
+    values.update(measure_regulator_line(sim))
     for name in ("ground_ua", "ground_load_min_ua", "ground_line_min_ua", "ground_noise_ua"):
         if values[name] < GROUND_ALIVE_UA:
             raise SimulationError(f"regulator: {name} = {values[name]:.1f} uA, the bias is not alive")
@@ -456,7 +501,11 @@ bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
     for name in ("refss_error_mv", "refss_noise_mv"):
         if abs(values[name]) > 1.0:
             raise SimulationError(f"regulator: {name} = {values[name]:.3f} mV, REFSS not settled")
-    line = sim.columns("regulator_line.txt")
+    # wrdata writes the slices against the whole transient's time scale; their rows come first.
+    # The first and last 50 mV are left out: at the ramps' turns the two lags differ, which put
+    # 0.1 mV steps into the ends of the mean at slow.
+    line = numeric.read_columns(sim.directory / "regulator_line.txt", 4)[:int(values["points"]), [1, 3]]
+    line = line[5:-5]
     noise = sim.columns("regulator_noise.txt")
     return {
         "vout_light": values["vout_light_v"],
