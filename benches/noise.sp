@@ -15,9 +15,10 @@ bload vl 0 i = 1m*tanh(max(v(vl),0)/0.2)
 .control
 set num_threads=1
 * Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
-* leaves the soft-start's 3.7 us node unsettled. The supplies ramp over its first 10 us: stepped,
-* they left the bias dead in one sample of regulation (slow, -40 C).
-optran 1 1 1 100n 60u 10u
+* leaves the soft-start's 3.7 us node unsettled. The supplies start at full value: ramped, as
+* in the transient benches, the small-signal analyses after the fallback read no loop gain and
+* no OTA current at slow, -40 C.
+optran 1 1 1 100n 60u 0
 
 * integrated output noise, 10 Hz to 100 kHz
 noise v(vout) vref dec 50 10 100k

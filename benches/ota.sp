@@ -42,9 +42,10 @@ rhold out held 1e15
 .control
 set num_threads=1
 * Where the operating-point ladder fails, settle from a 60 us power-up, since the default 10 us
-* leaves the soft-start's 3.7 us node unsettled. The supplies ramp over its first 10 us: stepped,
-* they left the bias dead in one sample of regulation (slow, -40 C).
-optran 1 1 1 100n 60u 10u
+* leaves the soft-start's 3.7 us node unsettled. The supplies start at full value: ramped, as
+* in the transient benches, the small-signal analyses after the fallback read no loop gain and
+* no OTA current at slow, -40 C.
+optran 1 1 1 100n 60u 0
 echo "OTA schematic bench: every figure below is from the schematic of bias and ota"
 save v(vin) v(out) v(vout) v(inp) v(fb) v(xota.tail) v(xota.s6) v(xota.d2) i(vhold)
 + @m.xota.xm6c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xota.xm8c.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -675,10 +675,13 @@ its value at time zero, 0 V. A transient from zero with VIN stepped in 10 ns sta
 in about 1 us on the same deck, so the dead state belongs to the fallback and not to the
 circuit.
 
-Fix: every bench's fallback ramps the supplies over its first 10 us
+Fix: the transient benches' fallback ramps the supplies over its first 10 us
 (``optran 1 1 1 100n 60u 10u``), after which the regulation sample reads 36.8 uA, and
 ``bias_start`` keeps VIN at vdd for its operating point and turns it into its ramp with
-``alter``, as ``core_start`` does.
+``alter``, as ``core_start`` does. The small-signal benches (``loop``, ``psrr``, ``noise``,
+``ota``) keep the supplies stepped: with them ramped, ``loop`` read a loop gain of -257 dB and
+``ota`` no output current at slow, -40 C after the fallback, and stepped they read 59.2 deg
+of phase margin at worst (slow) and 0.103 V of tail headroom.
 
 Model's line sweep and servo at slow
 ------------------------------------
