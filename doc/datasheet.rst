@@ -50,7 +50,8 @@ Ports
    * - VREF
      - input
      - 1.2 V reference; OLERA is specified with a 10 kOhm source. The pin carries gate current
-       only, apart from the soft-start capacitor's charge after release
+       only, apart from the last tens of millivolts of the soft-start capacitor's charge, through
+       186 kOhm, after release
    * - VOUT
      - output
      - 1.8 V, 0.1 to 5 mA; place 200 pF of cap_mim_m3_1 at the pin
@@ -97,25 +98,59 @@ Enable and start-up
 ~~~~~~~~~~~~~~~~~~~
 
 With EN high and VIN rising, the beta-multiplier starts through its start-up leg, and
-``ready`` rises once the bias current is above half its design value and VIN is above the
-undervoltage threshold. Until then the OTA's output holds the pass gate at VIN, so VOUT stays
-near 0 V, and the soft-start capacitor Css (20 pF) is held at zero with its resistor opened
-from VREF. When ``ready`` rises, REFSS charges towards VREF through Rss (25 kOhm) and the
-10 kOhm source, with a time constant near 1 us, and VOUT follows at 1.5 times REFSS. VOUT's
-target rises more slowly than VIN can carry it, so the OTA does not wind up, and the output
-peaks at most 29 mV above 1.8 V (1.8287 V, fast, 5 mA, 125 C).
+``ready`` rises once the bias current is above half its design value, VREF is present and VIN
+is above the undervoltage threshold. Until then the OTA's output holds the pass gate at VIN,
+the output discharge holds VOUT near 0 V, and the soft-start capacitor Css (20 pF) is held at
+zero with its series switch open. Below the PMOS threshold, near 1 V of VIN, no transistor can
+hold anything; capacitors keep ``ready`` low and ``hold`` high through that stretch, and the
+discharge's NMOS threshold lies below the pass device's, so VOUT stays within 37.2 mV of 0 V
+on a 10 us ramp at 0.1 mA.
+
+When ``ready`` rises, a driver charges Css from VIN with up to 24 times its comparator's tail
+current until REFSS is within the comparator's offset (about 41 mV at slow, 73 mV at fast) of
+VREF, and Rss (186 kOhm) from the VREF pin closes the rest with a time constant of 3.7 us.
+VOUT follows at 1.5 times REFSS. The pin itself moves by at most 23.5 mV (fast, 1 ms ramp) during start-up,
+so the reference can be shared. VOUT's target rises more slowly than VIN can carry it, so the
+OTA does not wind up, and the output peaks at most 45 mV above 1.8 V (1.8453 V, slow, 0.1 mA, -40 C).
 
 EN rising with VIN already present repeats the same sequence. EN low turns the bias off, pulls
-the gate to VIN and resets Css. OLERA then draws at most 1 uA.
+the gate to VIN, resets Css and discharges VOUT. OLERA then draws at most 1 uA.
 
-Undervoltage lockout and brown-out
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Undervoltage lockout, dips and brown-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A comparator in ``bias`` compares a divided VIN with VREF. Its rising threshold is 1.95 to
-1.99 V and its falling threshold about 35 mV lower, over every corner, both temperature ends
-and 30 mismatch samples each. While VIN is between the thresholds ``ready`` keeps its state.
-When VIN falls below the falling threshold, the regulator turns off as with EN low, and when
-VIN returns it restarts through the soft-start.
+A comparator in ``bias`` compares a divided VIN with VREF. Its rising threshold is 1.958 to 1.994 V
+and its falling threshold 34 to 42 mV lower, over every corner, both temperature ends and 30
+mismatch samples each. While VIN is between the thresholds ``ready`` keeps its state. When VIN
+falls below the falling threshold, the regulator turns off as with EN low, and when VIN returns
+it restarts through the soft-start.
+
+The comparator reacts in microseconds, so a dip of VIN alone would pass it. A dip detector in
+``bias`` compares a tap of VIN with REFSS and trips when VIN comes within about 0.12 V of VOUT,
+that is near 1.92 V; a capacitor stretches the trip, which pulls the comparator's output low
+and so sets the lockout itself. The gate goes to VIN, Css is reset, VOUT is discharged, and the
+restart waits for the rising threshold and the soft-start.
+
+What the regulator holds through, and what it does not:
+
+- VIN staying above about 1.95 V, however fast (within the range's own line and load rows):
+  the output stays in regulation or, between 2.1 V and the trip, in dropout; ``ready`` does
+  not change (``uvlo_park``: at most one change, 1 in every sample).
+- A dip below the trip, of any length from none to 1 us at 1.7 V with 0.5 us edges, or of
+  10 us at 1.8 V: the regulator is not held through it. VOUT falls (to 0 V with the discharge
+  and the load) and restarts through the soft-start. It does not overshoot (``vin_dip_peak``
+  at most 1.8088 V, ``brownout_peak`` at most 1.8660 V), and after 10 us at 1.8 V it is back
+  within 2 % at most 3.35 us after VIN starts to return to 3.3 V (``brownout_settle``).
+- A reference that is absent at power-up or arrives late: ``ready`` stays low and VOUT within
+  37.2 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
+  1.8097 V and settles within 7.19 us (``vref_late``).
+- A reference that rises slowly with VIN up (100 us or 1 ms): ``ready`` changes once
+  (``vref_ramp_ready``). The reference check reads VREF present above a gate-source voltage of
+  its input device, 0.83 to 1.02 V, and has 248 to 363 mV of hysteresis (200 us VREF ramps on
+  the extracted core, every corner and both temperature ends; ``doc/failures.rst``).
+- A reference that falls away while the regulator runs is not run as a row. Below the check's
+  falling threshold the lockout holds, as above; between it and 1.2 V the regulator follows
+  the reference down.
 
 Dropout
 ~~~~~~~
@@ -137,8 +172,9 @@ reset test or digital flow to look for.
 Characteristics
 ---------------
 
-Every figure in these tables is from ``signoff run signoff/olera.toml`` (run with ``--release`` on 2026-12-25) with the core
-drawn and extracted and the pass device, Miller branch and divider from their schematics,
+Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-25 (SIGNOFF
+PASS) with the core drawn and extracted and the pass device, Miller branch, divider and output
+discharge from their schematics,
 except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
 which comes from ``signoff run signoff/core.toml`` on the extracted core alone. The typical
 corner column covers that corner's own temperatures, loads and samples; minimum and maximum
@@ -170,82 +206,82 @@ Rows of the specification:
      - 35.6 mV
    * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin``)
      - at least 45 deg
-     - 55.3 deg
-     - 50.8 deg (fast, 0.1 mA, 125 C)
-     - 99.4 deg
-     - 5.8 deg
+     - 54.6 deg
+     - 50.0 deg (fast, 0.1 mA, 125 C)
+     - 98.6 deg
+     - 5.0 deg
    * - undershoot, 0.1 to 5 mA in 1 us (``undershoot``)
      - at most 150 mV
-     - 94.7 mV
-     - 55.7 mV
-     - 103.0 mV (slow, 125 C)
-     - 47.0 mV
+     - 96.4 mV
+     - 56.8 mV
+     - 104.7 mV (slow, 125 C)
+     - 45.3 mV
    * - overshoot, 5 to 0.1 mA in 1 us (``overshoot``)
      - at most 150 mV
-     - 97.8 mV
-     - 58.5 mV
-     - 113.5 mV (slow, 125 C)
-     - 36.5 mV
+     - 98.8 mV
+     - 59.2 mV
+     - 114.5 mV (slow, 125 C)
+     - 35.5 mV
    * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection``)
      - at least 46 dB
-     - 74.8 dB
-     - 73.5 dB (fast, 125 C)
-     - 79.1 dB
-     - 27.5 dB
+     - 69.6 dB
+     - 68.9 dB (slow, 125 C)
+     - 71.0 dB
+     - 22.9 dB
    * - VOUT at VIN 2.1 V and 5 mA, slow, -40 and 125 C (``dropout``)
      - at least 1.76 V
      - 
-     - 1.7999 V
+     - 1.7999 V (slow, 125 C)
      - 1.7999 V
      - 39.9 mV
    * - start-up, VIN 0 to 3.3 V in 10 us, time to stay within 2 % (``startup_settle``)
      - at most 20 us
-     - 9.36 us
-     - 8.12 us
-     - 10.64 us (slow, 5 mA, -40 C)
-     - 9.4 us
+     - 10.04 us
+     - 7.43 us
+     - 10.10 us (slow, 0.1 mA, -40 C)
+     - 9.90 us
    * - start-up peak (``startup_peak``)
      - at most 1.9 V
-     - 1.8279 V
-     - 1.8001 V
-     - 1.8287 V (fast, 5 mA, 125 C)
-     - 71 mV
+     - 1.8382 V
+     - 1.8320 V
+     - 1.8453 V (slow, 0.1 mA, -40 C)
+     - 54.7 mV
    * - bias start-up against a forced-live point (``bias_start``)
      - at most 12 us
-     - 4.67 us
-     - 3.62 us
-     - 6.42 us (slow, -40 C)
-     - 5.6 us
+     - 4.70 us
+     - 3.66 us
+     - 6.46 us (slow, -40 C)
+     - 5.54 us
    * - core start-up, its VIN current against a forced-live point (``core_start``, core configuration)
      - at most 12 us
-     - 6.08 to 7.37 us
-     - 5.55 us
-     - 9.94 us (slow, 125 C)
-     - 2.06 us
+     - 6.15 us
+     - 3.29 us
+     - 8.45 us (slow, 125 C)
+     - 3.55 us
    * - ground current at 0.1 mA, typical (``ground_current``)
      - at most 80 uA
-     - 50.4 uA
+     - 55.4 uA
      - 
      - 
-     - 29.6 uA
+     - 24.6 uA
    * - model against transistors, 0.1 to 5 mA load step (``model_agreement``)
      - at most 1
-     - 2.0e-5
-     - 3.2e-6 (slow)
-     - 2.0e-5 (typical)
-     - 1.0
+     - 2.1e-05
+     - 2.1e-05
+     - 0.11 (slow)
+     - 0.89
    * - output noise, 10 Hz to 100 kHz, 1 mA (``noise``, stretch)
      - at most 60 uVrms
-     - 29.6 uVrms
-     - 26.5 uVrms (slow)
-     - 33.7 uVrms (fast)
-     - 26.3 uVrms
+     - 39.0 uVrms
+     - 28.3 uVrms
+     - 39.6 uVrms (slow, 125 C)
+     - 20.4 uVrms
    * - rejection at 1 MHz (``psrr_1mhz``, stretch)
      - at least 20 dB
-     - 5.1 dB
-     - 4.1 dB (slow)
-     - 5.9 dB (fast)
-     - missed by 15.9 dB
+     - 4.6 dB
+     - 3.7 dB (slow, 125 C)
+     - 6.5 dB
+     - missed by 16.3 dB
 
 The project's own rows, which cover the modes:
 
@@ -260,96 +296,133 @@ The project's own rows, which cover the modes:
      - margin
    * - gain margin, 0.1 and 5 mA, -40, 27 and 125 C (``gain_margin``)
      - at least 10 dB
-     - 13.2 dB
-     - 13.2 dB (typical, 5 mA, 125 C)
-     - 23.4 dB
-     - 3.2 dB
+     - 13.3 dB
+     - 13.3 dB (typical, 5 mA, 125 C)
+     - 22.8 dB
+     - 3.3 dB
    * - OTA tail VDS above VDSAT, OTA schematic bench (``tail_headroom``)
      - at least 0.05 V
-     - 0.109 V
-     - 0.103 V (slow, -40 C)
-     - 0.151 V
-     - 53 mV
+     - 0.1086 V
+     - 0.1025 V (slow, -40 C)
+     - 0.1511 V
+     - 52.5 mV
    * - start-up with VREF rising with VIN (``tracking_startup_settle``)
      - at most 20 us
-     - 12.57 us
-     - 10.73 us
-     - 14.11 us (slow)
-     - 5.9 us
+     - 14.90 us
+     - 12.53 us
+     - 15.62 us (slow, 5 mA, -40 C)
+     - 4.38 us
    * - peak on VIN ramps of 30 us, 66 us and 1 ms at 0.1 mA (``slow_ramp_peak``)
      - at most 1.9 V
-     - 1.8128 V
-     - 1.8000 V
-     - 1.8128 V (typical, 30 us)
-     - 87 mV
+     - 1.8167 V
+     - 1.8008 V
+     - 1.8167 V (typical, 0.1 mA, 30 us ramp)
+     - 83.3 mV
    * - EN rising with VIN at 2.4 V, time to settle (``en_rise_settle``)
      - at most 20 us
-     - 4.20 us
-     - 3.07 us
-     - 7.02 us (slow, 5 mA)
-     - 13.0 us
+     - 3.68 us
+     - 2.11 us
+     - 5.92 us (slow, 5 mA)
+     - 14.08 us
    * - EN rising with VIN at 2.4 V, peak (``en_rise_peak``)
      - at most 1.9 V
-     - 1.8001 V
+     - 1.8016 V
      - 1.8000 V
-     - 1.8002 V
-     - 100 mV
+     - 1.8092 V (fast, 0.1 mA)
+     - 90.8 mV
    * - VOUT at the end of 40 us with EN low (``disabled_off_vout``)
      - at most 50 mV
-     - 0.0048 mV
-     - 
-     - 0.014 mV (fast, 125 C)
-     - 50 mV
+     - 0.000137 mV
+     - 1.97e-07 mV
+     - 0.000359 mV (fast, 0.1 mA, 125 C)
+     - 50.0 mV
    * - VIN current at the end of 40 us with EN low (``disabled_supply``)
      - at most 1 uA
-     - 12.8 nA
-     - 0.45 nA
-     - 20.0 nA (fast, 125 C)
-     - 0.98 uA
+     - 15.1 nA
+     - 1.08 nA
+     - 23.1 nA (fast, 0.1 mA, 125 C)
+     - 977 nA
    * - rising undervoltage threshold, 30 samples at -40 and 125 C (``uvlo_rise``)
      - at most 2.05 V
-     - 1.9553 to 1.9918 V
-     - 1.9550 V
-     - 1.9924 V (slow)
-     - 58 mV
+     - 1.9937 V
+     - 1.9582 V
+     - 1.9943 V (slow, 125 C, sample 7)
+     - 55.7 mV
    * - undervoltage hysteresis, same samples (``uvlo_hysteresis``)
      - at least 20 mV
-     - 33.4 to 38.6 mV
-     - 32.9 mV (fast)
-     - 39.5 mV
-     - 12.9 mV
-   * - ``ready`` changes with VIN held at 1.86 to 1.98 V (``uvlo_park``)
+     - 35.0 mV
+     - 34.2 mV (fast, 125 C, sample 4)
+     - 42.0 mV
+     - 14.2 mV
+   * - ``ready`` changes and soft-start resets, VIN stepped from 1.98 to 1.86 V in 20 mV steps, 0.1 and 5 mA, 10 samples (``uvlo_park``)
      - at most 1
-     - 0
-     - 0
-     - 0
      - 1
+     - 1
+     - 1 (every sample)
+     - 0
    * - VREF pin current while held (``vref_held``)
      - at most 10 nA
-     - 0.013 nA
-     - 0.010 nA
-     - 0.054 nA (fast)
-     - 9.9 nA
+     - 0.00345 nA
+     - 0.00184 nA
+     - 0.00345 nA (typical)
+     - 10 nA
    * - VREF pin current once settled (``vref_settled``)
      - at most 10 nA
-     - 0.0032 nA
-     - 0.0013 nA
-     - 0.57 nA (fast)
-     - 9.4 nA
+     - 0.0473 nA
+     - 0.0267 nA
+     - 0.436 nA (fast)
+     - 9.56 nA
    * - brown-out to 1.8 V and back, time to settle (``brownout_settle``)
      - at most 20 us
-     - 3.36 us
-     - 2.72 us
-     - 5.00 us (slow, 5 mA)
-     - 15.0 us
+     - 2.12 us
+     - 1.92 us
+     - 3.35 us (slow, 5 mA)
+     - 16.66 us
    * - brown-out peak (``brownout_peak``)
      - at most 1.9 V
-     - 1.8002 V
+     - 1.8340 V
      - 1.8001 V
-     - 1.8004 V (fast)
-     - 96 mV
+     - 1.8660 V (fast, 0.1 mA)
+     - 34.0 mV
+   * - VOUT peak after a VIN dip from vdd to 1.7 V, 0.5 us edges, dwell 0 to 1 us, 0.1 and 5 mA (``vin_dip_peak``)
+     - at most 1.9 V
+     - 1.8024 V
+     - 1.8000 V
+     - 1.8088 V (fast, 0.1 mA, no dwell)
+     - 91.2 mV
+   * - VOUT while VREF is absent on a 10 us VIN ramp, until 40 us (``vref_late_off``)
+     - at most 50 mV
+     - 28.5 mV
+     - 2.9 mV
+     - 37.2 mV (fast, 0.1 mA)
+     - 12.8 mV
+   * - VOUT peak after VREF arrives (``vref_late_peak``)
+     - at most 1.9 V
+     - 1.8022 V
+     - 1.8000 V
+     - 1.8097 V (fast, 0.1 mA)
+     - 90.3 mV
+   * - time to settle within 2 % after VREF arrives (``vref_late_settle``)
+     - at most 20 us
+     - 4.88 us
+     - 3.07 us
+     - 7.19 us (slow, 5 mA)
+     - 12.81 us
+   * - ``ready`` changes while VREF ramps from 0 to 1.2 V in 100 us or 1 ms with VIN up (``vref_ramp_ready``)
+     - at most 1
+     - 1
+     - 1
+     - 1 (every run)
+     - 0
+   * - VREF pin excursion during start-up, VIN ramps of 30 us, 66 us and 1 ms, 0.1 mA (``vref_startup_excursion``)
+     - at most 100 mV
+     - 12.7 mV
+     - 5.6 mV
+     - 23.5 mV (fast, 1 ms ramp)
+     - 76.5 mV
 
-``make crossings`` ran each block's shortest bench once more at six crossings of process,
+On the signed-off design before the dip detector, the reference check and the output
+discharge (not rerun since), ``make crossings`` ran each block's shortest bench once more at six crossings of process,
 supply, temperature and passives (``doc/crossings.txt``). Every figure there meets its row's
 limit. The least margins there were a phase margin of 51.5 deg (ss, 125 C, low passives,
 0.1 mA), a core start-up of 10.56 us (ff, 125 C, VIN 2.1 V) and a start-up with a rising
@@ -360,15 +433,21 @@ same corner and predicts the static error and the noise:
 
 Each column is one corner of the same ``signoff run``. The model reads the OTA's offset at the
 gate voltage that carries each load, so its step follows the loop's own equation, dVOUT =
-dVos / beta, and it agrees with the transistors to a few nanovolts. Taking the OTA as one
-Gm Rout instead misses by 0.4 to 0.6 uV, because the OTA's gain changes over the 0.3 V gate
-swing. The line regulation differs by up to 2.2 %, since the model takes its supply and gate
-terms at one VIN. The noise differs by less than 0.2 %, since the model takes the closed-loop
-gain as 1/beta up to 100 kHz and leaves out the pass device's own noise. The model's sigma is
-10 to 25 % above the samples' because a sigma from 30 draws is good to about 13 % and the
-model runs at each corner's own temperature. Over 100,000 draws of its own parameters the
-model stays within the specification's 36 mV every time (``make model-records``,
-``doc/model_runs.txt``).
+dVos / beta, and at typical and fast it agrees with the transistors to 10 nV or less. At slow
+the transistors' step reads -78.0 uV against the model's -45.0 uV, which still meets the row
+(0.11 of its unit): there the regulator's operating points fell back to ngspice's transient,
+and the difference was not traced further. Taking the OTA as one Gm Rout instead misses by 0.4
+to 0.6 uV, because the OTA's gain changes over the 0.3 V gate swing. The line regulation
+differs by up to 2.8 %; the transistors' figure comes from slow VIN ramps, as in ``line``. The
+noise differs by less than 0.2 %, since the model takes the closed-loop gain as 1/beta up to
+100 kHz and leaves out the pass device's own noise. The model's sigma is 3.82 and 4.05 mV at
+typical and fast against 3.33 to 3.86 mV from the samples (30 draws fix a sigma to about 13 %,
+and the model runs at each corner's own temperature); at slow it reads 5.88 mV against 3.64 to
+3.91 mV, because 12 of the 30 copies there fell back to the transient in their operating
+points, and several of those read a gate-current slope of half the others' (one an offset of
+-13.8 mV); that sigma is not to be trusted at slow. Over 100,000 draws of its own parameters
+the model stays within the specification's 36 mV every time (``make model-records``,
+``doc/model_runs.txt``, not rerun on this design).
 
 .. list-table::
    :header-rows: 1
@@ -378,41 +457,41 @@ model stays within the specification's 36 mV every time (``make model-records``,
      - slow
      - fast
    * - load-regulation step, 0.1 to 5 mA, model (``model_step_uv``)
-     - -49.49 uV
-     - -44.98 uV
-     - -131.55 uV
-   * - the same step from the transistors, same run (``transistor_step_uv``)
      - -49.50 uV
      - -44.98 uV
-     - -131.55 uV
+     - -131.64 uV
+   * - the same step from the transistors, same run (``transistor_step_uv``)
+     - -49.50 uV
+     - -77.95 uV
+     - -131.63 uV
    * - the step from Gm Rout alone, at 0.1 mA (``model_step_linear_uv``)
-     - -50.09 uV
+     - -50.12 uV
      - -45.52 uV
-     - -131.15 uV
+     - -131.19 uV
    * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
-     - 2.0e-5
-     - 3.2e-6
-     - 6.1e-6
+     - 2.1e-5
+     - 0.11
+     - 2.5e-5
    * - line regulation, model and transistors (``model_line_uv_per_v``)
-     - 139.0 and 141.3 uV/V
-     - 113.2 and 110.9 uV/V
-     - 207.3 and 212.0 uV/V
+     - 146.4 and 147.3 uV/V
+     - 121.7 and 118.3 uV/V
+     - 216.2 and 218.7 uV/V
    * - VOUT at 1 mA, model and transistors (``model_vout_v``)
-     - 1.80020 V, both
-     - 1.80003 V, both
-     - 1.80045 V, both
+     - 1.80022 V, both
+     - 1.80004 and 1.80011 V
+     - 1.80036 V, both
    * - output noise, model and .noise (``model_noise_uvrms``)
-     - 29.57 and 29.55 uVrms
-     - 26.58 and 26.54 uVrms
-     - 33.73 and 33.71 uVrms
+     - 33.15 and 33.13 uVrms
+     - 29.31 and 29.28 uVrms
+     - 38.34 and 38.32 uVrms
    * - VOUT sigma from mismatch, model (``model_sigma_mv``)
-     - 5.15 mV
-     - 5.03 mV
-     - 5.40 mV
-   * - VOUT sigma of the 30 ``regulation`` samples at -40 and 125 C
-     - 4.14 and 4.61 mV
-     - 4.21 and 4.67 mV
-     - 4.07 and 4.53 mV
+     - 3.82 mV
+     - 5.88 mV
+     - 4.05 mV
+   * - VOUT sigma of the 30 ``regulation`` samples at -40 and 125 C, from each sample's lowest VOUT
+     - 3.47 and 3.86 mV
+     - 3.64 and 3.91 mV
+     - 3.33 and 3.80 mV
 
 Typical curves
 --------------
@@ -465,27 +544,31 @@ textbook form and their reasons.
 Not met and not run
 -------------------
 
-The rejection at 1 MHz, a stretch row, is not met: 4.1 dB at slow against 20 dB (5.1 dB at
-typical). At 1 MHz the Miller capacitor holds the gate to VOUT, so the VIN ripple appears across
-the pass device's gate and source. A VIN-referred path into the gate would be needed, and it is
-not built. The row is printed and gates nothing, and it stands in ``signoff/pending``. Every
-other row of the specification and of the project is met.
+The rejection at 1 MHz, a stretch row, is not met: 3.7 dB at slow, 125 C against 20 dB (4.6 dB
+at typical, 6.5 dB at best), now run at both temperature ends of every corner. At 1 MHz the
+Miller capacitor holds the gate to VOUT, so the VIN ripple appears across the pass device's gate
+and source. A VIN-referred path into the gate would be needed, and it is not built. The row is
+printed and gates nothing, and it stands in ``signoff/pending``. Every other row of the
+specification and of the project is met.
 
 These were not run or are not covered:
 
-- The pass device, the Miller branch and the divider are not drawn. They are simulated from
-  their schematics with estimated wire loads of 10 fF.
+- The pass device, the Miller branch, the divider and the output discharge are not drawn. They
+  are simulated from their schematics with estimated wire loads of 10 fF.
 - Antenna and density rules are not run on the core, and no check compares the voltage across
   each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.
 - ``core_start`` runs without mismatch; the rows with ``samples`` run 30 fixed-seed samples
-  at each corner and temperature end.
+  at each corner and temperature end (``uvlo_park`` 10).
 - Recovery from deep dropout with ``ready`` high cannot be reached, because the lockout turns
   the regulator off first (see Dropout). ``make modes`` records ``vin_recovery``, which
-  reports that, and no row judges it. The brown-out rows judge the restart instead.
-- The model's VOUT spread is 5.0 to 5.4 mV (one sigma) against 4.1 to 4.7 mV from the 180
-  ``regulation`` samples: a sigma from 30 draws is good to about 13 %, and the model runs at
-  each corner's own temperature while the samples run at -40 and 125 C.
-- In some ``regulation`` samples ngspice reached the first operating point only by its
-  transient fallback. Every such sample still passes the bench's ground-current check, and
-  its VOUT figures come from the DC sweep that follows.
+  reports that, and no row judges it. The brown-out and dip rows judge the restart instead.
+- Fast VIN steps inside the range (1 us edges) are not a row yet, and the design has no
+  VIN-referred path into the gate: they pull VOUT out of its band.
+- A reference that falls away while the regulator runs is not a row.
+- The model's VOUT sigma comes from 30 mismatch copies of the core at each corner's own
+  temperature, while the ``regulation`` samples run at -40 and 125 C; a sigma from 30 draws is
+  good to about 13 %.
+- Where ngspice's operating-point ladder fails, a bench falls back to a 60 us transient from
+  zero (``doc/failures.rst``); every bench checks the ground current and, where it matters,
+  REFSS and VOUT after it, and prints a failing figure if the bias is dead.
 - ngspice has no noise in transient analysis, so the noise figures come from ``.noise``.

@@ -5,9 +5,11 @@ These tables keep the faults found in OLERA's plan before design, in a second re
 while the first circuit was built, and in a review of the first circuit. Each has its failing
 case, its severity, the fix, and the bench, run or fault that now covers it. The first three
 tables give the result seen when each finding was closed, from ``signoff run
-signoff/olera.toml`` on the schematic. The last table's results are from ``signoff run
+signoff/olera.toml`` on the schematic. The fourth table's results are from ``signoff run
 signoff/olera.toml`` with the core drawn and extracted (pass device, Miller branch and divider
-stay schematic), and from ``signoff run signoff/core.toml`` for the core alone.
+stay schematic), and from ``signoff run signoff/core.toml`` for the core alone. The last two
+tables keep the review of the signed-off regulator and of the plan beyond the specification,
+with results from the same runs of the present design.
 
 Review of the plan
 ------------------
@@ -284,3 +286,135 @@ given under "failing case".
      - ``signoff run signoff/olera.toml --release`` took 18 min 27 s on 8 cores (the model
        bench is the longest single run, about 2 min a corner), ``signoff/core.toml`` 12 s. The
        whole ``.ci/run`` on a clean clone took 23 min 48 s on 8 cores.
+
+Review of the signed-off regulator
+----------------------------------
+
+Findings 23 to 29 are the review's findings 18 to 24 and 31 to 35 its findings 26 to 30, in
+its order; the gaps (26, 30, 33 and 34) are the findings on fast VIN steps and on the 1.2 V
+range, which are not built yet. Each new row was first shown failing, either on a scratch copy
+of the signed-off design (core drawn and extracted, with the new bench) or, where the signed-off
+design had no such part, on a scratch copy of this design with the fault named; that case is
+given under "failing case". Results are from ``signoff run signoff/olera.toml`` and
+``signoff run signoff/core.toml`` on 2026-12-25 with the core drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 8 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result seen
+   * - 23
+     - A short VIN dip gets past the lockout and VOUT overshoots
+     - VIN from 3.6 V to 1.7 V in 0.5 us, 50 ns there, back in 0.5 us: ``ready`` stays high,
+       VOUT sags to 1.32 V and then peaks at 2.091 V at fast, 0.1 mA, since the gate is still
+       low when VIN returns. The new row ``vin_dip_peak`` fails on the signed-off design.
+     - serious
+     - A dip detector compares a tap of VIN with REFSS (VIN within about 0.12 V of VOUT) and
+       pulls the undervoltage comparator's output low, so the lockout itself holds the gate at
+       VIN, resets Css and restarts only above the rising threshold. A stretch capacitor holds
+       the trip through the dip's edge. No clamp of the gate (finding 31).
+     - ``vin_dip_peak`` (dwells of 0, 50 ns, 200 ns and 1 us, both loads, every corner, at
+       most 1.9 V): 1.8088 V at worst (fast, 0.1 mA, no dwell).
+   * - 24
+     - With VREF absent, the lockout releases and VOUT drifts
+     - VIN 0 to vdd in 10 us with EN following and VREF at 0 V until 40 us: ``ready`` rises at
+       every corner and VOUT drifts. On a scratch copy of the signed-off design ``vref_late``
+       reads 999 mV, 99 V and 999 us at every corner (peak and settling are not judged when
+       ``ready`` rose before VREF), so its three rows fail. On this design with the reference
+       check's degeneration four times longer, so that the check never sees VREF, the
+       settling reads 30 us (never settled) at every corner.
+     - serious (error case)
+     - A reference check: VREF drives a wide NMOS against 0.5 uA from the bias mirror, so
+       VREF counts as present above a gate-source voltage and not a share of VREF itself, with
+       degeneration that is shorted once present (248 to 363 mV of hysteresis, finding 35).
+       Absent, it pulls the comparator's output low. Below the PMOS threshold the logic is
+       kept in its lockout state by capacitors on ``ready`` and ``hold``, the gate hold is
+       16 um wide, and a 50 um NMOS discharges VOUT while ``hold`` is high
+       (``doc/failures.rst``).
+     - ``vref_late_off`` (at most 50 mV until VREF arrives): 37.2 mV at worst (fast, 0.1 mA); ``vref_late_peak``
+       (at most 1.9 V): 1.8097 V; ``vref_late_settle`` (at most 20 us): 7.19 us (slow, 5 mA).
+   * - 25
+     - ``core_start`` printed the time of a 5 ns current spike
+     - slow, -40 C: 8.38 us, a 29.8 uA spike on the ``ready`` edge, where the core's current
+       first holds 90 % of its live value at 11.41 us.
+     - moderate
+     - The bench judges the current averaged over 100 ns and prints the window's middle; the
+       dip after the first crossing is the OTA's share, which follows REFSS
+       (``doc/failures.rst``).
+     - ``core_start`` (at most 12 us): 8.45 us at worst (slow, 125 C).
+   * - 27
+     - The soft-start's release pulled the VREF pin down
+     - On a scratch copy of the signed-off design the new row ``vref_startup_excursion`` reads
+       285 mV (typical), 398 mV (slow) and 364 mV (fast), against 100 mV.
+     - moderate
+     - Css is charged from VIN by a driver of 24 to one, which a comparator of REFSS against
+       VREF tapers off at its offset; the pin gives Css only its last tens of millivolts,
+       through Rss of 186 kOhm, with the series switch at the Css end.
+     - ``vref_startup_excursion`` (VIN ramps of 30 us, 66 us and 1 ms, every corner):
+       23.5 mV at worst (fast, 1 ms ramp). ``vref_held`` and ``vref_settled`` kept: 0.003 nA and 0.44 nA at worst.
+   * - 28
+     - ``make sim`` failed on a fresh clone
+     - ``make sim`` right after a clone: "there is no file build/layout/core.gds".
+     - serious (first use)
+     - ``sim`` depends on ``layout``; ``.ci/run`` runs ``make sim`` before ``make check`` on
+       its clean clone.
+     - ``.ci/run`` on a clean clone: @CICLONE@.
+   * - 29
+     - The 1 MHz rejection ran at one temperature a corner
+     - slow, 125 C gave 3.75 dB where the README printed 4.1 dB (slow, -40 C).
+     - minor (stretch row)
+     - The locked stretch rows ``psrr_1mhz`` and ``noise`` run at both temperature ends.
+     - ``psrr_1mhz``, printed and missed (``signoff/pending``): 3.7 dB at slow, 125 C (6.5 dB at best); ``noise``:
+       39.6 uVrms at worst (slow, 125 C).
+
+The CI time of this step: ``regulation`` ran one DC sweep of 50 points, each solved from
+scratch under signoff's simulator mode (34.4 s for one run at typical with ``signoff sim``); it
+now runs one operating point and slow VIN ramps at each load (3.6 s). @CITIME@
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 8 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result seen
+   * - 31
+     - A clamp of the gate set 60 mV above 1.8 V acts inside every load step
+     - ``load_step``, 5 to 0.1 mA: the overshoot is 86 to 118.5 mV, so such a clamp fires at
+       every corner and turns the overshoot into about 200 mV of undershoot.
+     - serious
+     - No clamp of the gate is built; a dip is caught by the lockout (finding 23).
+     - ``undershoot`` and ``overshoot`` (at most 150 mV): 104.7 and 114.5 mV at worst (slow, 125 C).
+   * - 32
+     - A dip detector that resets only the soft-start cycles the output inside the lockout's
+       band
+     - On a scratch copy of this design with the detector's output on REFSS and not on the
+       comparator (``xmn44 REFSS dip VSS VSS``), ``uvlo_park`` counts 2 at slow, sample 6, at
+       both loads.
+     - serious
+     - The detector pulls the comparator's output low and so sets the lockout, whose restart
+       waits for the rising threshold.
+     - ``uvlo_park`` (10 samples at typical, slow and fast, both loads, counting soft-start
+       resets with ``ready`` high as well as ``ready`` changes, at most one): 1 in every sample.
+   * - 35
+     - A reference check without hysteresis chatters on a slow reference
+     - On a scratch copy of this design with the check's degeneration never shorted and the
+       soft-start of the signed-off design, which charges Css from the pin,
+       ``vref_ramp_ready`` counts 1097 ``ready`` changes (fast, 1 ms ramp) and 205 (typical).
+       With the hysteresis in place and the same soft-start it counts 1. On this design the
+       pin moves by at most 25 mV at release, so the row guards the hysteresis.
+     - moderate
+     - 248 to 363 mV of hysteresis in the check (finding 24).
+     - ``vref_ramp_ready`` (VREF ramps of 100 us and 1 ms, every corner, at most one change):
+       1 in every run.
