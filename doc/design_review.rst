@@ -363,7 +363,8 @@ given under "failing case". Results are from ``signoff run signoff/olera.toml`` 
      - serious (first use)
      - ``sim`` depends on ``layout``; ``.ci/run`` runs ``make sim`` before ``make check`` on
        its clean clone.
-     - ``.ci/run`` on a clean clone: @CICLONE@.
+     - ``.ci/run`` on a clean clone with an empty HOME on 2026-12-25: ``make sim`` passed
+       before ``make check``, and both configurations ended in SIGNOFF PASS.
    * - 29
      - The 1 MHz rejection ran at one temperature a corner
      - slow, 125 C gave 3.75 dB where the README printed 4.1 dB (slow, -40 C).
@@ -374,7 +375,10 @@ given under "failing case". Results are from ``signoff run signoff/olera.toml`` 
 
 The CI time of this step: ``regulation`` ran one DC sweep of 50 points, each solved from
 scratch under signoff's simulator mode (34.4 s for one run at typical with ``signoff sim``); it
-now runs one operating point and slow VIN ramps at each load (3.6 s). @CITIME@
+now runs one operating point and slow VIN ramps at each load (3.6 s). With the new rows,
+``signoff run signoff/olera.toml`` took 13 min 36 s on 8 cores, and the whole ``.ci/run`` on a
+clean clone 13 min 57 s, against 23 min 48 s for the signed-off design. The model bench is now
+the longest single run (8.5 min at slow, one deck a mismatch copy).
 
 Review of the plan beyond the specification
 -------------------------------------------
