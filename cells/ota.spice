@@ -55,7 +55,8 @@ xm8c out ncas s8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=6 ad=3.48 as=4.64 
 * Pulls the pass gate to VIN while ready is low. It must win against the output's largest
 * sink current, 29.6 uA at ff, 125 C, and, on a VIN ramp, carry Cc's charge while VIN is
 * barely above its threshold, so it is short and 16 um wide: at 4 um VOUT rose 95 mV at slow,
-* 0.1 mA on a 10 us ramp with VREF absent, at 16 um 62 mV, at 40 um 67 mV (its gate lifts ready).
+* 0.1 mA on a 10 us ramp with VREF absent, at 16 um 62 mV, at 40 um 67 mV (its gate lifts ready)
+* (vref_late with the power-up capacitor on ready and no output discharge, extracted core).
 xmh out ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 .ends ota

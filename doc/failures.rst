@@ -659,7 +659,7 @@ step of the operating-point ladder, whose transient fallback cannot follow the s
 
 Fix: a deck for each copy, with the corner's seed plus the copy's index, and no servo: the
 offset is where the gate current crosses zero on the line through its values at VREF - 4 mV
-and VREF + 4 mV. The model bench took 283 s at typical.
+and VREF + 4 mV. The model bench took 283 s at typical (``signoff sim``, extracted core).
 
 Power-up fallback with stepped supplies
 ---------------------------------------
@@ -676,7 +676,8 @@ in about 1 us on the same deck, so the dead state belongs to the fallback and no
 circuit.
 
 Fix: the transient benches' fallback ramps the supplies over its first 10 us
-(``optran 1 1 1 100n 60u 10u``), after which the regulation sample reads 36.8 uA, and
+(``optran 1 1 1 100n 60u 10u``), after which the regulation sample reads 36.8 uA (signoff's
+deck rerun with ngspice, extracted core), and
 ``bias_start`` keeps VIN at vdd for its operating point and turns it into its ramp with
 ``alter``, as ``core_start`` does. The small-signal benches (``loop``, ``psrr``, ``noise``,
 ``ota``) keep the supplies stepped: with them ramped, ``loop`` read a loop gain of -257 dB and
@@ -695,4 +696,4 @@ Fix: the OTA's offset is found, as for the mismatch copies, on the line through 
 current at VREF - 4 mV and VREF + 4 mV, with no servo. The line curve comes from slow ramps of
 VIN up and back, as in the ``line`` bench, less the first and last 50 mV, where the two ramps'
 lags differ. The transistors' line regulation then reads 118 uV/V against the model's 122 uV/V
-(slow, from the ramp run alone).
+(slow; the model's line deck rerun alone with ngspice on the extracted core).

@@ -240,6 +240,14 @@ def check_alive(values, tag, vin):
     return current
 
 
+def two_point_offset(first, second, what):
+    """VFB less VREF where the gate current crosses zero, on the line through its values at
+    VREF - SPREAD_STEP (first) and VREF + SPREAD_STEP (second)."""
+    if second == first:
+        raise MeasurementError(f"{what}: the gate current does not move with VFB")
+    return SPREAD_STEP * (first + second) / (first - second)
+
+
 def measure_ota(sim, vdd, pass_device):
     """Offset, Gm and Rout of the OTA through the core's ports at each gate voltage."""
     vsg_heavy = pass_device["heavy"]["vin"] - pass_device["heavy"]["gate"]
@@ -265,10 +273,7 @@ def measure_ota(sim, vdd, pass_device):
                  f"print ig_low_{tag} ig_high_{tag}"]
         coarse = sim.run(f"ota_coarse_{tag}", f"OTA at the core's ports, offset from two points, {tag}",
                          core_fixture(vin, gate) + control(steps), [f"ig_low_{tag}", f"ig_high_{tag}"])
-        first, second = coarse[f"ig_low_{tag}"], coarse[f"ig_high_{tag}"]
-        if second == first:
-            raise MeasurementError(f"OTA at {tag}: the gate current does not move with VFB")
-        center = low + (high - low) * first / (first - second)
+        center = VREF + two_point_offset(coarse[f"ig_low_{tag}"], coarse[f"ig_high_{tag}"], f"OTA at {tag}")
 
         # fine sweep, then the held gate swept for Rout
         steps = ["op", *alive_check(tag),
@@ -383,15 +388,24 @@ xdiv vout vfb_div 0 divider
                          [f"{name}_{index}" for name in names], mismatch=True,
                          header=sim.seeded_header(index))
         check_alive(values, str(index), vdd)
-        first, second = values[f"ig_low_{index}"], values[f"ig_high_{index}"]
-        if second == first:
-            raise MeasurementError(f"core copy {index}: the gate current does not move with VFB")
-        offsets.append(low + (high - low) * first / (first - second) - VREF)
+        offsets.append(two_point_offset(values[f"ig_low_{index}"], values[f"ig_high_{index}"],
+                                        f"core copy {index}"))
         ratios.append(values[f"ratio_{index}"])
     return {"offsets": np.array(offsets), "ratios": np.array(ratios)}
 
 
 # whole regulator
+
+# the regulator assembled from its blocks, with the wire loads and the 200 pF of MIM of the benches
+REGULATOR = """xcore vin 0 en vref vfb gate hold core
+xpass vin gate vout pass
+xcomp gate vout 0 comp
+xdiv vout vfb 0 divider
+cwg gate 0 10f
+cwf vfb 0 10f
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+"""
+
 
 def measure_regulator_line(sim):
     """VOUT against VIN from LINE_LOW to LINE_HIGH at the heavy load, from slow ramps.
@@ -409,14 +423,7 @@ vin vin 0 pwl(0 {LINE_LOW} 100u {LINE_LOW} 1300u {LINE_HIGH} 1310u {LINE_HIGH} 2
 ren vin en 10k
 vref vrefsrc 0 {VREF}
 rref vrefsrc vref 10k
-xcore vin 0 en vref vfb gate hold core
-xpass vin gate vout pass
-xcomp gate vout 0 comp
-xdiv vout vfb 0 divider
-cwg gate 0 10f
-cwf vfb 0 10f
-xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-vsense vout vl 0
+{REGULATOR}vsense vout vl 0
 bload vl 0 i = {HEAVY}*tanh(max(v(vl),0)/0.2)
 {control([
     "optran 1 1 1 100n 60u 10u",
@@ -454,14 +461,7 @@ vin vin 0 {vdd}
 ren vin en 10k
 vref vrefsrc 0 dc {VREF} ac 1
 rref vrefsrc vref 10k
-xcore vin 0 en vref vfb gate hold core
-xpass vin gate vout pass
-xcomp gate vout 0 comp
-xdiv vout vfb 0 divider
-cwg gate 0 10f
-cwf vfb 0 10f
-xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-vload ctl 0 {LIGHT}
+{REGULATOR}vload ctl 0 {LIGHT}
 vsense vout vl 0
 bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
 {control([
