@@ -23,7 +23,7 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 rload vout 0 18k
 
 * Start the reference in the operating point. On the ramp VIN starts at 0 V, so the hint has no effect there.
-.nodeset v(xcore.xbias.ngate)=0.75 v(xcore.xbias.pgate)={vdd-1.15}
+.nodeset v(xcore.xbias.ngate)=0.75 v(xcore.pgate)={vdd-1.15}
 
 * Gear integration, as in benches/core_start.sp.
 .option method=gear

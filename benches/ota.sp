@@ -15,7 +15,7 @@ rref vrefsrc vref 10k
 
 * REFSS on VREF, where the soft-start leaves it in regulation; the dip detector compares the
 * supply tap with it
-xbias vin 0 en vref vref nbias pcas ncas ready hold bias
+xbias vin 0 en vref vref nbias pcas ncas ready hold pgate bias
 xota vin 0 inp inn out nbias pcas ncas ready ota
 
 * inputs, driven from sources so that the Gm corner is the OTA's own

@@ -1,6 +1,6 @@
 * OLERA bias
 
-.subckt bias VIN VSS EN VREF REFSS nbias pcas ncas ready hold
+.subckt bias VIN VSS EN VREF REFSS nbias pcas ncas ready hold pgate
 
 * beta multiplier
 xmp1 ngate pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA at 0.25 uA/um, VSG 1.24 V (pfet_tt, L=4); long for matching and output resistance
@@ -146,5 +146,13 @@ xmn30 hold ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=
 * VOUT rose 178 mV at slow, 0.1 mA while VREF was still absent (doc/failures.rst).
 xc30 ready VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times ready's gate load, most of it the gate hold's 8 um2
 xc31 hold VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds hold within a few % of VIN against the discharge's 25 um2 gate; 20 x 20 left 34 mV at typical
+
+* VIN step hold
+* 0.98 pF from VIN to each VIN-referred bias node, so that a VIN step does not move the currents
+* that the PMOS units and the cascodes set. With the edge injector at the gate they are worth
+* only 0.2 to 4.0 mV of the step's excursion and 0.2 to 0.3 dB of rejection at 1 MHz (schematic), and they
+* slow core_start from 8.23 to 8.29 us at ss, -40 C (schematic); the margin to 12 us stays.
+xcpg VIN pgate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcpc VIN pcas sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends bias

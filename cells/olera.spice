@@ -3,6 +3,7 @@
 .include bias.spice
 .include softstart.spice
 .include ota.spice
+.include edge.spice
 .include core.spice
 .include pass.spice
 .include comp.spice

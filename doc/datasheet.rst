@@ -6,7 +6,8 @@ rail into 1.8 V for loads of 0.1 to 5 mA, with 200 pF of on-chip MIM capacitance
 output capacitor, from -40 to 125 C. A symmetric CMOS OTA compares the divided output with
 a 1.2 V reference and drives the gate of a common-source PMOS pass device. A Miller capacitor
 with a nulling resistor, from VOUT to the gate, compensates the loop. A beta-multiplier
-biases the OTA, and an undervoltage lockout and a soft-start sequence the output.
+biases the OTA, and an undervoltage lockout and a soft-start sequence the output. An edge
+injector senses dVIN/dt and mirrors it into the gate, so that the gate follows fast VIN steps.
 
 ::
 
@@ -25,8 +26,9 @@ biases the OTA, and an undervoltage lockout and a soft-start sequence the output
                                               │ divider  │     0.1 to 5 mA load
                                               └──────────┘
 
-``bias``, ``softstart`` and ``ota`` form ``core``, which is drawn by ``layout/core.py`` and
-simulated as its extracted netlist. The pass device, the Miller branch and the divider are
+``bias``, ``softstart``, ``ota`` and ``edge`` (the edge injector, which drives GATE from VIN,
+nbias, pcas, ncas and the bias mirror's gate; not drawn above) form ``core``, which is drawn by
+``layout/core.py`` and simulated as its extracted netlist. The pass device, the Miller branch and the divider are
 simulated from their schematics.
 
 Ports
@@ -151,6 +153,17 @@ What the regulator holds through, and what it does not:
 - A reference that falls away while the regulator runs is not run as a row. Below the check's
   falling threshold the lockout holds, as above; between it and 1.2 V the regulator follows
   the reference down.
+- VIN steps inside the range, 2.4 to 3.6 V and back with 1 us edges, at 0.1 or 5 mA: VOUT
+  stays within 87.0 mV of its settled value at every corner and both temperature ends
+  (``vin_step_excursion``; the limit is the load step's 150 mV). At typical, 27 C it is back
+  within 10 mV 1.1 to 1.5 us after an edge starts, within 5 mV after 4.6 us and within 2 mV
+  after 8.4 us, the tail being REFSS's recovery through Rss (``make plots``,
+  ``doc/plots/vin_step.png``). The edge injector gives the gate C dVIN/dt, so a faster edge
+  asks proportionally more of it and of the OTA; edges faster than 1 us and steps outside
+  2.4 to 3.6 V are not run as rows. Slower steps ask less.
+- VIN ripple: rejected by 5.9 dB at 1 MHz at worst (slow, -40 C, 1 mA), about 60 dB at 1 kHz
+  (``psrr``). A 100 mV ripple at 1 MHz and 5 mA behaves as the small-signal figure says (within
+  0.28 dB at typical, ``doc/loop_analysis.rst``).
 
 Dropout
 ~~~~~~~
@@ -172,9 +185,11 @@ reset test or digital flow to look for.
 Characteristics
 ---------------
 
-Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-25 (SIGNOFF
-PASS) with the core drawn and extracted and the pass device, Miller branch, divider and output
-discharge from their schematics,
+Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-25, in which
+every row but ``model_agreement`` passed (its bench failed at slow on its own operating points,
+``doc/failures.rst``; the model's figures below are from ``signoff sim signoff/olera.toml model
+--corner CORNER`` after the fix, the same day), with the core drawn and extracted and the pass
+device, Miller branch, divider and output discharge from their schematics,
 except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
 which comes from ``signoff run signoff/core.toml`` on the extracted core alone. The typical
 corner column covers that corner's own temperatures, loads and samples; minimum and maximum
@@ -194,94 +209,94 @@ Rows of the specification:
      - margin
    * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout_low``, ``vout_high``)
      - 1.764 to 1.836 V
-     - 1.7933 to 1.8114 V
-     - 1.7932 V (slow, 125 C)
-     - 1.8115 V (slow, 125 C)
-     - 24.5 mV
+     - 1.7891 to 1.8190 V
+     - 1.7835 V (slow, -40 C)
+     - 1.8190 V (typical, -40 C)
+     - 17.0 mV
    * - VOUT at 1 mA after start-up (``function``)
      - 1.764 to 1.836 V
-     - 1.8002 V
-     - 1.8000 V (slow)
-     - 1.8004 V (fast)
+     - 1.8003 V
+     - 1.8001 V (fast)
+     - 1.8004 V (slow)
      - 35.6 mV
    * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin``)
      - at least 45 deg
-     - 54.6 deg
-     - 50.0 deg (fast, 0.1 mA, 125 C)
-     - 98.6 deg
-     - 5.0 deg
+     - 54.9 deg
+     - 50.3 deg (fast, 0.1 mA, 125 C)
+     - 99.5 deg
+     - 5.3 deg
    * - undershoot, 0.1 to 5 mA in 1 us (``undershoot``)
      - at most 150 mV
-     - 96.4 mV
-     - 56.8 mV
-     - 104.7 mV (slow, 125 C)
-     - 45.3 mV
+     - 94.6 mV
+     - 57.4 mV
+     - 103.3 mV (slow, 125 C)
+     - 46.7 mV
    * - overshoot, 5 to 0.1 mA in 1 us (``overshoot``)
      - at most 150 mV
-     - 98.8 mV
-     - 59.2 mV
-     - 114.5 mV (slow, 125 C)
-     - 35.5 mV
+     - 97.3 mV
+     - 60.8 mV
+     - 113.5 mV (slow, 125 C)
+     - 36.5 mV
    * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection``)
      - at least 46 dB
-     - 69.6 dB
-     - 68.9 dB (slow, 125 C)
-     - 71.0 dB
-     - 22.9 dB
+     - 74.0 dB
+     - 72.7 dB (slow, 125 C)
+     - 75.5 dB
+     - 26.7 dB
    * - VOUT at VIN 2.1 V and 5 mA, slow, -40 and 125 C (``dropout``)
      - at least 1.76 V
      - 
-     - 1.7999 V (slow, 125 C)
-     - 1.7999 V
-     - 39.9 mV
+     - 1.7998 V (slow, 125 C)
+     - 1.8000 V
+     - 39.8 mV
    * - start-up, VIN 0 to 3.3 V in 10 us, time to stay within 2 % (``startup_settle``)
      - at most 20 us
-     - 10.04 us
-     - 7.43 us
-     - 10.10 us (slow, 0.1 mA, -40 C)
-     - 9.90 us
+     - 10.39 us
+     - 7.71 us
+     - 11.95 us (slow, 5 mA, -40 C)
+     - 8.05 us
    * - start-up peak (``startup_peak``)
      - at most 1.9 V
-     - 1.8382 V
-     - 1.8320 V
-     - 1.8453 V (slow, 0.1 mA, -40 C)
-     - 54.7 mV
+     - 1.8077 V
+     - 1.8016 V
+     - 1.8096 V (fast, 0.1 mA, -40 C)
+     - 90.4 mV
    * - bias start-up against a forced-live point (``bias_start``)
      - at most 12 us
-     - 4.70 us
-     - 3.66 us
-     - 6.46 us (slow, -40 C)
-     - 5.54 us
+     - 4.63 us
+     - 3.86 us
+     - 6.35 us (slow, -40 C)
+     - 5.65 us
    * - core start-up, its VIN current against a forced-live point (``core_start``, core configuration)
      - at most 12 us
      - 6.15 us
-     - 3.29 us
+     - 3.69 us
      - 8.45 us (slow, 125 C)
      - 3.55 us
    * - ground current at 0.1 mA, typical (``ground_current``)
      - at most 80 uA
-     - 55.4 uA
+     - 58.2 uA
      - 
      - 
-     - 24.6 uA
+     - 21.8 uA
    * - model against transistors, 0.1 to 5 mA load step (``model_agreement``)
      - at most 1
-     - 2.1e-05
-     - 2.1e-05
-     - 0.11 (slow)
-     - 0.89
+     - 0.0021
+     - 0.0012
+     - 0.028 (fast)
+     - 0.97
    * - output noise, 10 Hz to 100 kHz, 1 mA (``noise``, stretch)
      - at most 60 uVrms
-     - 39.0 uVrms
-     - 28.3 uVrms
-     - 39.6 uVrms (slow, 125 C)
-     - 20.4 uVrms
+     - 44.6 uVrms
+     - 32.4 uVrms
+     - 44.6 uVrms (typical, 125 C)
+     - 15.4 uVrms
    * - rejection at 1 MHz (``psrr_1mhz``, stretch)
      - at least 20 dB
-     - 4.6 dB
-     - 3.7 dB (slow, 125 C)
-     - 6.5 dB
-     - missed by 16.3 dB
+     - 9.0 dB
+     - 5.9 dB (slow, -40 C)
+     - 12.3 dB
+     - missed by 14.1 dB
 
 The project's own rows, which cover the modes:
 
@@ -296,10 +311,10 @@ The project's own rows, which cover the modes:
      - margin
    * - gain margin, 0.1 and 5 mA, -40, 27 and 125 C (``gain_margin``)
      - at least 10 dB
-     - 13.3 dB
-     - 13.3 dB (typical, 5 mA, 125 C)
-     - 22.8 dB
-     - 3.3 dB
+     - 12.9 dB
+     - 12.8 dB (fast, 5 mA, 125 C)
+     - 23.2 dB
+     - 2.8 dB
    * - OTA tail VDS above VDSAT, OTA schematic bench (``tail_headroom``)
      - at least 0.05 V
      - 0.1086 V
@@ -308,52 +323,52 @@ The project's own rows, which cover the modes:
      - 52.5 mV
    * - start-up with VREF rising with VIN (``tracking_startup_settle``)
      - at most 20 us
-     - 14.90 us
-     - 12.53 us
-     - 15.62 us (slow, 5 mA, -40 C)
-     - 4.38 us
+     - 13.79 us
+     - 11.65 us
+     - 15.60 us (slow, 5 mA, 125 C)
+     - 4.40 us
    * - peak on VIN ramps of 30 us, 66 us and 1 ms at 0.1 mA (``slow_ramp_peak``)
      - at most 1.9 V
-     - 1.8167 V
-     - 1.8008 V
-     - 1.8167 V (typical, 0.1 mA, 30 us ramp)
-     - 83.3 mV
+     - 1.8059 V
+     - 1.8004 V
+     - 1.8066 V (fast, 0.1 mA, 30 us ramp)
+     - 93.4 mV
    * - EN rising with VIN at 2.4 V, time to settle (``en_rise_settle``)
      - at most 20 us
-     - 3.68 us
-     - 2.11 us
-     - 5.92 us (slow, 5 mA)
-     - 14.08 us
+     - 4.56 us
+     - 2.64 us
+     - 7.17 us (slow, 5 mA)
+     - 12.83 us
    * - EN rising with VIN at 2.4 V, peak (``en_rise_peak``)
      - at most 1.9 V
-     - 1.8016 V
-     - 1.8000 V
-     - 1.8092 V (fast, 0.1 mA)
-     - 90.8 mV
+     - 1.8093 V
+     - 1.8079 V
+     - 1.8104 V (fast, 0.1 mA)
+     - 89.6 mV
    * - VOUT at the end of 40 us with EN low (``disabled_off_vout``)
      - at most 50 mV
      - 0.000137 mV
-     - 1.97e-07 mV
+     - 1.37e-07 mV
      - 0.000359 mV (fast, 0.1 mA, 125 C)
      - 50.0 mV
    * - VIN current at the end of 40 us with EN low (``disabled_supply``)
      - at most 1 uA
-     - 15.1 nA
-     - 1.08 nA
-     - 23.1 nA (fast, 0.1 mA, 125 C)
-     - 977 nA
+     - 16.5 nA
+     - 3.55 nA
+     - 24.5 nA (fast, 0.1 mA, 125 C)
+     - 976 nA
    * - rising undervoltage threshold, 30 samples at -40 and 125 C (``uvlo_rise``)
      - at most 2.05 V
-     - 1.9937 V
-     - 1.9582 V
-     - 1.9943 V (slow, 125 C, sample 7)
-     - 55.7 mV
+     - 1.9849 V
+     - 1.9559 V
+     - 1.9855 V (slow, 125 C, sample 11)
+     - 64.5 mV
    * - undervoltage hysteresis, same samples (``uvlo_hysteresis``)
      - at least 20 mV
-     - 35.0 mV
-     - 34.2 mV (fast, 125 C, sample 4)
-     - 42.0 mV
-     - 14.2 mV
+     - 34.4 mV
+     - 33.6 mV (fast, 125 C, sample 19)
+     - 40.2 mV
+     - 13.6 mV
    * - ``ready`` changes and soft-start resets, VIN stepped from 1.98 to 1.86 V in 20 mV steps, 0.1 and 5 mA, 10 samples (``uvlo_park``)
      - at most 1
      - 1
@@ -362,52 +377,52 @@ The project's own rows, which cover the modes:
      - 0
    * - VREF pin current while held (``vref_held``)
      - at most 10 nA
-     - 0.00345 nA
-     - 0.00184 nA
-     - 0.00345 nA (typical)
+     - 0.00340 nA
+     - 0.00132 nA
+     - 0.00364 nA (fast)
      - 10 nA
    * - VREF pin current once settled (``vref_settled``)
      - at most 10 nA
-     - 0.0473 nA
-     - 0.0267 nA
+     - 0.0467 nA
+     - 0.0223 nA
      - 0.436 nA (fast)
      - 9.56 nA
    * - brown-out to 1.8 V and back, time to settle (``brownout_settle``)
      - at most 20 us
-     - 2.12 us
-     - 1.92 us
-     - 3.35 us (slow, 5 mA)
-     - 16.66 us
+     - 3.28 us
+     - 2.13 us
+     - 5.19 us (slow, 5 mA)
+     - 14.81 us
    * - brown-out peak (``brownout_peak``)
      - at most 1.9 V
-     - 1.8340 V
-     - 1.8001 V
-     - 1.8660 V (fast, 0.1 mA)
-     - 34.0 mV
+     - 1.8003 V
+     - 1.8000 V
+     - 1.8059 V (fast, 0.1 mA)
+     - 94.1 mV
    * - VOUT peak after a VIN dip from vdd to 1.7 V, 0.5 us edges, dwell 0 to 1 us, 0.1 and 5 mA (``vin_dip_peak``)
      - at most 1.9 V
-     - 1.8024 V
+     - 1.8003 V
      - 1.8000 V
-     - 1.8088 V (fast, 0.1 mA, no dwell)
-     - 91.2 mV
+     - 1.8004 V (slow, 0.1 mA, 50 ns dwell)
+     - 99.6 mV
    * - VOUT while VREF is absent on a 10 us VIN ramp, until 40 us (``vref_late_off``)
      - at most 50 mV
-     - 28.5 mV
-     - 2.9 mV
-     - 37.2 mV (fast, 0.1 mA)
-     - 12.8 mV
+     - 33.0 mV
+     - 3.2 mV
+     - 39.5 mV (fast, 0.1 mA)
+     - 10.5 mV
    * - VOUT peak after VREF arrives (``vref_late_peak``)
      - at most 1.9 V
-     - 1.8022 V
+     - 1.8003 V
      - 1.8000 V
-     - 1.8097 V (fast, 0.1 mA)
-     - 90.3 mV
+     - 1.8004 V (slow, 0.1 mA)
+     - 99.6 mV
    * - time to settle within 2 % after VREF arrives (``vref_late_settle``)
      - at most 20 us
-     - 4.88 us
-     - 3.07 us
-     - 7.19 us (slow, 5 mA)
-     - 12.81 us
+     - 4.85 us
+     - 3.01 us
+     - 7.37 us (slow, 5 mA)
+     - 12.63 us
    * - ``ready`` changes while VREF ramps from 0 to 1.2 V in 100 us or 1 ms with VIN up (``vref_ramp_ready``)
      - at most 1
      - 1
@@ -416,10 +431,16 @@ The project's own rows, which cover the modes:
      - 0
    * - VREF pin excursion during start-up, VIN ramps of 30 us, 66 us and 1 ms, 0.1 mA (``vref_startup_excursion``)
      - at most 100 mV
-     - 12.7 mV
-     - 5.6 mV
-     - 23.5 mV (fast, 1 ms ramp)
-     - 76.5 mV
+     - 12.8 mV
+     - 5.5 mV
+     - 23.4 mV (fast, 66 us ramp)
+     - 76.6 mV
+   * - VOUT's largest excursion while VIN steps from 2.4 to 3.6 V and back with 1 us edges, 0.1 and 5 mA, -40 and 125 C (``vin_step_excursion``)
+     - at most 150 mV
+     - 72.0 mV
+     - 47.2 mV
+     - 87.0 mV (slow, 0.1 mA, -40 C)
+     - 63.0 mV
 
 On the signed-off design before the dip detector, the reference check and the output
 discharge (not rerun since), ``make crossings`` ran each block's shortest bench once more at six crossings of process,
@@ -431,23 +452,21 @@ reference of 15.45 us (ss, -40 C, 2.4 V).
 The model (``model/``, the ``model`` bench) takes its parameters from block simulations at the
 same corner and predicts the static error and the noise:
 
-Each column is one corner of the same ``signoff run``. The model reads the OTA's offset at the
-gate voltage that carries each load, so its step follows the loop's own equation, dVOUT =
-dVos / beta, and at typical and fast it agrees with the transistors to 10 nV or less. At slow
-the transistors' step reads -78.0 uV against the model's -45.0 uV, which still meets the row
-(0.11 of its unit): there the regulator's operating points fell back to ngspice's transient,
-and the difference was not traced further. Taking the OTA as one Gm Rout instead misses by 0.4
-to 0.6 uV, because the OTA's gain changes over the 0.3 V gate swing. The line regulation
-differs by up to 2.8 %; the transistors' figure comes from slow VIN ramps, as in ``line``. The
-noise differs by less than 0.2 %, since the model takes the closed-loop gain as 1/beta up to
-100 kHz and leaves out the pass device's own noise. The model's sigma is 3.82 and 4.05 mV at
-typical and fast against 3.33 to 3.86 mV from the samples (30 draws fix a sigma to about 13 %,
-and the model runs at each corner's own temperature); at slow it reads 5.88 mV against 3.64 to
-3.91 mV, because 12 of the 30 copies there fell back to the transient in their operating
-points, and several of those read a gate-current slope of half the others' (one an offset of
--13.8 mV); that sigma is not to be trusted at slow. Over 100,000 draws of its own parameters
-the model stays within the specification's 36 mV every time (``make model-records``,
-``doc/model_runs.txt``, not rerun on this design).
+Each column is one corner of ``signoff sim signoff/olera.toml model --corner CORNER`` on
+2026-12-25 with the core extracted. The model reads the OTA's offset at the gate voltage that
+carries each load, so its step follows the loop's own equation, dVOUT = dVos / beta. The OTA's
+gate currents are read in transients (``doc/failures.rst``), and the model's step agrees with
+the transistors' within 1.1 % at typical and slow and 5.4 % at fast (0.028 of the row's unit).
+Taking the OTA as one Gm Rout instead misses by up to 2.6 %, because the OTA's gain changes
+over the 0.3 V gate swing. The line regulation agrees within 0.3 % at typical and fast and
+differs by 15 % at slow (170.4 against 147.8 uV/V), which was not traced further; the
+transistors' figure comes from slow VIN ramps, as in ``line``. The noise differs by less than
+0.2 %, since the model takes the closed-loop gain as 1/beta up to 100 kHz and leaves out the
+pass device's own noise. The model's sigma, from 30 mismatch copies of the core and divider at
+each corner's own temperature, is 4.41 to 5.11 mV against 4.55 to 5.09 mV from the
+``regulation`` samples (30 draws fix a sigma to about 13 %). Over 100,000 draws of its own
+parameters the model stayed within the specification's 36 mV every time on an earlier design
+(``make model-records``, ``doc/model_runs.txt``, not rerun on this one).
 
 .. list-table::
    :header-rows: 1
@@ -457,41 +476,41 @@ the model stays within the specification's 36 mV every time (``make model-record
      - slow
      - fast
    * - load-regulation step, 0.1 to 5 mA, model (``model_step_uv``)
-     - -49.50 uV
-     - -44.98 uV
-     - -131.64 uV
+     - -57.66 uV
+     - -56.04 uV
+     - -145.33 uV
    * - the same step from the transistors, same run (``transistor_step_uv``)
-     - -49.50 uV
-     - -77.95 uV
-     - -131.63 uV
+     - -58.30 uV
+     - -55.68 uV
+     - -153.66 uV
    * - the step from Gm Rout alone, at 0.1 mA (``model_step_linear_uv``)
-     - -50.12 uV
-     - -45.52 uV
-     - -131.19 uV
+     - -59.72 uV
+     - -57.13 uV
+     - -154.41 uV
    * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
-     - 2.1e-5
-     - 0.11
-     - 2.5e-5
+     - 0.0021
+     - 0.0012
+     - 0.028
    * - line regulation, model and transistors (``model_line_uv_per_v``)
-     - 146.4 and 147.3 uV/V
-     - 121.7 and 118.3 uV/V
-     - 216.2 and 218.7 uV/V
+     - 135.4 and 135.7 uV/V
+     - 170.4 and 147.8 uV/V
+     - 184.8 and 184.8 uV/V
    * - VOUT at 1 mA, model and transistors (``model_vout_v``)
-     - 1.80022 V, both
-     - 1.80004 and 1.80011 V
-     - 1.80036 V, both
+     - 1.80031 and 1.80032 V
+     - 1.80041 and 1.80042 V
+     - 1.80017 and 1.80019 V
    * - output noise, model and .noise (``model_noise_uvrms``)
-     - 33.15 and 33.13 uVrms
-     - 29.31 and 29.28 uVrms
-     - 38.34 and 38.32 uVrms
+     - 38.01 and 37.99 uVrms
+     - 32.39 and 32.35 uVrms
+     - 44.33 and 44.32 uVrms
    * - VOUT sigma from mismatch, model (``model_sigma_mv``)
-     - 3.82 mV
-     - 5.88 mV
-     - 4.05 mV
+     - 4.77 mV
+     - 4.41 mV
+     - 5.11 mV
    * - VOUT sigma of the 30 ``regulation`` samples at -40 and 125 C, from each sample's lowest VOUT
-     - 3.47 and 3.86 mV
-     - 3.64 and 3.91 mV
-     - 3.33 and 3.80 mV
+     - 4.55 and 5.08 mV
+     - 4.97 and 5.09 mV
+     - 4.57 and 5.04 mV
 
 Typical curves
 --------------
@@ -505,8 +524,9 @@ Each plot is drawn by ``make plots`` (``scripts/plots.py``) from typical-corner 
 .. image:: plots/line_regulation.png
 .. image:: plots/load_regulation.png
 .. image:: plots/noise.png
+.. image:: plots/vin_step.png
 
-The drawn core (``make layout``), 193.3 x 446.5 um:
+The drawn core (``make layout``), 201.5 x 587.0 um:
 
 .. image:: plots/core_layout.png
 
@@ -544,12 +564,13 @@ textbook form and their reasons.
 Not met and not run
 -------------------
 
-The rejection at 1 MHz, a stretch row, is not met: 3.7 dB at slow, 125 C against 20 dB (4.6 dB
-at typical, 6.5 dB at best), now run at both temperature ends of every corner. At 1 MHz the
-Miller capacitor holds the gate to VOUT, so the VIN ripple appears across the pass device's gate
-and source. A VIN-referred path into the gate would be needed, and it is not built. The row is
-printed and gates nothing, and it stands in ``signoff/pending``. Every other row of the
-specification and of the project is met.
+The rejection at 1 MHz, a stretch row, is not met: 5.9 dB at slow, -40 C against 20 dB (9.0 dB
+at typical, 12.3 dB at best), run at both temperature ends of every corner; before the edge
+injector it was 3.7 dB at worst. The injector makes the gate follow VIN at 1 MHz only in part
+(its gain is 0.83 of the gate's capacitance and its pole near 2 MHz), and the pass device's
+output conductance alone, 0.31 mS at 1 mA against the 200 pF's 800 Ohm at 1 MHz, bounds the
+rejection near 12 dB (``doc/loop_analysis.rst``). The row is printed and gates nothing, and it
+stands in ``signoff/pending``. Every other row of the specification and of the project is met.
 
 These were not run or are not covered:
 
@@ -562,8 +583,13 @@ These were not run or are not covered:
 - Recovery from deep dropout with ``ready`` high cannot be reached, because the lockout turns
   the regulator off first (see Dropout). ``make modes`` records ``vin_recovery``, which
   reports that, and no row judges it. The brown-out and dip rows judge the restart instead.
-- Fast VIN steps inside the range (1 us edges) are not a row yet, and the design has no
-  VIN-referred path into the gate: they pull VOUT out of its band.
+- VIN steps with edges faster than 1 us, or outside 2.4 to 3.6 V, are not rows.
+- The edge injector's two standing currents (2.6 uA each at typical) mismatch, which widens the
+  spread of VOUT: 4.85 mV sigma over 30 samples of ``function`` at typical, against 3.61 mV on
+  the design before it (``signoff sim``, extracted core), and the largest ``vout_high`` sample
+  is 1.8190 V against 1.8115 V before. The noise of its output currents reaches the gate as
+  well: ``noise`` at typical, 125 C reads 44.7 uVrms against 39.1 uVrms without the injector
+  (schematic, ngspice).
 - A reference that falls away while the regulator runs is not a row.
 - The model's VOUT sigma comes from 30 mismatch copies of the core at each corner's own
   temperature, while the ``regulation`` samples run at -40 and 125 C; a sigma from 30 draws is

@@ -290,9 +290,8 @@ given under "failing case".
 Review of the signed-off regulator
 ----------------------------------
 
-Findings 23 to 29 are the review's findings 18 to 24 and 31 to 35 its findings 26 to 30, in
-its order; the gaps (26, 30, 33 and 34) are the findings on fast VIN steps and on the 1.2 V
-range, which are not built yet. Each new row was first shown failing, either on a scratch copy
+Findings 23 to 29 are the review's findings 18 to 24 and 30 to 35 its findings 25 to 30, in
+its order; the gaps (33 and 34) are the findings on the 1.2 V range, which is not built yet. Each new row was first shown failing, either on a scratch copy
 of the signed-off design (core drawn and extracted, with the new bench) or, where the signed-off
 design had no such part, on a scratch copy of this design with the fault named; that case is
 given under "failing case". Results are from ``signoff run signoff/olera.toml`` and
@@ -347,6 +346,22 @@ given under "failing case". Results are from ``signoff run signoff/olera.toml`` 
        dip after the first crossing is the OTA's share, which follows REFSS
        (``doc/failures.rst``).
      - ``core_start`` (at most 12 us): 8.45 us at worst (slow, 125 C).
+   * - 26
+     - Fast VIN steps inside the range pull VOUT far out of its band
+     - On a scratch copy of the design before this row (core drawn and extracted) the new row
+       ``vin_step_excursion`` (VIN 2.4 to 3.6 V and back with 1 us edges) reads 888 mV at
+       typical and 704 mV at fast (5 mA, -40 C): on the falling edge the gate has to move
+       13.1 pF by 1.2 V in 1 us, 15.7 uA at typical, more than the OTA sinks at slow, -40 C,
+       and the bias mirror's gate lags VIN, so the OTA's sink falls as well.
+     - serious for a product
+     - An edge injector (``cells/edge.spice``): a class-AB sensor of dVIN/dt on 1.37 pF to
+       VSS, mirrored eight to one into the gate through cascodes, and a quarter of its current
+       into the bias mirror's gate; 0.98 pF from VIN to the bias mirror's gate and to ``pcas``.
+       Three attempts before it are in ``doc/failures.rst``. The rejection at 1 MHz rises with
+       it (``doc/loop_analysis.rst``).
+     - ``vin_step_excursion`` (0.1 and 5 mA, every corner, both temperature ends, at most
+       150 mV): 87.0 mV at worst (slow, 0.1 mA, -40 C). ``psrr_1mhz``: 5.94 dB at worst
+       (slow, -40 C), 12.35 dB at best, against 3.66 and 6.50 dB before.
    * - 27
      - The soft-start's release pulled the VREF pin down
      - On a scratch copy of the signed-off design the new row ``vref_startup_excursion`` reads
@@ -380,6 +395,10 @@ now runs one operating point and slow VIN ramps at each load (3.6 s). With the n
 clean clone 13 min 57 s, against 23 min 48 s for the signed-off design. The model bench is now
 the longest single run (8.5 min at slow, one deck a mismatch copy).
 
+With the edge injector, ``signoff run signoff/olera.toml`` took 12 min 38 s on 8 cores
+(2026-12-25; the model bench at slow, now reading the OTA in transients, takes 6 min 40 s alone
+with ``signoff sim``).
+
 Review of the plan beyond the specification
 -------------------------------------------
 
@@ -393,6 +412,20 @@ Review of the plan beyond the specification
      - severity
      - fix
      - covered by, result seen
+   * - 30
+     - A capacitor from VIN to the gate costs the phase margin, and more tail current cannot
+       replace it
+     - On a scratch copy of this design with a plain 56 x 56 um MIM (Cc/2) from VIN to the gate
+       in ``loop``, the phase margin at fast, 125 C, 0.1 mA reads 39.2 deg and the gain margin
+       at fast, 125 C, 5 mA 7.9 dB, so ``phase_margin`` and ``gain_margin`` fail (core drawn
+       and extracted).
+     - serious
+     - No capacitor from VIN to the gate. The gate's edge current comes from the injector's
+       mirrors, whose current depends on dVIN/dt and not on the gate's voltage; capacitors to
+       VIN only on the pure bias nodes (finding 26).
+     - ``phase_margin``: 50.3 deg at worst (fast, 0.1 mA, 125 C), against 50.0 deg before the
+       injector; ``gain_margin``: 12.8 dB at worst. ``vin_step_excursion`` at slow, -40 C:
+       73.4 mV at 5 mA.
    * - 31
      - A clamp of the gate set 60 mV above 1.8 V acts inside every load step
      - ``load_step``, 5 to 0.1 mA: the overshoot is 86 to 118.5 mV, so such a clamp fires at

@@ -697,3 +697,73 @@ current at VREF - 4 mV and VREF + 4 mV, with no servo. The line curve comes from
 VIN up and back, as in the ``line`` bench, less the first and last 50 mV, where the two ramps'
 lags differ. The transistors' line regulation then reads 118 uV/V against the model's 122 uV/V
 (slow; the model's line deck rerun alone with ngspice on the extracted core).
+
+Fast VIN steps
+--------------
+
+With VIN stepped from 2.4 to 3.6 V and back in 1 us edges (``vin_step``), VOUT left its band
+by 888 mV at typical, 5 mA, -40 C (``signoff sim signoff/olera.toml vin_step --corner
+typical``, extracted core, on the design before this step). On the falling edge the gate must
+fall with VIN, which takes Cc plus 0.2 pF of the pass device times dVIN/dt, 15.7 uA at typical
+and 17.5 uA at slow, while the OTA sinks at most 13.9 uA at slow, -40 C, and only with its
+pair fully steered. The bias mirror's gate lags VIN as well, so the OTA's sink falls during
+the edge.
+
+Attempts, all with ``vin_step``; the figure is the largest excursion:
+
+1. Capacitors from VIN to the bias mirror's gate and to ``pcas`` (22 x 22 um each) and, at the
+   gate, a common-gate NMOS fed by an 84 x 84 um capacitor from VIN for the falling edge and a
+   PMOS with its source on an 84 x 84 um capacitor for the rising one, each passing its
+   capacitor's current one to one: 196 to 217 mV at -40 C and 84 to 139 mV at 125 C (extracted
+   core), and the core grew to 546 x 626 um.
+2. An edge sensor of a capacitor and a diode for each direction, mirrored eight to one into
+   the gate, each biased from its own mirror (nbias for one, the bias mirror's gate for the
+   other): 59 to 142 mV (schematic, four cases). The two standing currents differed by 0.24 uA at typical,
+   which moved VOUT by 2 to 5 mV, and each sensor's capacitor recharged through its 50 to 79 nA
+   bias for tens of microseconds after an edge (C dV / I is about 35 us), so the next edge in
+   the same direction found it unready.
+3. One class-AB sensor: a capacitor from a node k to VSS, charged by a PMOS diode while VIN
+   rises and discharged by a PMOS common gate into an NMOS diode while VIN falls, both at the
+   standing current of a replica; outputs eight to one. With the common gate's well at VIN its
+   body effect starved the replica to 22 nA at ss, -40 C and VIN 2.4 V (rejection at 1 MHz
+   5.3 dB there, whatever the capacitor's size). With the wells on the sources: 42 to 53 mV
+   (schematic, six cases). Drawn, it gave 219 mV at typical, 5 mA, -40 C and 48.8 deg of phase margin at
+   fast, 125 C, 0.1 mA: the new capacitors had gone into the one row of capacitors, which set
+   the core's width at 378 um, and every horizontal track ran out to the trunks beyond it
+   (215 fF of wiring on the gate against 91 fF before); and the common gate's bias node r2,
+   with 0.21 pF to VIN against 179 fF of wiring, did not follow VIN down.
+
+Fix: the capacitors in rows no wider than the widest transistor row (core 201.5 x 587.0 um),
+1.8 pF from VIN to r2, cascodes on the sensor's outputs (without them the outputs' conductance
+took the loop's DC gain from 106.8 to 81.4 dB, typical, 0.1 mA, schematic), and about a quarter
+of the sensor's current into the bias mirror's gate, since at slow, -40 C that gate still lagged
+VIN and ``ncas`` fell by 0.15 V, which left the outputs' cascodes without headroom (181 mV with
+a sixteenth). The sensor's PMOS diode and its outputs went from 2/1 to 4/2 um fingers: in weak
+inversion the mismatch of the two standing currents had moved VOUT with a sigma of 3.13 mV
+(60 seeds of the block alone), 1.95 mV after. ``vin_step_excursion`` is now 87.0 mV at worst;
+the results are in ``doc/loop_analysis.rst``. The planned capacitors from VIN to the bias
+mirror's gate and ``pcas`` stay, though with the sensor in place they are worth only 0.2 to
+4.0 mV of the step (schematic, first cut).
+
+Model's operating points with the edge injector
+-----------------------------------------------
+
+With the edge injector in the core, ``model_agreement`` failed at slow: first the model's
+regulator deck read REFSS 1.634 mV below VREF, and with that fixed, the OTA at light load read
+a Gm of -13.9 uS and an Rout of 90 kOhm (``signoff run signoff/olera.toml``, extracted core).
+At slow, -40 C the operating-point ladder now fails on the extracted core (gmin and source
+stepping) and ngspice falls back to a transient. Its end point has the right node voltages
+(within 0.1 mV of a converged solution) but a held gate current 0.27 to 0.61 uA off, and under
+signoff's simulator mode each point of a DC sweep is solved from scratch, so single points of
+the OTA's gate-current sweeps jumped by that much (+303 nA among points near -250 nA). The
+regulator's deck fell back with ngspice's default 10 us, too short for REFSS. The same fixture
+with the schematic core converges after true gmin stepping, and without the injector at once;
+the injector's outputs and its current into the bias mirror's gate each make dynamic gmin
+stepping fail.
+
+Fix: the model reads the OTA's gate currents in transients (two levels of VFB for the offset,
+then a 200 us ramp of VFB and one of the held gate for Gm and Rout), which start from one
+operating point and then integrate; every deck falls back over 60 us with the supplies
+stepped; and the decks put 1 TOhm from every node to ground (``rshunt``), with which the ladder
+converges on more of them. At typical the model's load step then reads -57.66 uV against the
+transistors' -58.30 uV (``signoff sim``, extracted core).

@@ -308,3 +308,134 @@ In ``signoff sim signoff/olera.toml startup --corner slow``, the largest OTA out
 was 11.0 uA at 5 mA and -40 C and 12.7 uA at 125 C, against the 14.6 and 23.0 uA that the
 ``ota`` bench gives there. Neither event drives the OTA to its limit, so the load step is set by the loop's
 bandwidth and not by slewing.
+
+VIN steps and rejection above 100 kHz
+-------------------------------------
+
+Figures in this section are from ``signoff sim signoff/olera.toml BENCH --corner CORNER`` on
+2026-12-25 with the core (bias, soft-start, OTA and edge injector) drawn and extracted, unless
+they say schematic.
+
+**The gate's charge per volt of VIN.** When VIN moves and VOUT is held, the pass device keeps
+its current only if its VSG stays put, so the gate must move with VIN. The charge that takes
+is the step times the gate's capacitance to every node that does not move with VIN:
+
+- Cc, through Rz, to VOUT: 12.86 pF at typical and about 14.4 pF at slow, where the MIM is
+  high;
+- the pass device's gate to its drain, 0.20 to 0.22 pF: the pass device alone, its gate held
+  at its operating VSG below VIN and its drain at 1.8 V, with VIN from 3.6 to 2.4 V in 1 us,
+  passes that much gate current per V/s at 5 and 0.1 mA and every corner (ngspice on the
+  schematic). Its gate-source and gate-well capacitance move with VIN and take nothing;
+- the drains of the OTA's NMOS cascode and of the edge injector's NMOS cascode, and the
+  gate's wiring to VSS (29.5 fF extracted): tens of fF.
+
+That is about 13.1 pF at typical and 14.6 pF at slow, so a 1.2 V step in 1 us asks 15.7 and
+17.5 uA of the gate, against the OTA's largest sink of 13.9 uA at slow, -40 C, which it gives
+only with its pair fully steered, that is with VOUT already far from 1.8 V. The load step asks
+(Cc + C_g) x 0.33 V/us, about 4.5 uA (Slew limits, above), so the VIN step is the larger event
+by four. Without help, a VIN step from 2.4 to 3.6 V and back with 1 us edges moved VOUT by
+888 mV at typical, 5 mA, -40 C (the design before this section, extracted core).
+
+**The edge injector** (``cells/edge.spice``) senses dVIN/dt as the current of a 1.37 pF
+capacitor from a node k to VSS. A PMOS diode from VIN charges k while VIN rises, and a PMOS
+common gate, whose gate r2 is held to VIN, discharges it into an NMOS diode while VIN falls.
+Each diode is mirrored eight to one into the gate through cascodes on the OTA's own ``pcas``
+and ``ncas``, so the gate receives 8 x 1.37 = 10.9 pF times dVIN/dt: 13.1 uA of the 15.7 uA at
+typical, and the OTA gives the rest with its input near balance. A quarter of each diode's
+current also goes to the beta multiplier's PMOS gate, which otherwise lags VIN on a falling
+edge and takes every bias current, the OTA's cascode bias with it, down by about 30 %.
+
+The current depends on dVIN/dt only and not on the gate's voltage, so inside the loop it adds
+no capacitance at the gate. A plain capacitor C_x from VIN to the gate passes
+C_x d(VIN - V_gate)/dt instead; for the loop, with VIN still, that is C_x from the gate to
+ground, and the loop model gives 42 deg at Cc/2 and 35 deg at Cc at fast, 125 C, 0.1 mA
+(``doc/design_review.rst``, row 30). With the injector, ``loop`` at that case reads 50.3 deg,
+against 50.0 deg without it, and 12.8 dB of gain margin at worst (fast, 5 mA, 125 C).
+
+With the gate following VIN, Cc carries Cc dVIN/dt into VOUT, 15.4 uA at typical. That is a
+current step at VOUT like a load change, and the loop removes it as it removes one: about
+I / (2 pi f_u C_L) = 15.4 uA / (2 pi x 1.16 MHz x 200 pF), 10.6 mV. What remains comes from the
+bias and the reference during the edge: REFSS has about 0.1 pF of wiring to nets that move with
+VIN (50 fF to VIN, 22 fF to the soft-start driver's gate, 26 fF to ``hold``) against its 20 pF,
+and sags by about 7 mV on a falling edge at slow, which VOUT carries times 1.5.
+
+``vin_step`` (2.4 to 3.6 V and back, 1 us edges, 0.1 and 5 mA, both temperature ends), largest
+excursion of VOUT from its settled value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.1 mA, -40 C
+     - 0.1 mA, 125 C
+     - 5 mA, -40 C
+     - 5 mA, 125 C
+   * - typical
+     - 72.0 mV
+     - 66.9 mV
+     - 61.0 mV
+     - 55.7 mV
+   * - slow
+     - 87.0 mV
+     - 76.6 mV
+     - 73.4 mV
+     - 64.3 mV
+   * - fast
+     - 59.6 mV
+     - 57.2 mV
+     - 51.3 mV
+     - 47.2 mV
+
+In the schematic the same cases read 38 to 70 mV; the drawn core adds the wiring on REFSS and
+on the bias nodes.
+
+**Rejection at 1 MHz.** At 1 MHz the loop gain is near one, so the loop no longer holds VOUT,
+and the ripple at VOUT is the current that the pass device passes in answer to the ripple,
+gm_p (v_in - v_g) + g_ds (v_in - v_out), into C_L and what is left of the loop, about
+1 / (2 pi 1 MHz x 200 pF) = 800 Ohm. At 1 mA and typical, gm_p is 12.8 mS and g_ds 0.31 mS
+(schematic operating point). Without the injector Cc holds the gate to VOUT, v_g is close to 0
+and the whole ripple stands across the pass device's gate and source (3.7 dB at slow, 125 C).
+With it the gate follows VIN by alpha = 8 C_k / (Cc + C_gd) / (1 + j f / f_s), where f_s, the
+sensor's pole (gm of its two devices over C_k), is near 2 MHz by hand: at 1 MHz alpha is
+about 0.83 / (1 + 0.5 j) and |1 - alpha| about 0.47, so the gate term falls by up to 6.6 dB.
+The bench reads 2.0 to 6.6 dB more than before (table below).
+
+Two terms then bound the rejection. The gate term asks |1 - alpha| near 1 % for 20 dB: the
+sensor's pole above 10 MHz and its gain within a few percent of the gate's capacitance at every
+corner. The pole moves with the sensor's standing current, and the outputs' standing current
+is eight times that: five times today's 0.34 uA would put about 13 uA more through the gate
+(the ground current is 58.2 uA at typical against 60), and the mismatch of the two standing
+currents already moves VOUT with a sigma of 1.95 mV. The output-conductance term does not
+depend on the gate at all: 0.31 mS x 800 Ohm is 0.25, about 12 dB, even with the gate following
+VIN exactly. 20 dB at 1 MHz needs a pass device with at least 2.5 times the output resistance
+at 1 mA as well, which means a longer channel and more gate capacitance for the loop to carry.
+The injector adds no capacitance at the gate, so the phase margin does not bound this
+rejection; the pass device's output resistance, the ground current and the static accuracy do.
+
+``psrr`` (1 mA, VIN at the corner's vdd), rejection at 1 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 125 C
+     - before the injector, -40 and 125 C
+   * - typical
+     - 8.98 dB
+     - 9.92 dB
+     - 5.17 and 4.63 dB
+   * - slow
+     - 5.94 dB
+     - 7.48 dB
+     - 3.99 and 3.66 dB
+   * - fast
+     - 11.68 dB
+     - 12.35 dB
+     - 6.50 and 5.80 dB
+
+A transient with 100 mV of VIN ripple (amplitude) at 1 MHz and 5 mA at typical, 27 C
+(``benches/ripple.sp``: the fundamental of VOUT over ten periods after five) reads 10.07 dB,
+and the AC analysis of the same deck at the same operating point 9.79 dB: 0.28 dB apart. The
+sensor is class AB and its two halves share the ripple, so 100 mV does not yet drive it out of
+its small-signal range.

@@ -520,8 +520,20 @@ def plan(devices):
     if short:
         out.append(resistor_row("resistors", short, GROUND))
     out += rows
+    # The capacitors go in rows no wider than the widest transistor row, largest first: one row of
+    # them all set the core's width, and every horizontal track ran out to the trunks beyond it.
     if caps:
-        out.append(mim_row("capacitors", caps))
+        limit = max(r.width for r in rows)
+        packed, current, length = [], [], 0
+        for d in sorted(caps, key=lambda d: (-d.w, d.name)):
+            add = nm(d.w) + 400 + 3000
+            if current and length + add > limit:
+                packed.append(current)
+                current, length = [], 0
+            current.append(d)
+            length += add
+        packed.append(current)
+        out += [mim_row(f"capacitors {k}", group) for k, group in enumerate(packed)]
     return [[resistor_row("long resistors", long, GROUND)], out] if long else [out]
 
 
@@ -674,7 +686,7 @@ def main():
     parser.add_argument("--out", default="build/layout/core.gds")
     parser.add_argument("--png")
     args = parser.parse_args()
-    subckts = read_subckts([ROOT / "cells" / f for f in ("core.spice", "bias.spice", "softstart.spice", "ota.spice")])
+    subckts = read_subckts([ROOT / "cells" / f for f in ("core.spice", "bias.spice", "softstart.spice", "ota.spice", "edge.spice")])
     if TOP not in subckts:
         sys.exit("layout/core.py: cells/core.spice holds no .subckt core")
     if subckts[TOP][0] != PORTS:

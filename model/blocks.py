@@ -24,7 +24,10 @@ GROUND_ALIVE_UA = 25.0
 SPREAD_STEP = 0.004  # V either side of VREF at which each mismatch copy's gate current is read
 
 # ngspice's own reltol of 1e-3 leaves VOUT loose by a millivolt, ten times the load step
-OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15"
+# rshunt puts 1 TOhm from every node to ground (2 pA at 2 V). Without it the operating-point
+# ladder of the OTA's decks failed on the extracted core with the edge injector at slow, -40 C,
+# and the transient fallback's gate currents lay 0.27 to 0.61 uA off the DC solution.
+OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15 rshunt=1e12"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 ERROR_LINE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|doanalyses:|.*measure.*failed)", re.I)
 
@@ -114,7 +117,11 @@ class Simulator:
 
 
 def control(lines):
-    return "\n".join([".control", "set num_threads=1", *lines, ".endc"])
+    """A control block. Where the operating-point ladder fails, ngspice's transient fallback runs
+    60 us with the supplies stepped, as in the small-signal benches: the default 10 us left
+    REFSS 1.6 mV short of VREF in the regulator's deck at slow, -40 C. A deck that ramps its
+    supplies sets its own."""
+    return "\n".join([".control", "set num_threads=1", "optran 1 1 1 100n 60u 0", *lines, ".endc"])
 
 
 # pass device
@@ -209,17 +216,43 @@ xdut vout vfb 0 divider
 
 # OTA at the core's ports
 
-def core_fixture(vdd, gate, vfb=VREF, gate_resistance="1m"):
+def core_fixture(vdd, gate, vfb=VREF, gate_resistance="1m", vfb_wave="", gate_wave=""):
+    """The core alone, VFB and the gate held by sources; a wave, if given, drives that source in
+    a transient."""
     return f"""
 vin vin 0 {vdd}
 ren vin en 10k
 vref vrefsrc 0 dc {VREF} ac 1
 rref vrefsrc vref 10k
-vfb vfb 0 dc {vfb:.7f} ac 1
-vg held 0 {gate:.6f}
+vfb vfb 0 dc {vfb:.7f} ac 1 {vfb_wave}
+vg held 0 dc {gate:.6f} {gate_wave}
 rgate gate held {gate_resistance}
 xcore vin 0 en vref vfb gate hold core
 """
+
+
+# The OTA's gate currents are read in transients and not in DC sweeps. Under signoff's simulator
+# mode each point of a sweep is solved from scratch, and with the edge injector in the core the
+# operating-point ladder fails on the extracted core at slow, -40 C: the transient fallback
+# leaves the node voltages right but the held gate's current 0.27 to 0.61 uA off the DC
+# solution, so single points of a sweep jumped by that much. A transient starts from one
+# operating point and then integrates, and its currents settle within microseconds.
+SETTLE = 60e-6   # s at each level before the gate current is read
+AVERAGE = 10e-6  # s over which it is averaged
+
+
+def two_point_wave(low, high):
+    """VFB at low, then at high, each for SETTLE; the reads average the last AVERAGE of each."""
+    return f"pwl(0 {low:.7f} {SETTLE * 1e6:g}u {low:.7f} {SETTLE * 1e6 + 1:g}u {high:.7f})"
+
+
+def two_point_steps(tag):
+    t1, t2 = SETTLE * 1e6, 2 * SETTLE * 1e6 + 1
+    a = AVERAGE * 1e6
+    return [f"tran 0.2u {t2:g}u",
+            f"meas tran ig_low_{tag} avg i(vg) from={t1 - a:g}u to={t1:g}u",
+            f"meas tran ig_high_{tag} avg i(vg) from={t2 - a:g}u to={t2:g}u",
+            f"print ig_low_{tag} ig_high_{tag}"]
 
 
 def alive_check(tag):
@@ -268,27 +301,34 @@ def measure_ota(sim, vdd, pass_device):
     values = {}
     low, high = VREF - SPREAD_STEP, VREF + SPREAD_STEP
     for tag, (vin, gate) in conditions.items():
-        steps = [f"dc vfb {low:.4f} {high:.4f} {2 * SPREAD_STEP:.4f}",
-                 f"let ig_low_{tag} = i(vg)[0]", f"let ig_high_{tag} = i(vg)[1]",
-                 f"print ig_low_{tag} ig_high_{tag}"]
         coarse = sim.run(f"ota_coarse_{tag}", f"OTA at the core's ports, offset from two points, {tag}",
-                         core_fixture(vin, gate) + control(steps), [f"ig_low_{tag}", f"ig_high_{tag}"])
+                         core_fixture(vin, gate, vfb=low, vfb_wave=two_point_wave(low, high))
+                         + control(two_point_steps(tag)), [f"ig_low_{tag}", f"ig_high_{tag}"])
         center = VREF + two_point_offset(coarse[f"ig_low_{tag}"], coarse[f"ig_high_{tag}"], f"OTA at {tag}")
 
-        # fine sweep, then the held gate swept for Rout
+        # VFB ramped 0.6 mV across the offset with the gate held, then the held gate ramped
+        # 40 mV with VFB at the offset, each over 200 us after SETTLE: dV/dt times the gate's
+        # capacitance is constant along a ramp and leaves the slopes alone
+        vfb_wave = (f"pwl(0 {center - 0.0003:.7f} 60u {center - 0.0003:.7f} 260u {center + 0.0003:.7f} "
+                    f"261u {center:.7f})")
+        gate_wave = f"pwl(0 {gate - 0.02:.6f} 320u {gate - 0.02:.6f} 520u {gate + 0.02:.6f})"
         steps = ["op", *alive_check(tag),
-                 f"dc vfb {center - 0.0003:.7f} {center + 0.0003:.7f} 30u", "let ig = i(vg)",
-                 f"wrdata ota_{tag}_fine.txt ig",
-                 f"dc vg {gate - 0.02:.6f} {gate + 0.02:.6f} 10m", "let ig = i(vg)",
-                 f"wrdata ota_{tag}_rout.txt ig"]
-        body = core_fixture(vin, gate, vfb=center) + control(steps)
+                 "tran 0.5u 520u 0 0.5u",
+                 "linearize v(vfb) v(held) i(vg)",
+                 f"wrdata ota_{tag}_ramps.txt v(vfb) v(held) i(vg)"]
+        body = (core_fixture(vin, gate - 0.02, vfb=center - 0.0003, vfb_wave=vfb_wave, gate_wave=gate_wave)
+                + control(steps))
         values.update(sim.run(f"ota_fine_{tag}", f"OTA at the core's ports, offset, Gm and Rout, {tag}",
                               body, [f"core_ua_{tag}", f"ready_v_{tag}"]))
     result = {}
     for tag, (vin, gate) in conditions.items():
         supply = check_alive(values, tag, vin)
-        fine = sim.columns(f"ota_{tag}_fine.txt")
-        held = sim.columns(f"ota_{tag}_rout.txt")
+        ramps = numeric.read_columns(sim.directory / f"ota_{tag}_ramps.txt", 6)
+        time_s = ramps[:, 0]
+        first = (time_s >= 60e-6) & (time_s <= 260e-6)
+        second = (time_s >= 320e-6) & (time_s <= 520e-6)
+        fine = ramps[first][:, [1, 5]]
+        held = ramps[second][:, [3, 5]]
         vfb0 = numeric.crossing(fine[:, 0], fine[:, 1])
         gm = numeric.slope_at(fine[:, 0], fine[:, 1], vfb0, 0.0002)
         rout = -1.0 / numeric.slope(held[:, 0], held[:, 1])
@@ -355,7 +395,8 @@ def measure_spread(sim, vdd, gate, copies):
 
     Each copy runs in a deck of its own, with the corner's seed plus its index. Its offset is
     VFB where the held gate's current would cross zero, on the line through that current at
-    VREF - 4 mV and VREF + 4 mV. For the 30 copies at typical (offsets -4.8 to 4.4 mV), the
+    VREF - 4 mV and VREF + 4 mV, each read at the end of 60 us of one transient (see SETTLE).
+    For the 30 copies at typical (offsets -4.8 to 4.4 mV, read from a DC sweep), the
     crossing interpolated from seven points 4 mV apart differed from this one by at most 2.3 uV.
     The 30 copies in one deck, each with a servo on VFB, took 11.5 min at fast and
     ran past signoff's time-out at slow; alone, a copy with the servo failed to converge at
@@ -364,13 +405,12 @@ def measure_spread(sim, vdd, gate, copies):
     offsets, ratios = [], []
     low, high = VREF - SPREAD_STEP, VREF + SPREAD_STEP
     for index in range(copies):
-        steps = [f"dc vfb {low:.4f} {high:.4f} {2 * SPREAD_STEP:.4f}",
-                 f"let core_ua_{index} = 1e6*(-i(vin)[0])",
-                 f"let ready_v_{index} = v(xcore.ready)[0]",
-                 f"let ratio_{index} = v(vfb_div)[0]/v(vout)[0]",
-                 f"let ig_low_{index} = i(vg)[0]",
-                 f"let ig_high_{index} = i(vg)[1]",
-                 f"print core_ua_{index} ready_v_{index} ratio_{index} ig_low_{index} ig_high_{index}"]
+        steps = ["op",
+                 f"let core_ua_{index} = 1e6*(-i(vin))",
+                 f"let ready_v_{index} = v(xcore.ready)",
+                 f"let ratio_{index} = v(vfb_div)/v(vout)",
+                 f"print core_ua_{index} ready_v_{index} ratio_{index}",
+                 *two_point_steps(index)]
         body = f"""
 vref vrefsrc 0 {VREF}
 vo vout 0 {VOUT}
@@ -378,7 +418,7 @@ vin vin 0 {vdd}
 ren vin en 10k
 rref vrefsrc vref 10k
 vg gate 0 {gate:.6f}
-vfb vfb 0 dc {VREF}
+vfb vfb 0 dc {low:.4f} {two_point_wave(low, high)}
 xcore vin 0 en vref vfb gate hold core
 xdiv vout vfb_div 0 divider
 {control(steps)}
@@ -440,7 +480,10 @@ bload vl 0 i = {HEAVY}*tanh(max(v(vl),0)/0.2)
     "let static = (up + down)/2",
     "let points = length(static)",
     "print points",
-    "wrdata regulator_line.txt vline static",
+    # with VIN's 121 points as the scale: wrdata runs over the plot's own scale, 252 points,
+    # and wrote memory past the end of the two vectors, which read as NaN in one run at typical
+    "setscale vline",
+    "wrdata regulator_line.txt static",
 ])}
 """
     values = sim.run("regulator_line", "regulator transistors over VIN at 5 mA, slow ramps", body,
@@ -501,10 +544,12 @@ bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
     for name in ("refss_error_mv", "refss_noise_mv"):
         if abs(values[name]) > 1.0:
             raise SimulationError(f"regulator: {name} = {values[name]:.3f} mV, REFSS not settled")
-    # wrdata writes the slices against the whole transient's time scale; their rows come first.
-    # The first and last 50 mV are left out: at the ramps' turns the two lags differ, which put
+    # VIN and the mean of VOUT on the two ramps, one row a point. The first and last 50 mV are
+    # left out: at the ramps' turns the two lags differ, which put
     # 0.1 mV steps into the ends of the mean at slow.
-    line = numeric.read_columns(sim.directory / "regulator_line.txt", 4)[:int(values["points"]), [1, 3]]
+    line = numeric.read_columns(sim.directory / "regulator_line.txt", 2)
+    if len(line) != int(values["points"]):
+        raise SimulationError(f"regulator_line.txt: {len(line)} rows, expected {values['points']:g}")
     line = line[5:-5]
     noise = sim.columns("regulator_noise.txt")
     return {

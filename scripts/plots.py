@@ -39,7 +39,7 @@ def top():
     if not re.search(r"^\.subckt core VIN VSS EN VREF VFB GATE HOLD\s*$", EXTRACTED.read_text(), flags=re.M | re.I):
         raise SystemExit(f"plots: {EXTRACTED} has no subcircuit core VIN VSS EN VREF VFB GATE HOLD")
     text = (ROOT / "cells" / "olera.spice").read_text()
-    for cell in ("bias", "softstart", "ota", "core"):
+    for cell in ("bias", "softstart", "ota", "edge", "core"):
         text, count = re.subn(rf"^\.include {cell}\.spice\n", "", text, flags=re.M)
         if count != 1:
             raise SystemExit(f"plots: cells/olera.spice has no single include of {cell}.spice")
@@ -128,6 +128,9 @@ def decks():
              "vload ctl 0 pwl(0 100u 1010u 100u 1016u 5m)": "vload ctl 0 pwl(0 100u 10u 100u 2026u 5m)"}
     jobs.append(("regulation_load", deck("regulation.sp", {"vdd": VDD}, vectors, ["v(vin)"], swaps), 4))
     jobs.append(("noise", deck("noise.sp", {"vdd": VDD}, ["onoise_spectrum"], plot="noise1"), 2))
+    for iload in ("100u", "5m"):
+        text = deck("vin_step.sp", {"vdd": VDD, "iload": iload}, ["v(vin)", "v(vout)"], ["v(vin)"])
+        jobs.append((f"vin_step_{iload}", text, 3))
     return jobs
 
 
@@ -301,6 +304,30 @@ def noise(results):
           f"at 10 kHz, {total:.1f} uVrms from 10 Hz to 100 kHz")
 
 
+def vin_step(results):
+    fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=(1, 2))
+    notes = []
+    for name, iload in (("vin_step_100u", "0.1 mA"), ("vin_step_5m", "5 mA")):
+        values, log = results[name]
+        guard("vin_step.sp", "regulator not settled before the step", log, name)
+        excursion = figure("excursion_mv", log, name)
+        time_s, vin, vout = values.T
+        shown = (time_s >= 25e-6) & (time_s <= 70e-6)
+        if name == "vin_step_100u":
+            upper.plot(time_s[shown] * 1e6, vin[shown], color="0.4")
+        lower.plot(time_s[shown] * 1e6, vout[shown] * 1e3, label=f"{iload}, largest excursion {excursion:.1f} mV")
+        notes.append(f"{iload}: {excursion:.1f} mV")
+    upper.set_ylabel("VIN (V)")
+    lower.set_ylabel("VOUT (mV)")
+    lower.set_xlabel("time (us)")
+    lower.legend(loc="upper right", fontsize=8)
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    fig.suptitle(f"vin_step: VIN 2.4 to 3.6 V and back, 1 us edges\n{SOURCE}", fontsize=10)
+    save(fig, "vin_step.png")
+    print(f"plots: vin_step ({SOURCE}): largest excursion " + "; ".join(notes))
+
+
 def save(fig, name):
     OUT.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
@@ -323,6 +350,7 @@ def main():
     loop(results)
     regulation(results)
     noise(results)
+    vin_step(results)
     print(f"plots: done in {time.monotonic() - start:.0f} s")
     return 0
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import core  # noqa: E402
 
-CELLS = [ROOT / "cells" / f for f in ("core.spice", "bias.spice", "softstart.spice", "ota.spice")]
+CELLS = [ROOT / "cells" / f for f in ("core.spice", "bias.spice", "softstart.spice", "ota.spice", "edge.spice")]
 KIT = re.compile(r"^x\S+ .*(sky130_fd_pr__\w+)", re.I)
 
 

@@ -8,6 +8,8 @@ device. A Miller capacitor with a nulling resistor, from VOUT to the pass gate, 
 the loop. A beta-multiplier biases the OTA, and its `ready` signal holds the pass gate off,
 the soft-start capacitor empty and VOUT discharged until the bias runs, VREF is present and VIN
 is above the undervoltage threshold; a dip of VIN towards VOUT sets the same lockout at once.
+An edge injector senses dVIN/dt on a capacitor and mirrors it into the pass gate, so that the
+gate follows a fast VIN step without a capacitor from VIN to the gate inside the loop.
 `doc/datasheet.rst` is the user guide.
 
 ```
@@ -29,11 +31,14 @@ is above the undervoltage threshold; a dip of VIN towards VOUT sets the same loc
 
 ## Results
 
-Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-25 (13 min 36 s on
-8 cores, SIGNOFF PASS), with the core (bias, soft-start and OTA) drawn by `layout/core.py` and
+Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-25 (12 min 38 s on
+8 cores), with the core (bias, soft-start, OTA and edge injector) drawn by `layout/core.py` and
 extracted, and the pass device, Miller branch, divider and output discharge from their
-schematics. `tail_headroom` is from the OTA's schematic bench and `core_start` from
-`signoff run signoff/core.toml` on the extracted core (SIGNOFF PASS, same day).
+schematics, except `model_agreement`: in that run the model bench failed at slow (its
+operating points, `doc/failures.rst`), and its figures are from `signoff sim
+signoff/olera.toml model --corner CORNER` on the same day after the fix. `tail_headroom` is from
+the OTA's schematic bench and `core_start` from `signoff run signoff/core.toml` on the extracted
+core (SIGNOFF PASS, same day).
 A corner's figure is its worst case over the row's temperatures, loads, ramps and mismatch
 samples. Typical is tt, 3.3 V, 27 C; slow is ss, 2.4 V, -40 C with high resistors and
 capacitors; fast is ff, 3.6 V, 125 C with low ones; rows that depend on temperature also run at
@@ -42,57 +47,69 @@ the other end. Rows marked "project" are the project's own rows in `signoff/oler
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typical, VOUT at 1 mA | 1.764 to 1.836 V | 1.8002 V | | | met |
-| function, VOUT at 1 mA | 1.764 to 1.836 V | 1.8002 V | 1.8000 V | 1.8003 V | met |
-| vout_low, 30 samples, -40 and 125 C | at least 1.764 V | 1.7908 V | 1.7922 V | 1.7909 V | met |
-| vout_high, 30 samples, -40 and 125 C | at most 1.836 V | 1.8071 V | 1.8106 V | 1.8070 V | met |
-| phase_margin, 0.1 and 5 mA, -40, 27, 125 C | at least 45 deg | 54.6 deg | 59.2 deg | 50.0 deg | met |
-| undershoot, 0.1 to 5 mA, 1 us edges | at most 150 mV | 96.4 mV | 104.7 mV | 88.7 mV | met |
-| overshoot, 5 to 0.1 mA, 1 us edges | at most 150 mV | 98.8 mV | 114.5 mV | 86.9 mV | met |
-| line_rejection, 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 69.6 dB | 68.9 dB | 69.7 dB | met |
-| dropout, VIN 2.1 V, 5 mA, -40 and 125 C | at least 1.76 V | | 1.7999 V | | met |
-| startup_settle, 0 to 3.3 V in 10 us | at most 20 us | 10.04 us | 10.10 us | 8.38 us | met |
-| startup_peak | at most 1.9 V | 1.8382 V | 1.8453 V | 1.8364 V | met |
-| bias_start | at most 12 us | 4.70 us | 6.46 us | 4.22 us | met |
+| function_typical, VOUT at 1 mA | 1.764 to 1.836 V | 1.8003 V | | | met |
+| function, VOUT at 1 mA | 1.764 to 1.836 V | 1.8003 V | 1.8004 V | 1.8001 V | met |
+| vout_low, 30 samples, -40 and 125 C | at least 1.764 V | 1.7891 V | 1.7835 V | 1.7897 V | met |
+| vout_high, 30 samples, -40 and 125 C | at most 1.836 V | 1.8190 V | 1.8135 V | 1.8169 V | met |
+| phase_margin, 0.1 and 5 mA, -40, 27, 125 C | at least 45 deg | 54.9 deg | 59.6 deg | 50.3 deg | met |
+| undershoot, 0.1 to 5 mA, 1 us edges | at most 150 mV | 94.6 mV | 103.3 mV | 86.8 mV | met |
+| overshoot, 5 to 0.1 mA, 1 us edges | at most 150 mV | 97.3 mV | 113.5 mV | 85.2 mV | met |
+| line_rejection, 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 74.0 dB | 72.7 dB | 73.5 dB | met |
+| dropout, VIN 2.1 V, 5 mA, -40 and 125 C | at least 1.76 V | | 1.7998 V | | met |
+| startup_settle, 0 to 3.3 V in 10 us | at most 20 us | 10.39 us | 11.95 us | 9.01 us | met |
+| startup_peak | at most 1.9 V | 1.8077 V | 1.8072 V | 1.8096 V | met |
+| bias_start | at most 12 us | 4.63 us | 6.35 us | 4.15 us | met |
 | core_start (core configuration) | at most 12 us | 6.15 us | 8.45 us | 5.63 us | met |
-| ground_current, 0.1 mA | at most 80 uA | 55.4 uA | | | met |
-| model_agreement | at most 1 | 2.1e-5 | 0.11 | 2.5e-5 | met |
-| noise (stretch), 10 Hz to 100 kHz, -40 and 125 C | at most 60 uVrms | 39.1 uVrms | 39.6 uVrms | 38.3 uVrms | met |
-| psrr_1mhz (stretch), -40 and 125 C | at least 20 dB | 4.6 dB | 3.7 dB | 5.8 dB | missed, printed only |
-| gain_margin (project) | at least 10 dB | 13.3 dB | 13.9 dB | 13.3 dB | met |
+| ground_current, 0.1 mA | at most 80 uA | 58.2 uA | | | met |
+| model_agreement | at most 1 | 0.0021 | 0.0012 | 0.028 | met |
+| noise (stretch), 10 Hz to 100 kHz, -40 and 125 C | at most 60 uVrms | 44.6 uVrms | 44.6 uVrms | 44.3 uVrms | met |
+| psrr_1mhz (stretch), -40 and 125 C | at least 20 dB | 9.0 dB | 5.9 dB | 11.7 dB | missed, printed only |
+| gain_margin (project) | at least 10 dB | 12.9 dB | 13.5 dB | 12.8 dB | met |
 | tail_headroom (project), OTA schematic | at least 0.05 V | 0.109 V | 0.103 V | 0.113 V | met |
-| tracking_startup_settle (project), VREF rising with VIN | at most 20 us | 14.9 us | 15.6 us | 14.2 us | met |
-| slow_ramp_peak (project), 30 us to 1 ms ramps | at most 1.9 V | 1.817 V | 1.812 V | 1.817 V | met |
-| en_rise_settle (project), VIN at 2.4 V | at most 20 us | 3.7 us | 5.9 us | 2.3 us | met |
-| en_rise_peak (project) | at most 1.9 V | 1.8016 V | 1.8004 V | 1.8092 V | met |
+| tracking_startup_settle (project), VREF rising with VIN | at most 20 us | 13.8 us | 15.6 us | 14.0 us | met |
+| slow_ramp_peak (project), 30 us to 1 ms ramps | at most 1.9 V | 1.806 V | 1.806 V | 1.807 V | met |
+| en_rise_settle (project), VIN at 2.4 V | at most 20 us | 4.6 us | 7.2 us | 2.9 us | met |
+| en_rise_peak (project) | at most 1.9 V | 1.8093 V | 1.8080 V | 1.8104 V | met |
 | disabled_off_vout (project), end of EN low | at most 50 mV | 0.0001 mV | 0.0001 mV | 0.0004 mV | met |
-| disabled_supply (project), end of EN low | at most 1 uA | 15.1 nA | 11.3 nA | 23.1 nA | met |
+| disabled_supply (project), end of EN low | at most 1 uA | 16.5 nA | 12.7 nA | 24.5 nA | met |
 | disabled_vout (project), bench load | at least -0.3 V | 0 V | 0 V | 0 V | met |
-| uvlo_rise (project), 30 samples, -40 and 125 C | at most 2.05 V | 1.994 V | 1.994 V | 1.994 V | met |
-| uvlo_hysteresis (project), same samples | at least 20 mV | 35.0 mV | 35.8 mV | 34.2 mV | met |
+| uvlo_rise (project), 30 samples, -40 and 125 C | at most 2.05 V | 1.985 V | 1.986 V | 1.985 V | met |
+| uvlo_hysteresis (project), same samples | at least 20 mV | 34.4 mV | 35.0 mV | 33.6 mV | met |
 | uvlo_park (project), VIN stepped 1.98 to 1.86 V, 10 samples, counting soft-start resets | at most 1 change | 1 | 1 | 1 | met |
-| vref_held (project), VREF pin while held | at most 10 nA | 0.003 nA | 0.002 nA | 0.003 nA | met |
-| vref_settled (project), VREF pin in regulation | at most 10 nA | 0.047 nA | 0.027 nA | 0.44 nA | met |
-| brownout_settle (project), 1.8 V dip and back | at most 20 us | 2.1 us | 3.3 us | 2.1 us | met |
-| brownout_peak (project) | at most 1.9 V | 1.8340 V | 1.8001 V | 1.8660 V | met |
-| vin_dip_peak (project), dips to 1.7 V, 0 to 1 us, both loads | at most 1.9 V | 1.8024 V | 1.8004 V | 1.8088 V | met |
-| vref_late_off (project), VREF absent on a 10 us VIN ramp | at most 50 mV | 28.5 mV | 19.2 mV | 37.2 mV | met |
-| vref_late_peak (project), VREF arriving at 40 us | at most 1.9 V | 1.8022 V | 1.8001 V | 1.8097 V | met |
-| vref_late_settle (project) | at most 20 us | 4.9 us | 7.2 us | 3.3 us | met |
+| vref_held (project), VREF pin while held | at most 10 nA | 0.003 nA | 0.001 nA | 0.004 nA | met |
+| vref_settled (project), VREF pin in regulation | at most 10 nA | 0.047 nA | 0.022 nA | 0.44 nA | met |
+| brownout_settle (project), 1.8 V dip and back | at most 20 us | 3.3 us | 5.2 us | 2.3 us | met |
+| brownout_peak (project) | at most 1.9 V | 1.8003 V | 1.8004 V | 1.8059 V | met |
+| vin_dip_peak (project), dips to 1.7 V, 0 to 1 us, both loads | at most 1.9 V | 1.8003 V | 1.8004 V | 1.8002 V | met |
+| vref_late_off (project), VREF absent on a 10 us VIN ramp | at most 50 mV | 33.0 mV | 24.1 mV | 39.5 mV | met |
+| vref_late_peak (project), VREF arriving at 40 us | at most 1.9 V | 1.8003 V | 1.8004 V | 1.8002 V | met |
+| vref_late_settle (project) | at most 20 us | 4.9 us | 7.4 us | 3.3 us | met |
 | vref_ramp_ready (project), VREF ramped in 100 us and 1 ms | at most 1 change | 1 | 1 | 1 | met |
-| vref_startup_excursion (project), VREF pin during start-up | at most 100 mV | 12.7 mV | 5.6 mV | 23.5 mV | met |
+| vref_startup_excursion (project), VREF pin during start-up | at most 100 mV | 12.8 mV | 5.6 mV | 23.4 mV | met |
+| vin_step_excursion (project), VIN 2.4 to 3.6 V and back in 1 us edges, both loads | at most 150 mV | 72.0 mV | 87.0 mV | 59.6 mV | met |
 
 `signoff run signoff/core.toml` gives zero DRC errors in Magic and in the kit's KLayout deck
-and an LVS match of 141 devices and 7 ports for the drawn core (281.6 x 469.1 um), with
-4131 fF of extracted wiring capacitance.
+and an LVS match of the 157 devices that `layout/core.py` draws and 7 ports for the drawn core
+(201.5 x 587.0 um), with 4121 fF of extracted wiring capacitance.
+
+Load-step figure of merit at typical, 27 C: C_L dV I_Q / dI^2 = 200 pF x 80.2 mV x 58.2 uA /
+(4.9 mA)^2 = 38.9 ps, with dV the larger of the undershoot and overshoot of `load_step` (74.6 and
+80.2 mV) and I_Q the ground current at 0.1 mA of `quiescent` (58.2 uA), both from `signoff sim
+signoff/olera.toml BENCH --corner typical` (`--at temp=27` for `load_step`) on 2026-12-25 with
+the core extracted, and dI = 5 - 0.1 mA. The same runs on the design before the edge injector
+gave 79.7 mV and 55.4 uA, 36.8 ps: the injector's standing current costs 2.8 uA.
+
+VIN steps from 2.4 to 3.6 V and back with 1 us edges move VOUT by at most 87.0 mV
+(`vin_step_excursion`, slow, 0.1 mA, -40 C); before the edge injector they moved it by 888 mV
+(typical, 5 mA, -40 C). The datasheet says which steps the regulator holds through.
 
 The planted faults are caught: `no_startup_leg` (the bias start-up leg on a mistyped net,
 in the netlist and so in the drawn core) by `bias_start`, `divider_long_unit` (the divider unit
 above VFB drawn 30 um long) by `function` and `mim_plates_swapped` (the layout script reading
 each MIM's plates in the wrong order) by LVS.
 
-The stretch row `psrr_1mhz` is printed and missed (3.7 dB at slow, 125 C, against 20 dB) and
-gates nothing; it stands in `signoff/pending` with its reason, which CI prints at the end of
+The stretch row `psrr_1mhz` is printed and missed (5.9 dB at slow, -40 C, against 20 dB; 3.7 dB
+before the edge injector) and gates nothing; it stands in `signoff/pending` with its reason, which CI prints at the end of
 every run. `regulation` and `line` take VOUT from slow VIN ramps after one operating point,
 since signoff's simulator mode solves every point of a DC sweep from scratch
 (`doc/failures.rst`). `make model-records`, `make modes` and `make crossings` keep their
