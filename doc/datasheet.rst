@@ -185,10 +185,8 @@ reset test or digital flow to look for.
 Characteristics
 ---------------
 
-Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-25, in which
-every row but ``model_agreement`` passed (its bench failed at slow on its own operating points,
-``doc/failures.rst``; the model's figures below are from ``signoff sim signoff/olera.toml model
---corner CORNER`` after the fix, the same day), with the core drawn and extracted and the pass
+Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-25, run by
+``.ci/run`` on a clean clone (SIGNOFF PASS), with the core drawn and extracted and the pass
 device, Miller branch, divider and output discharge from their schematics,
 except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
 which comes from ``signoff run signoff/core.toml`` on the extracted core alone. The typical
@@ -452,8 +450,7 @@ reference of 15.45 us (ss, -40 C, 2.4 V).
 The model (``model/``, the ``model`` bench) takes its parameters from block simulations at the
 same corner and predicts the static error and the noise:
 
-Each column is one corner of ``signoff sim signoff/olera.toml model --corner CORNER`` on
-2026-12-25 with the core extracted. The model reads the OTA's offset at the gate voltage that
+Each column is one corner of the same run. The model reads the OTA's offset at the gate voltage that
 carries each load, so its step follows the loop's own equation, dVOUT = dVos / beta. The OTA's
 gate currents are read in transients (``doc/failures.rst``), and the model's step agrees with
 the transistors' within 1.1 % at typical and slow and 5.4 % at fast (0.028 of the row's unit).

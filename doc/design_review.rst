@@ -395,9 +395,9 @@ now runs one operating point and slow VIN ramps at each load (3.6 s). With the n
 clean clone 13 min 57 s, against 23 min 48 s for the signed-off design. The model bench is now
 the longest single run (8.5 min at slow, one deck a mismatch copy).
 
-With the edge injector, ``signoff run signoff/olera.toml`` took 12 min 38 s on 8 cores
-(2026-12-25; the model bench at slow, now reading the OTA in transients, takes 6 min 40 s alone
-with ``signoff sim``).
+With the edge injector, the whole ``.ci/run`` on a clean clone took 15 min 3 s on 8 cores
+(2026-12-25, SIGNOFF PASS on both configurations); the model bench at slow, now reading the OTA
+in transients, takes 6 min 40 s alone with ``signoff sim``.
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -432,7 +432,11 @@ Review of the plan beyond the specification
        every corner and turns the overshoot into about 200 mV of undershoot.
      - serious
      - No clamp of the gate is built; a dip is caught by the lockout (finding 23).
-     - ``undershoot`` and ``overshoot`` (at most 150 mV): 104.7 and 114.5 mV at worst (slow, 125 C).
+     - ``undershoot`` and ``overshoot`` (at most 150 mV): 103.3 and 113.5 mV at worst (slow,
+       125 C). Over 30 mismatch samples at slow, 125 C (``signoff sim signoff/olera.toml
+       load_step --corner slow --samples 30 --at temp=125``, extracted core) the overshoot is at
+       most 119.0 mV and the undershoot 107.0 mV, against 120.3 and 108.6 mV on the design
+       before the edge injector and 118.5 mV for the signed-off design.
    * - 32
      - A dip detector that resets only the soft-start cycles the output inside the lockout's
        band

@@ -31,14 +31,12 @@ gate follows a fast VIN step without a capacitor from VIN to the gate inside the
 
 ## Results
 
-Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-25 (12 min 38 s on
-8 cores), with the core (bias, soft-start, OTA and edge injector) drawn by `layout/core.py` and
-extracted, and the pass device, Miller branch, divider and output discharge from their
-schematics, except `model_agreement`: in that run the model bench failed at slow (its
-operating points, `doc/failures.rst`), and its figures are from `signoff sim
-signoff/olera.toml model --corner CORNER` on the same day after the fix. `tail_headroom` is from
-the OTA's schematic bench and `core_start` from `signoff run signoff/core.toml` on the extracted
-core (SIGNOFF PASS, same day).
+Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-25, run by `.ci/run` on
+a clean clone (15 min 3 s on 8 cores for the whole of `.ci/run`, SIGNOFF PASS on both
+configurations), with the core (bias, soft-start, OTA and edge injector) drawn by
+`layout/core.py` and extracted, and the pass device, Miller branch, divider and output
+discharge from their schematics. `tail_headroom` is from the OTA's schematic bench and
+`core_start` from `signoff run signoff/core.toml` on the extracted core in the same run.
 A corner's figure is its worst case over the row's temperatures, loads, ramps and mismatch
 samples. Typical is tt, 3.3 V, 27 C; slow is ss, 2.4 V, -40 C with high resistors and
 capacitors; fast is ff, 3.6 V, 125 C with low ones; rows that depend on temperature also run at
