@@ -150,8 +150,9 @@ xc31 hold VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds hold within a 
 * VIN step hold
 * 0.98 pF from VIN to each VIN-referred bias node, so that a VIN step does not move the currents
 * that the PMOS units and the cascodes set. With the edge injector at the gate they are worth
-* only 0.2 to 4.0 mV of the step's excursion and 0.2 to 0.3 dB of rejection at 1 MHz (schematic), and they
-* slow core_start from 8.23 to 8.29 us at ss, -40 C (schematic); the margin to 12 us stays.
+* only 0.2 to 4.0 mV of the step's excursion and 0.2 to 0.3 dB of rejection at 1 MHz, and they
+* slow core_start from 8.23 to 8.29 us at ss, -40 C (schematic, the injector's first cut, ss
+* devices with nominal passives); the margin to 12 us stays.
 xcpg VIN pgate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcpc VIN pcas sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -21,6 +21,7 @@ xmq r2 nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 nf=1 ad=0.435 as=0.4
 xmpa r1 r1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copy of the common gate xmfc, its well on its source as xmfc's: with the well at VIN the body
 * effect lifted its VSG to 1.33 V and starved the replica to 22 nA at ss, -40 C and VIN 2.4 V
+* (schematic operating point)
 xmpb r2 r2 r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 1.8 pF carries r2 down with VIN on a falling edge, against 136 fF of r2's extracted wiring;
 * the replica alone slews r2 at 0.34 uA (0.21 pF here, in the first drawing of the core, gave
@@ -33,7 +34,8 @@ xcq VIN r2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * NMOS diode xmfd. Both carry the replica's current at rest, so the sensor is class AB and its
 * pole, (gm of xmrd + gm of xmfc) / C, sits near 2 MHz. Eight times 1.37 pF is 10.9 pF, below
 * the gate's 13.1 pF: 30 x 30 um held the step to 36 mV against 42 mV at ss, -40 C, 5 mA, but
-* gave 0.7 to 1.0 dB less rejection at 1 MHz (schematic, first cut).
+* gave 0.7 to 1.0 dB less rejection at 1 MHz (schematic, first cut; the ss runs of this
+* file's comments took nominal passives).
 * xmrd is 4/2 and not 2/1: in weak inversion a diode's VT mismatch moves its current by
 * dVT / (n UT), and at 2/1 the two standing currents' mismatch moved VOUT with a sigma of
 * 3.13 mV (60 seeds of the block alone). Larger still (the NMOS side as well) gave 1.49 mV but

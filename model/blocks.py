@@ -239,6 +239,11 @@ xcore vin 0 en vref vfb gate hold core
 # operating point and then integrates, and its currents settle within microseconds.
 SETTLE = 60e-6   # s at each level before the gate current is read
 AVERAGE = 10e-6  # s over which it is averaged
+RAMP = 200e-6    # s of each ramp in the Gm and Rout deck
+
+
+def micro(seconds):
+    return f"{seconds * 1e6:g}u"
 
 
 def two_point_wave(low, high):
@@ -247,11 +252,10 @@ def two_point_wave(low, high):
 
 
 def two_point_steps(tag):
-    t1, t2 = SETTLE * 1e6, 2 * SETTLE * 1e6 + 1
-    a = AVERAGE * 1e6
-    return [f"tran 0.2u {t2:g}u",
-            f"meas tran ig_low_{tag} avg i(vg) from={t1 - a:g}u to={t1:g}u",
-            f"meas tran ig_high_{tag} avg i(vg) from={t2 - a:g}u to={t2:g}u",
+    t1, t2 = SETTLE, 2 * SETTLE + 1e-6
+    return [f"tran 0.2u {micro(t2)}",
+            f"meas tran ig_low_{tag} avg i(vg) from={micro(t1 - AVERAGE)} to={micro(t1)}",
+            f"meas tran ig_high_{tag} avg i(vg) from={micro(t2 - AVERAGE)} to={micro(t2)}",
             f"print ig_low_{tag} ig_high_{tag}"]
 
 
@@ -259,6 +263,17 @@ def alive_check(tag):
     return [
         f"let core_ua_{tag} = 1e6*(-i(vin))",
         f"let ready_v_{tag} = v(xcore.ready)",
+        f"print core_ua_{tag} ready_v_{tag}",
+    ]
+
+
+def alive_in_transient(tag):
+    """alive_check's figures from a transient, over the last AVERAGE of its first SETTLE."""
+    window = f"from={micro(SETTLE - AVERAGE)} to={micro(SETTLE)}"
+    return [
+        f"meas tran vin_current_{tag} avg i(vin) {window}",
+        f"meas tran ready_v_{tag} avg v(xcore.ready) {window}",
+        f"let core_ua_{tag} = -1e6*vin_current_{tag}",
         f"print core_ua_{tag} ready_v_{tag}",
     ]
 
@@ -307,13 +322,15 @@ def measure_ota(sim, vdd, pass_device):
         center = VREF + two_point_offset(coarse[f"ig_low_{tag}"], coarse[f"ig_high_{tag}"], f"OTA at {tag}")
 
         # VFB ramped 0.6 mV across the offset with the gate held, then the held gate ramped
-        # 40 mV with VFB at the offset, each over 200 us after SETTLE: dV/dt times the gate's
+        # 40 mV with VFB at the offset, each over RAMP after SETTLE: dV/dt times the gate's
         # capacitance is constant along a ramp and leaves the slopes alone
-        vfb_wave = (f"pwl(0 {center - 0.0003:.7f} 60u {center - 0.0003:.7f} 260u {center + 0.0003:.7f} "
-                    f"261u {center:.7f})")
-        gate_wave = f"pwl(0 {gate - 0.02:.6f} 320u {gate - 0.02:.6f} 520u {gate + 0.02:.6f})"
-        steps = ["op", *alive_check(tag),
-                 "tran 0.5u 520u 0 0.5u",
+        first, second = (SETTLE, SETTLE + RAMP), (2 * SETTLE + RAMP, 2 * (SETTLE + RAMP))
+        vfb_wave = (f"pwl(0 {center - 0.0003:.7f} {micro(first[0])} {center - 0.0003:.7f} "
+                    f"{micro(first[1])} {center + 0.0003:.7f} {micro(first[1] + 1e-6)} {center:.7f})")
+        gate_wave = (f"pwl(0 {gate - 0.02:.6f} {micro(second[0])} {gate - 0.02:.6f} "
+                     f"{micro(second[1])} {gate + 0.02:.6f})")
+        steps = [f"tran 0.5u {micro(second[1])} 0 0.5u",
+                 *alive_in_transient(tag),
                  "linearize v(vfb) v(held) i(vg)",
                  f"wrdata ota_{tag}_ramps.txt v(vfb) v(held) i(vg)"]
         body = (core_fixture(vin, gate - 0.02, vfb=center - 0.0003, vfb_wave=vfb_wave, gate_wave=gate_wave)
@@ -325,10 +342,8 @@ def measure_ota(sim, vdd, pass_device):
         supply = check_alive(values, tag, vin)
         ramps = numeric.read_columns(sim.directory / f"ota_{tag}_ramps.txt", 6)
         time_s = ramps[:, 0]
-        first = (time_s >= 60e-6) & (time_s <= 260e-6)
-        second = (time_s >= 320e-6) & (time_s <= 520e-6)
-        fine = ramps[first][:, [1, 5]]
-        held = ramps[second][:, [3, 5]]
+        fine = ramps[(time_s >= SETTLE) & (time_s <= SETTLE + RAMP)][:, [1, 5]]
+        held = ramps[(time_s >= 2 * SETTLE + RAMP) & (time_s <= 2 * (SETTLE + RAMP))][:, [3, 5]]
         vfb0 = numeric.crossing(fine[:, 0], fine[:, 1])
         gm = numeric.slope_at(fine[:, 0], fine[:, 1], vfb0, 0.0002)
         rout = -1.0 / numeric.slope(held[:, 0], held[:, 1])
@@ -405,12 +420,11 @@ def measure_spread(sim, vdd, gate, copies):
     offsets, ratios = [], []
     low, high = VREF - SPREAD_STEP, VREF + SPREAD_STEP
     for index in range(copies):
-        steps = ["op",
-                 f"let core_ua_{index} = 1e6*(-i(vin))",
-                 f"let ready_v_{index} = v(xcore.ready)",
-                 f"let ratio_{index} = v(vfb_div)/v(vout)",
-                 f"print core_ua_{index} ready_v_{index} ratio_{index}",
-                 *two_point_steps(index)]
+        steps = [*two_point_steps(index),
+                 *alive_in_transient(index),
+                 f"meas tran tap_v_{index} avg v(vfb_div) from={micro(SETTLE - AVERAGE)} to={micro(SETTLE)}",
+                 f"let ratio_{index} = tap_v_{index}/{VOUT}",
+                 f"print ratio_{index}"]
         body = f"""
 vref vrefsrc 0 {VREF}
 vo vout 0 {VOUT}

@@ -16,7 +16,7 @@ KIT = re.compile(r"^x\S+ .*(sky130_fd_pr__\w+)", re.I)
 
 
 def kit_lines():
-    """The kit devices written in the three blocks' netlists, counted by hand."""
+    """The kit devices written in the four blocks' netlists, counted by hand."""
     count = 0
     for path in CELLS[1:]:
         count += sum(1 for line in path.read_text().splitlines() if KIT.match(line))
