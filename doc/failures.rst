@@ -767,3 +767,15 @@ operating point and then integrate; every deck falls back over 60 us with the su
 stepped; and the decks put 1 TOhm from every node to ground (``rshunt``), with which the ladder
 converges on more of them. At typical the model's load step then reads -57.66 uV against the
 transistors' -58.30 uV (``signoff sim``, extracted core).
+
+Model's line file past its data
+-------------------------------
+
+One run of the model bench at typical failed with "regulator_line.txt: a value is not finite",
+where the same deck had passed before (``signoff sim``, extracted core). ``wrdata`` writes a row
+for every point of the plot's scale, 252 points of the linearized transient, while the two
+vectors it was given hold the 121 points of the ramps, so the rows past them held whatever lay
+in memory there; the model read only the first 121 rows but checked the whole file.
+
+Fix: the deck makes VIN's 121 points the scale (``setscale vline``) and writes the mean of VOUT
+against it, and the model checks that the file holds exactly as many rows as the deck printed.

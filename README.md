@@ -108,7 +108,9 @@ each MIM's plates in the wrong order) by LVS.
 
 The stretch row `psrr_1mhz` is printed and missed (5.9 dB at slow, -40 C, against 20 dB; 3.7 dB
 before the edge injector) and gates nothing; it stands in `signoff/pending` with its reason, which CI prints at the end of
-every run. `regulation` and `line` take VOUT from slow VIN ramps after one operating point,
+every run. `signoff/pending` also lists the whole regulator drawn as one macro and the row
+`regulator_function` of `signoff/regulator.limits.toml` that judges it, which are not built
+yet. `regulation` and `line` take VOUT from slow VIN ramps after one operating point,
 since signoff's simulator mode solves every point of a DC sweep from scratch
 (`doc/failures.rst`). `make model-records`, `make modes` and `make crossings` keep their
 records in `doc/`; they were not rerun on this design.
