@@ -482,7 +482,7 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - -153.66 uV
    * - the step from Gm Rout alone, at 0.1 mA (``model_step_linear_uv``)
      - -59.72 uV
-     - -57.13 uV
+     - -57.12 uV
      - -154.41 uV
    * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
      - 0.0021

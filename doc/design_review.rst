@@ -395,7 +395,7 @@ now runs one operating point and slow VIN ramps at each load (3.6 s). With the n
 clean clone 13 min 57 s, against 23 min 48 s for the signed-off design. The model bench is now
 the longest single run (8.5 min at slow, one deck a mismatch copy).
 
-With the edge injector, the whole ``.ci/run`` on a clean clone took 15 min 3 s on 8 cores
+With the edge injector, the whole ``.ci/run`` on a clean clone took 12 min 33 s on 8 cores
 (2026-12-25, SIGNOFF PASS on both configurations); the model bench at slow, now reading the OTA
 in transients, takes 6 min 40 s alone with ``signoff sim``.
 

@@ -32,7 +32,7 @@ gate follows a fast VIN step without a capacitor from VIN to the gate inside the
 ## Results
 
 Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-25, run by `.ci/run` on
-a clean clone (15 min 3 s on 8 cores for the whole of `.ci/run`, SIGNOFF PASS on both
+a clean clone (12 min 33 s on 8 cores for the whole of `.ci/run`, SIGNOFF PASS on both
 configurations), with the core (bias, soft-start, OTA and edge injector) drawn by
 `layout/core.py` and extracted, and the pass device, Miller branch, divider and output
 discharge from their schematics. `tail_headroom` is from the OTA's schematic bench and
