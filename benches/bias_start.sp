@@ -18,7 +18,7 @@ xcore vin 0 en vref vfb gate hold core
 * the core's loads as in the regulator, at 0.1 mA
 xpass vin gate vout pass
 xcomp gate vout 0 comp
-xdiv vout vfb 0 divider
+xdiv vout vfb 0 0 vin divider
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 rload vout 0 18k
 

@@ -1,6 +1,7 @@
 * OLERA function testbench
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
 
 * supply ramp, enable following VIN
 vin vin 0 pwl(0 0 10u {vdd})
@@ -10,7 +11,10 @@ ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+xdut vin 0 en vref vout selpin olera
 
 * load: 200 pF MIM and a 1 mA sink that collapses near 0 V
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316

@@ -1,6 +1,7 @@
 * OLERA line-regulation testbench
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
 
 * At 5 mA, VIN moves from vdd to 2.4 V, settles, ramps to 3.6 V over 1.2 ms and back over 1.2 ms
 vin vin 0 pwl(0 {vdd} 10u 2.4 50u 2.4 1250u 3.6 1260u 3.6 2460u 2.4)
@@ -8,7 +9,10 @@ ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+xdut vin 0 en vref vout selpin olera
 vsense vout vl 0
 bload vl 0 i = 5m*tanh(max(v(vl),0)/0.2)
 

@@ -1,13 +1,18 @@
 * OLERA load-step testbench
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
+.csparam vset={1.8-0.6*sel}
 
 vin vin 0 {vdd}
 ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+xdut vin 0 en vref vout selpin olera
 
 * 0.1 to 5 mA at 20 us and back at 50 us, 1 us edges
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
@@ -47,7 +52,7 @@ meas tran fall_max max v(vout) from=50u to=80u
 let undershoot_mv = 1000*max(max(light_v, heavy_v) - rise_min, max(heavy_v, final_v) - fall_min)
 let overshoot_mv = 1000*max(rise_max - min(light_v, heavy_v), fall_max - min(heavy_v, final_v))
 print light_v heavy_v final_v refss_error_mv ground_current_ua
-if (abs(light_v - 1.8) gt 0.036) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt 25)
+if (abs(light_v - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt 25)
   echo "regulator not settled before the step: VOUT, REFSS or ground current"
   let undershoot_mv = 9999
   let overshoot_mv = 9999

@@ -4,6 +4,8 @@
 * near the crossover, so the loop gain combines a voltage and a current injection.
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
+.csparam vset={1.8-0.6*sel}
 .param iload=100u
 
 vin vin 0 {vdd}
@@ -11,10 +13,17 @@ ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+
 xcore vin 0 en vref vfb_ota gate hold core
 xpass vin gate vout pass
 xcomp gate vout 0 comp
-xdiv vout vfb_div 0 divider
+xpiece gate vout vin 0 vref hold range12 range18 piece
+xdiv vout vfb_div 0 range12 range18 divider
+xsel vin 0 selpin range12 range18 select
+xpull vin 0 vref vout hold range12 pulldown
 vinj vfb_ota vfb_div dc 0 ac 1
 iinj 0 vfb_div dc 0 ac 0
 cwg gate 0 10f
@@ -42,7 +51,7 @@ op
 let vout_dc = v(vout)
 let refss_error_mv = 1e3*(v(xcore.REFSS) - v(vref))
 let ground_current_ua = 1e6*(-i(vin) - i(vsense))
-let settled = (abs(vout_dc - 1.8) le 0.036) and (abs(refss_error_mv) le 1) and (ground_current_ua ge 25)
+let settled = (abs(vout_dc - vset) le 0.02*vset) and (abs(refss_error_mv) le 1) and (ground_current_ua ge 25)
 print vout_dc refss_error_mv ground_current_ua
 
 * voltage injection, then current injection into the divider side

@@ -1,13 +1,18 @@
 * OLERA output-noise testbench
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
+.csparam vset={1.8-0.6*sel}
 
 vin vin 0 {vdd}
 ren vin en 10k
 vref vrefsrc 0 dc 1.2 ac 1
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+xdut vin 0 en vref vout selpin olera
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 vsense vout vl 0
 bload vl 0 i = 1m*tanh(max(v(vl),0)/0.2)
@@ -32,7 +37,7 @@ let refss_error_mv = 1e3*(v(xdut.xcore.REFSS) - v(vref))
 let ground_current_ua = 1e6*(-i(vin) - i(vsense))
 print vout_dc refss_error_mv ground_current_ua
 let vout_uvrms = noise2.vout_uvrms
-if (abs(vout_dc - 1.8) gt 0.036) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt 25)
+if (abs(vout_dc - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt 25)
   echo "operating point off regulation: VOUT, REFSS or ground current"
   let vout_uvrms = 99999
 end

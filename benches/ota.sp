@@ -25,7 +25,7 @@ vinp inp fb dc 0 ac 0.5
 * next stage: pass gate, Miller branch, divider and load
 xpass vin out vout pass
 xcomp out vout 0 comp
-xdiv vout vfb 0 divider
+xdiv vout vfb 0 0 vin divider
 cwg out 0 10f
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 bload vout 0 i = {iload}*tanh(max(v(vout),0)/0.2)

@@ -1,13 +1,18 @@
 * OLERA ground-current testbench
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
+.csparam vset={1.8-0.6*sel}
 
 vin vin 0 {vdd}
 ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+xdut vin 0 en vref vout selpin olera
 
 * 0.1 mA load through an ammeter
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
@@ -34,7 +39,7 @@ let iq_ua = 1e6*(-vin_current - load_current)
 print vout_settled refss_error_mv
 
 * a dead bias leaves only the divider's 10 uA
-if (iq_ua lt 25) or (abs(vout_settled - 1.8) gt 0.036) or (abs(refss_error_mv) gt 1)
+if (iq_ua lt 25) or (abs(vout_settled - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1)
   echo "bias dead or regulator out of regulation: ground current, VOUT or REFSS"
   let iq_ua = 9999
 end

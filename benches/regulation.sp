@@ -1,6 +1,7 @@
 * OLERA regulation testbench
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
 
 * VIN ramps 2.4 to 3.6 V at 0.1 mA, the load rises to 5 mA, and VIN ramps back down.
 * Slow ramps in one transient stand in for a DC sweep: signoff's simulator mode solves every
@@ -10,7 +11,10 @@ ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+xdut vin 0 en vref vout selpin olera
 
 * load current set by ctl (amperes per volt), collapsing near 0 V
 vload ctl 0 pwl(0 100u 1010u 100u 1016u 5m)

@@ -1,6 +1,8 @@
 * OLERA start-up testbench
 .include ../cells/olera.spice
 .param vdd=3.3
+.param sel=0
+.csparam vset={1.8-0.6*sel}
 .param iload=100u
 .param refrise=0
 
@@ -12,7 +14,10 @@ ren vin en 10k
 vref vrefsrc 0 pwl(0 {1.2*(1-refrise)} 10u 1.2)
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+* range select at VIN level through 10 kOhm, low for 1.8 V and high for 1.2 V
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
+xdut vin 0 en vref vout selpin olera
 
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 vsense vout vl 0
@@ -27,8 +32,8 @@ optran 1 1 1 100n 60u 10u
 save v(vout) i(vin) i(vsense)
 tran 10n 40u
 
-* last time outside 1.8 V +- 2 %, so a VOUT that never settles reads 40 us
-let outside = abs(v(vout) - 1.8) gt 0.036
+* last time outside the set VOUT +- 2 %, so a VOUT that never settles reads 40 us
+let outside = abs(v(vout) - vset) gt 0.02*vset
 let settle_us = 1e6*vecmax(time*outside)
 let vout_peak_v = vecmax(v(vout))
 let vout_lowest_v = vecmin(v(vout))

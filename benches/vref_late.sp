@@ -9,7 +9,7 @@ ren vin en 10k
 vref vrefsrc 0 pwl(0 0 40u 0 41u 1.2)
 rref vrefsrc vref 10k
 
-xdut vin 0 en vref vout olera
+xdut vin 0 en vref vout 0 olera
 
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 vsense vout vl 0

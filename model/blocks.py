@@ -197,7 +197,8 @@ def measure_divider(sim):
     """Ratio, resistance and thermal noise of the divider with VOUT held at 1.8 V."""
     body = f"""
 vo vout 0 dc {VOUT} ac 1
-xdut vout vfb 0 divider
+von on 0 {sim.corner.vdd}
+xdut vout vfb 0 0 on divider
 {control([
     "op",
     "let ratio = v(vfb)/v(vout)",
@@ -434,7 +435,7 @@ rref vrefsrc vref 10k
 vg gate 0 {gate:.6f}
 vfb vfb 0 dc {low:.4f} {two_point_wave(low, high)}
 xcore vin 0 en vref vfb gate hold core
-xdiv vout vfb_div 0 divider
+xdiv vout vfb_div 0 0 vin divider
 {control(steps)}
 """
         names = ("core_ua", "ready_v", "ratio", "ig_low", "ig_high")
@@ -454,7 +455,7 @@ xdiv vout vfb_div 0 divider
 REGULATOR = """xcore vin 0 en vref vfb gate hold core
 xpass vin gate vout pass
 xcomp gate vout 0 comp
-xdiv vout vfb 0 divider
+xdiv vout vfb 0 0 vin divider
 cwg gate 0 10f
 cwf vfb 0 10f
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
