@@ -2,6 +2,7 @@
 .include ../cells/olera.spice
 .param vdd=3.3
 .param sel=0
+.csparam vset={1.8-0.6*sel}
 
 * At 5 mA, VIN moves from vdd to 2.4 V, settles, ramps to 3.6 V over 1.2 ms and back over 1.2 ms
 vin vin 0 pwl(0 {vdd} 10u 2.4 50u 2.4 1250u 3.6 1260u 3.6 2460u 2.4)
@@ -44,9 +45,14 @@ let vout_spread_uv = 1e6*(vecmax(static) - vecmin(static))
 let lag_uv = 1e6*vecmax(abs(up - down))/2
 let rejection_db = 20*log10(1.2/max(vout_spread_uv*1e-6, 1e-9))
 let ground_min_ua = tran1.ground_min_ua
-print ground_min_ua vout_spread_uv lag_uv
+let vout_mean_v = mean(static)
+print ground_min_ua vout_mean_v vout_spread_uv lag_uv
 if (op1.ground_ua lt 25) or (ground_min_ua lt 25) or (length(vout) ne 247)
   echo "bias dead: ground current below half its 50 uA at typical"
+  let rejection_db = 0
+end
+if abs(vout_mean_v - vset) gt 0.02*vset
+  echo "VOUT outside 2 % of its setting in the selected range"
   let rejection_db = 0
 end
 print rejection_db

@@ -27,7 +27,7 @@ set num_threads=1
 * leaves the soft-start's 3.7 us node unsettled. The supplies ramp over its first 10 us: stepped,
 * they left the bias dead in one sample of regulation (slow, -40 C).
 optran 1 1 1 100n 60u 10u
-save v(vout) i(vin) i(vsense)
+save v(vout) i(vin) i(vsense) v(xdut.xpull.pull)
 
 * prove the bias alive at the corner's own VIN
 op
@@ -48,6 +48,9 @@ let light_min_v = vecmin(v(vout) + 99*(1 - light))
 let light_max_v = vecmax(v(vout)*light)
 let heavy_min_v = vecmin(v(vout) + 99*(1 - heavy))
 let heavy_max_v = vecmax(v(vout)*heavy)
+
+* the 1.2 V range's pull-down must stay off in regulation
+let pulldown_v = vecmax(v(xdut.xpull.pull)*judged)
 print ground_min_ua light_min_v light_max_v heavy_min_v heavy_max_v
 
 * report failing figures for a dead bias anywhere in the ramps
@@ -55,7 +58,8 @@ if (op1.alive eq 0) or (ground_min_ua lt 25)
   echo "bias dead: ground current below half its 50 uA at typical"
   let vout_min_v = 0
   let vout_max_v = 99
+  let pulldown_v = 99
 end
-print vout_min_v vout_max_v
+print vout_min_v vout_max_v pulldown_v
 .endc
 .end
