@@ -779,3 +779,49 @@ in memory there; the model read only the first 121 rows but checked the whole fi
 
 Fix: the deck makes VIN's 121 points the scale (``setscale vline``) and writes the mean of VOUT
 against it, and the model checks that the file holds exactly as many rows as the deck printed.
+
+Cc piece of the 1.2 V range pre-charged through 1 MOhm
+------------------------------------------------------
+
+The first Cc piece of the 1.2 V range was held at VOUT's potential through 1 MOhm while open,
+so that it would be charged when switched in. The 6.4 pF against 1 MOhm put a 6.4 us pole into
+every move of the pass gate in the 1.8 V range: after VIN fell 0.9 V in 5 us VOUT still stood
+8 mV off, and the lowest light-load VOUT of one ``regulation`` sample fell to 1.7766 V
+(``signoff sim``, typical, -40 C, core extracted).
+
+Fix: while open, the plate is held by a switch at a node one VSG below VIN, a PMOS diode of the
+pass device's length at a tenth of its current density at 0.1 mA, so it no longer hangs on the
+loop.
+
+Cc piece held at VIN
+--------------------
+
+With the open plate held at VIN, switching the piece in kicked the pass gate about 0.4 V toward
+VIN, and VOUT bottomed at 1.043 V on the change to 1.2 V (``mode_change``, slow, -40 C,
+0.1 mA), below the 1.05 V of ``mode_change_low``.
+
+Fix: the plate is held near the gate's own light-load voltage (previous entry), 70 to 110 mV
+above it.
+
+Cc piece held at VOUT with its well on the plate
+------------------------------------------------
+
+A version held the open plate at VOUT and tied the transmission gate's PMOS well to the plate.
+At the fast corner the pass gate lay far enough above the plate that the PMOS drain junction
+to its well was forward biased, and VOUT regulated at 1.94 V in the 1.8 V range.
+
+Fix: the well is switched to the plate only while the piece is in (no body effect in the
+1.2 V range, 2.75 kOhm at ss, -40 C and VIN 2.4 V for the 20/20 um pair), and to VIN while it
+is out.
+
+Phase margin of 42.7 deg in the 1.2 V range
+-------------------------------------------
+
+With the divider's bottom switch open and nothing else changed, VFB was VOUT seen through the
+divider's upper 60 kOhm unit into the OTA's input and the wire load, a pole that had cost
+nothing in the 1.8 V range, where it is shunted by the lower units. With the Cc piece in, the
+1.2 V range's phase margin was 42.7 deg at fast, 125 C, 0.1 mA (``loop``, core extracted).
+
+Fix: a transmission gate (5 um NMOS on range12, 5 um PMOS on range18 with its well on VOUT)
+shorts the upper unit in the 1.2 V range; the phase margin there is now 52.1 deg at the same
+point.
