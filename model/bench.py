@@ -31,15 +31,15 @@ def same_grid(*frequencies):
 
 
 def build(corner, sim):
-    """Measure every block at the corner and evaluate the model's equations."""
-    divider = blocks.measure_divider(sim)
+    """Measure every block at the corner, in its output range, and evaluate the model's equations."""
+    divider = blocks.measure_divider(sim, corner.sel)
     beta = divider["beta"]
-    vout_divided = blocks.VREF / beta
+    vout_divided = equations.vout(blocks.VREF, 0.0, beta)
     divider_current = vout_divided / divider["r_total"]
     pass_device = blocks.measure_pass(sim, corner.vdd, divider_current, vout_divided)
     ota = blocks.measure_ota(sim, corner.vdd, pass_device)
     noise = blocks.measure_core_noise(sim, corner.vdd, ota)
-    spread = blocks.measure_spread(sim, corner.vdd, pass_device["noise"]["gate"], COPIES)
+    spread = blocks.measure_spread(sim, corner.vdd, pass_device["noise"]["gate"], COPIES, corner.sel)
 
     light, heavy = ota["light"], ota["heavy"]
     gain_light = equations.ota_gain(light["gm"], light["rout"])
@@ -74,6 +74,7 @@ def build(corner, sim):
 
     return {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+        "sel": corner.sel, "vout_nominal": blocks.nominal_vout(corner.sel),
         "beta": beta, "r_total": divider["r_total"], "sigma_beta": sigma_beta,
         "pass": {key: value for key, value in pass_device.items() if isinstance(value, dict)},
         "ota": ota, "gain_light": gain_light, "gain_heavy": gain_heavy,
@@ -90,7 +91,7 @@ def build(corner, sim):
 
 def compare(corner, sim, model):
     """Simulate the regulator's transistors and print them beside the model."""
-    regulator = blocks.measure_regulator(sim, corner.vdd, model["vout"])
+    regulator = blocks.measure_regulator(sim, corner.vdd, model["vout"], corner.sel)
     step = regulator["vout_heavy"] - regulator["vout_light"]
     vin, vout_line = regulator["line_vin"], regulator["line_vout"]
     line = (vout_line[-1] - vout_line[0]) / (vin[-1] - vin[0])
@@ -161,8 +162,9 @@ def main():
     try:
         corner = blocks.Corner.from_environment()
         sim = blocks.Simulator(corner)
-        note(f"corner {corner.name}, VIN {corner.vdd} V, {corner.temp} C; every figure is from the "
-             f"netlist in {corner.netlist.name}")
+        note(f"corner {corner.name}, VIN {corner.vdd} V, {corner.temp} C, "
+             f"{blocks.range_name(corner.sel)} range (SEL {'high' if corner.sel else 'low'}); "
+             f"every figure is from the netlist in {corner.netlist.name}")
         model = build(corner, sim)
         model.update(compare(corner, sim, model))
     except (blocks.SimulationError, numeric.MeasurementError) as error:

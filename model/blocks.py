@@ -8,12 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from model import numeric
+from model import equations, numeric
 from model.numeric import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 VREF = 1.2
-VOUT = 1.8
+# the divider's nominal feedback factor in each output range, by SEL: low (0) for 1.8 V, where
+# two of its three units lie below VFB, and high (1) for 1.2 V, where its bottom switch opens
+# and a bypass shorts the upper unit, so VFB is VOUT
+NOMINAL_BETA = {0: 2 / 3, 1: 1.0}
 LIGHT = 100e-6
 HEAVY = 5e-3
 NOISE_LOAD = 1e-3
@@ -36,6 +39,39 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or left the circuit off its operating point."""
 
 
+def range_from_environment(environ=os.environ):
+    """The output range from SIGNOFF_SEL: 0 (1.8 V) where it is absent, 1 for 1.2 V.
+
+    A row's `at = {sel = 1}` sets it; any value other than 0 or 1 is an error, so that a
+    mistyped range never runs as the 1.8 V one.
+    """
+    text = environ.get("SIGNOFF_SEL")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in NOMINAL_BETA:
+        raise SimulationError(f"SIGNOFF_SEL = {text!r}: 0 selects the 1.8 V range and 1 the 1.2 V range")
+    return int(value)
+
+
+def nominal_vout(sel):
+    """VOUT of the range with no offset and the divider's nominal ratio: VREF / beta."""
+    return equations.vout(VREF, 0.0, NOMINAL_BETA[sel])
+
+
+def range_name(sel):
+    return f"{nominal_vout(sel):.1f} V"
+
+
+def divider_switches(sel, high):
+    """The divider's range12 and range18 nodes in the range: `high` on the closed side's, 0 on
+    the other's."""
+    return (high, "0") if sel else ("0", high)
+
+
 @dataclass
 class Corner:
     name: str
@@ -44,6 +80,7 @@ class Corner:
     header: Path
     netlist: Path
     directory: Path
+    sel: int = 0
 
     @classmethod
     def from_environment(cls):
@@ -55,6 +92,7 @@ class Corner:
                 header=Path(os.environ["SIGNOFF_HEADER"]),
                 netlist=Path(os.environ["SIGNOFF_NETLIST"]),
                 directory=Path(os.environ["SIGNOFF_DIR"]),
+                sel=range_from_environment(),
             )
         except KeyError as error:
             raise SimulationError(f"{error.args[0]} is not set; run this through signoff") from None
@@ -126,7 +164,7 @@ def control(lines):
 
 # pass device
 
-def measure_pass(sim, vdd, divider_current, vout=VOUT):
+def measure_pass(sim, vdd, divider_current, vout):
     """Gate voltage, gm and gds of the pass device at each load, VOUT held where the divider sets it.
 
     The pass device carries the divider's current on top of the load.
@@ -193,12 +231,21 @@ xdut vin gate vout pass
 
 # divider
 
-def measure_divider(sim):
-    """Ratio, resistance and thermal noise of the divider with VOUT held at 1.8 V."""
+def measure_divider(sim, sel):
+    """Ratio, resistance and thermal noise of the divider with its switches in the range's
+    position, their high side at VIN, and VOUT held at the range's nominal value.
+
+    In the 1.2 V range only leakage flows, so the resistance reads tens of GOhm, and the noise
+    is the bypass's. The kit gives a fully-on nfet_g5v0d10v5 too little thermal noise, below
+    zero with its gate 3.3 V above the channel; at VIN 3.3 V the bypass's gate is 2.1 V above
+    it, and the bypass alone read 0.70 of 4kT gds at typical. The divider's 0.75 uVrms there
+    (1.0 uVrms at 4kT gds) lies in 24 uVrms in all, which it moves by 0.05 %.
+    """
+    range12, range18 = divider_switches(sel, "on")
     body = f"""
-vo vout 0 dc {VOUT} ac 1
+vo vout 0 dc {nominal_vout(sel):.6g} ac 1
 von on 0 {sim.corner.vdd}
-xdut vout vfb 0 0 on divider
+xdut vout vfb 0 {range12} {range18} divider
 {control([
     "op",
     "let ratio = v(vfb)/v(vout)",
@@ -406,8 +453,9 @@ def measure_core_noise(sim, vdd, ota):
 
 # mismatch spread
 
-def measure_spread(sim, vdd, gate, copies):
-    """Offset of copies of the core and ratio of copies of the divider, with mismatch on.
+def measure_spread(sim, vdd, gate, copies, sel):
+    """Offset of copies of the core and ratio of copies of the divider in the range, with
+    mismatch on.
 
     Each copy runs in a deck of its own, with the corner's seed plus its index. Its offset is
     VFB where the held gate's current would cross zero, on the line through that current at
@@ -420,22 +468,24 @@ def measure_spread(sim, vdd, gate, copies):
     """
     offsets, ratios = [], []
     low, high = VREF - SPREAD_STEP, VREF + SPREAD_STEP
+    vout = f"{nominal_vout(sel):.6g}"
+    range12, range18 = divider_switches(sel, "vin")
     for index in range(copies):
         steps = [*two_point_steps(index),
                  *alive_in_transient(index),
                  f"meas tran tap_v_{index} avg v(vfb_div) from={micro(SETTLE - AVERAGE)} to={micro(SETTLE)}",
-                 f"let ratio_{index} = tap_v_{index}/{VOUT}",
+                 f"let ratio_{index} = tap_v_{index}/{vout}",
                  f"print ratio_{index}"]
         body = f"""
 vref vrefsrc 0 {VREF}
-vo vout 0 {VOUT}
+vo vout 0 {vout}
 vin vin 0 {vdd}
 ren vin en 10k
 rref vrefsrc vref 10k
 vg gate 0 {gate:.6f}
 vfb vfb 0 dc {low:.4f} {two_point_wave(low, high)}
 xcore vin 0 en vref vfb gate hold core
-xdiv vout vfb_div 0 0 vin divider
+xdiv vout vfb_div 0 {range12} {range18} divider
 {control(steps)}
 """
         names = ("core_ua", "ready_v", "ratio", "ig_low", "ig_high")
@@ -451,18 +501,33 @@ xdiv vout vfb_div 0 0 vin divider
 
 # whole regulator
 
-# the regulator assembled from its blocks, with the wire loads and the 200 pF of MIM of the benches
+# The regulator assembled from its blocks as in cells/olera.spice but for the output discharge,
+# which HOLD keeps off in regulation, with the wire loads and the 200 pF of MIM of the benches.
+# As in the benches, SEL is driven through 10 kOhm from a copy of VIN scaled by sel, so the
+# select's weak pull-down takes no current from VIN and stays out of the ground current.
 REGULATOR = """xcore vin 0 en vref vfb gate hold core
 xpass vin gate vout pass
 xcomp gate vout 0 comp
-xdiv vout vfb 0 0 vin divider
+xpiece gate vout vin 0 vref hold range12 range18 piece
+xdiv vout vfb 0 range12 range18 divider
+xsel vin 0 selpin range12 range18 select
+xpull vin 0 vref vout hold range12 pulldown
+esel selsrc 0 vin 0 {sel}
+rsel selsrc selpin 10k
 cwg gate 0 10f
 cwf vfb 0 10f
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 """
 
 
-def measure_regulator_line(sim):
+def regulator(sel):
+    """The assembly with SEL at VIN for the 1.2 V range (sel 1), at 0 for the 1.8 V range."""
+    if sel not in NOMINAL_BETA:
+        raise SimulationError(f"no range for sel = {sel!r}")
+    return REGULATOR.format(sel=sel)
+
+
+def measure_regulator_line(sim, sel):
     """VOUT against VIN from LINE_LOW to LINE_HIGH at the heavy load, from slow ramps.
 
     As in the ``line`` bench, VIN ramps up over 1.2 ms and back after 100 us at LINE_LOW (with
@@ -478,7 +543,7 @@ vin vin 0 pwl(0 {LINE_LOW} 100u {LINE_LOW} 1300u {LINE_HIGH} 1310u {LINE_HIGH} 2
 ren vin en 10k
 vref vrefsrc 0 {VREF}
 rref vrefsrc vref 10k
-{REGULATOR}vsense vout vl 0
+{regulator(sel)}vsense vout vl 0
 bload vl 0 i = {HEAVY}*tanh(max(v(vl),0)/0.2)
 {control([
     "optran 1 1 1 100n 60u 10u",
@@ -508,18 +573,18 @@ bload vl 0 i = {HEAVY}*tanh(max(v(vl),0)/0.2)
     return values
 
 
-def measure_regulator(sim, vdd, expected):
-    """Transistor figures of the regulator assembled from core, pass, comp and divider.
+def measure_regulator(sim, vdd, expected, sel):
+    """Transistor figures of the regulator assembled from its blocks, in the range of sel.
 
-    VOUT must lie within 36 mV of the model's expected value, or the operating point is taken
-    as failed.
+    VOUT must lie within 2 % of the model's expected value (36 mV at 1.8 V, 24 mV at 1.2 V),
+    or the operating point is taken as failed.
     """
     body = f"""
 vin vin 0 {vdd}
 ren vin en 10k
 vref vrefsrc 0 dc {VREF} ac 1
 rref vrefsrc vref 10k
-{REGULATOR}vload ctl 0 {LIGHT}
+{regulator(sel)}vload ctl 0 {LIGHT}
 vsense vout vl 0
 bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
 {control([
@@ -548,12 +613,12 @@ bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
     required = ["ground_ua", "refss_error_mv", "vout_op_v", "vout_light_v", "vout_heavy_v",
                 "ground_load_min_ua", "ground_noise_ua", "refss_noise_mv", "vout_noise_v"]
     values = sim.run("regulator", "regulator transistors at 0.1, 1 and 5 mA", body, required)
-    values.update(measure_regulator_line(sim))
+    values.update(measure_regulator_line(sim, sel))
     for name in ("ground_ua", "ground_load_min_ua", "ground_line_min_ua", "ground_noise_ua"):
         if values[name] < GROUND_ALIVE_UA:
             raise SimulationError(f"regulator: {name} = {values[name]:.1f} uA, the bias is not alive")
     for name in ("vout_op_v", "vout_noise_v"):
-        if abs(values[name] - expected) > 0.036:
+        if abs(values[name] - expected) > 0.02 * expected:
             raise SimulationError(
                 f"regulator: {name} = {values[name]:.4f} V against {expected:.4f} V, off regulation")
     for name in ("refss_error_mv", "refss_noise_mv"):

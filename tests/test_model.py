@@ -321,3 +321,128 @@ def test_regulation_samples_grouped_by_sample(tmp_path):
     assert samples["typical temp=-40 sample 2"] == {"vout_low": 1.8028674688, "vout_high": 1.8031}
     assert len(samples) == 3
     assert records.regulation_samples(tmp_path / "missing") is None
+
+
+# output range
+
+def test_range_defaults_to_1v8_without_sel(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEL", raising=False)
+    assert blocks.range_from_environment() == 0
+
+
+@pytest.mark.parametrize("text, sel", [("0", 0), ("1", 1), ("1.0", 1), (" 1 ", 1)])
+def test_range_from_sel(monkeypatch, text, sel):
+    monkeypatch.setenv("SIGNOFF_SEL", text)
+    assert blocks.range_from_environment() == sel
+
+
+@pytest.mark.parametrize("text", ["2", "x", "", "0.5", "-1", "nan"])
+def test_bad_sel_raises(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_SEL", text)
+    with pytest.raises(blocks.SimulationError, match="SIGNOFF_SEL"):
+        blocks.range_from_environment()
+
+
+@pytest.mark.parametrize("text, sel", [(None, 0), ("1", 1)])
+def test_corner_carries_the_range(tmp_path, monkeypatch, text, sel):
+    for name, value in {"CORNER": "typical", "VDD": "3.3", "TEMP": "27", "HEADER": "h.spice",
+                        "NETLIST": "cells.spice", "DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_SEL", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEL", text)
+    assert blocks.Corner.from_environment().sel == sel
+
+
+@pytest.mark.parametrize("sel, beta, vout", [(0, 2 / 3, 1.8), (1, 1.0, 1.2)])
+def test_expected_vout_of_each_range(sel, beta, vout):
+    assert blocks.NOMINAL_BETA[sel] == pytest.approx(beta, rel=1e-12)
+    assert blocks.nominal_vout(sel) == pytest.approx(vout, rel=1e-12)
+    assert equations.vout(blocks.VREF, 0.0, blocks.NOMINAL_BETA[sel]) == pytest.approx(vout, rel=1e-12)
+    assert f"{blocks.nominal_vout(sel):.6g}" == f"{vout:g}"
+
+
+@pytest.mark.parametrize("sel, switches", [(0, ("0", "vin")), (1, ("vin", "0"))])
+def test_divider_switches_of_each_range(sel, switches):
+    assert blocks.divider_switches(sel, "vin") == switches
+
+
+def subckt_ports():
+    """Ports of every cell in cells/, by name."""
+    ports = {}
+    for path in (ROOT / "cells").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                ports[fields[1].lower()] = [field.lower() for field in fields[2:]]
+    return ports
+
+
+def instances(text):
+    """Subcircuit instances of a netlist as {instance: (cell, nodes)}, lower case."""
+    found = {}
+    for line in text.lower().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x") and "=" not in line:
+            found[fields[0]] = (fields[-1], fields[1:-1])
+    return found
+
+
+def olera_in_regulator_nodes():
+    """The blocks of cells/olera.spice with its ports renamed to the model deck's nodes."""
+    text = (ROOT / "cells" / "olera.spice").read_text()
+    body = text[text.lower().index(".subckt olera"):text.lower().index(".ends olera")]
+    header, *lines = body.splitlines()
+    rename = dict(zip(header.lower().split()[2:], ["vin", "0", "en", "vref", "vout", "selpin"]))
+    return {name: (cell, [rename.get(node, node) for node in nodes])
+            for name, (cell, nodes) in instances("\n".join(lines)).items()}
+
+
+@pytest.mark.parametrize("sel", [0, 1])
+def test_regulator_holds_the_blocks_of_olera(sel):
+    regulator = instances(blocks.regulator(sel))
+    olera = olera_in_regulator_nodes()
+    # the output discharge is off in regulation, and the regulator leaves it out
+    assert set(olera) - set(regulator) == {"xdis"}
+    for name, (cell, nodes) in regulator.items():
+        if name == "xcl":
+            continue
+        assert (cell, nodes) == olera[name], name
+        assert len(nodes) == len(subckt_ports()[cell]), name
+
+
+@pytest.mark.parametrize("sel, gain", [(0, "0"), (1, "1")])
+def test_regulator_drives_sel_for_its_range(sel, gain):
+    lines = blocks.regulator(sel).splitlines()
+    assert f"esel selsrc 0 vin 0 {gain}" in lines
+    assert "rsel selsrc selpin 10k" in lines
+    assert "{" not in blocks.regulator(sel)
+
+
+def test_regulator_of_no_range_raises():
+    with pytest.raises(blocks.SimulationError):
+        blocks.regulator(2)
+
+
+def fake_divider_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nprintf '10 1e-9\\n100000 1e-9\\n' > divider_noise.txt\n"
+                      "echo 'ratio = 1.0'\necho 'r_total = 3e10'\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("sel, vout, divider", [(0, "1.8", "xdut vout vfb 0 0 on divider"),
+                                                (1, "1.2", "xdut vout vfb 0 on 0 divider")])
+def test_divider_deck_of_each_range(tmp_path, monkeypatch, sel, vout, divider):
+    fake_divider_ngspice(tmp_path, monkeypatch)
+    sim = blocks.Simulator(corner(tmp_path, "* cells\n"))
+    result = blocks.measure_divider(sim, sel)
+    lines = (sim.directory / "divider.sp").read_text().splitlines()
+    assert f"vo vout 0 dc {vout} ac 1" in lines
+    assert "von on 0 3.3" in lines
+    assert divider in lines
+    assert result["beta"] == 1.0
