@@ -32,9 +32,10 @@ optran 1 1 1 100n 60u 10u
 save v(vout) i(vin) i(vsense) v(xdut.xpull.pull)
 tran 10n 45u
 
-* last time outside the final setting +- 2 %, from the last change of SEL
+* last time outside the final setting +- 2 %, from the last change of SEL; 0 where VOUT already
+* sat in it then
 let outside = (abs(v(vout) - vset) gt 0.02*vset)*(time ge 12u)
-let settle_us = 1e6*vecmax(time*outside) - 12
+let settle_us = max(1e6*vecmax(time*outside) - 12, 0)
 let vout_peak_v = vecmax(v(vout))
 let vout_lowest_v = vecmin(v(vout))
 

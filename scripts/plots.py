@@ -131,6 +131,9 @@ def decks():
     for iload in ("100u", "5m"):
         text = deck("vin_step.sp", {"vdd": VDD, "iload": iload}, ["v(vin)", "v(vout)"], ["v(vin)"])
         jobs.append((f"vin_step_{iload}", text, 3))
+    for iload in ("100u", "5m"):
+        text = deck("mode_change.sp", {"vdd": VDD, "iload": iload}, ["v(selpin)", "v(vout)"], ["v(selpin)"])
+        jobs.append((f"mode_change_{iload}", text, 3))
     return jobs
 
 
@@ -328,6 +331,32 @@ def vin_step(results):
     print(f"plots: vin_step ({SOURCE}): largest excursion " + "; ".join(notes))
 
 
+def mode_change(results):
+    fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=(1, 2))
+    notes = []
+    for name, iload in (("mode_change_100u", "0.1 mA"), ("mode_change_5m", "5 mA")):
+        values, log = results[name]
+        guard("mode_change.sp", "regulator not settled in the 1.8 V range before the change", log, name)
+        lowest = figure("vout_low_v", log, name)
+        settle = figure("settle_us", log, name)
+        time_s, sel, vout = values.T
+        shown = (time_s >= 25e-6) & (time_s <= 110e-6)
+        if name == "mode_change_100u":
+            upper.plot(time_s[shown] * 1e6, sel[shown], color="0.4")
+        lower.plot(time_s[shown] * 1e6, vout[shown],
+                   label=f"{iload}, lowest {lowest:.3f} V, settled in {settle:.2f} us")
+        notes.append(f"{iload}: lowest {lowest:.4f} V, settled in {settle:.2f} us")
+    upper.set_ylabel("SEL (V)")
+    lower.set_ylabel("VOUT (V)")
+    lower.set_xlabel("time (us)")
+    lower.legend(loc="lower right", fontsize=8)
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    fig.suptitle(f"mode_change: SEL high at 30 us and low at 70 us\n{SOURCE}", fontsize=10)
+    save(fig, "mode_change.png")
+    print(f"plots: mode_change ({SOURCE}): " + "; ".join(notes))
+
+
 def save(fig, name):
     OUT.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
@@ -351,6 +380,7 @@ def main():
     regulation(results)
     noise(results)
     vin_step(results)
+    mode_change(results)
     print(f"plots: done in {time.monotonic() - start:.0f} s")
     return 0
 
