@@ -56,7 +56,10 @@ def build(corner, sim):
     supply = (ota["supply_high"]["vos"] - ota["supply_low"]["vos"]) / dvin
     tracking = (pass_device["line_high"]["gate"] - pass_device["line_low"]["gate"]) / dvin
     tracking_small = equations.gate_tracking(pass_device["heavy"]["gm"], pass_device["heavy"]["gds"])
-    line = equations.line_regulation(supply, tracking, gain_heavy, beta)
+    ratio_slope = (divider["beta_line_high"] - divider["beta_line_low"]) / dvin
+    line_loop = equations.line_regulation(supply, tracking, gain_heavy, beta)
+    line_divider = equations.divider_line(blocks.VREF + heavy["vos"], beta, ratio_slope)
+    line = line_loop + line_divider
 
     # random error
     sigma_vos = float(np.std(spread["offsets"], ddof=1))
@@ -82,6 +85,7 @@ def build(corner, sim):
         "offsets": spread["offsets"].tolist(), "ratios": spread["ratios"].tolist(),
         "vout": vout, "step": step, "step_linear": step_linear,
         "supply_sensitivity": supply, "tracking": tracking, "tracking_small_signal": tracking_small,
+        "ratio_slope": ratio_slope, "line_loop": line_loop, "line_divider": line_divider,
         "line": line, "sigma": sigma, "noise_total": noise_total, "noise_parts": noise_parts,
         "frequency": frequency.tolist(),
         "densities_at_vout": {name: equations.density_at_vout(density, beta).tolist()
@@ -115,6 +119,7 @@ def compare(corner, sim, model):
     figure("ota_supply_uv_per_v", 1e6 * model["supply_sensitivity"])
     figure("gate_tracking", model["tracking"])
     figure("gate_tracking_small_signal", model["tracking_small_signal"])
+    figure("divider_slope_ppm_per_v", 1e6 * model["ratio_slope"] / model["beta"])
     figure("ota_sigma_vos_mv", 1e3 * model["sigma_vos"])
     figure("divider_sigma_ppm", 1e6 * model["sigma_beta"] / model["beta"])
 
@@ -125,6 +130,7 @@ def compare(corner, sim, model):
     figure("model_step_linear_uv", 1e6 * model["step_linear"])
     figure("transistor_step_uv", 1e6 * step)
     figure("model_line_uv_per_v", 1e6 * model["line"])
+    figure("model_line_divider_uv_per_v", 1e6 * model["line_divider"])
     figure("transistor_line_uv_per_v", 1e6 * line)
     figure("model_rejection_db", equations.rejection_db(dvin, model["line"] * dvin))
     figure("transistor_rejection_db", equations.rejection_db(dvin, line_spread))
@@ -141,9 +147,11 @@ def compare(corner, sim, model):
          f"read at each load's gate voltage, while Gm Rout alone misses by "
          f"{1e6 * (model['step_linear'] - step):+.2f} uV because the gain moves {gain_change:+.0f} % over the "
          f"gate swing")
-    note(f"line: model {100 * (model['line'] / line - 1):+.1f} % from the transistors; the supply term is "
-         f"taken at the 5 mA VSG of VIN {corner.vdd:g} V and the gate term with the gain there, while "
-         f"the pass device's VSG and the OTA's gain change along the VIN sweep")
+    note(f"line: model {100 * (model['line'] / line - 1):+.1f} % from the transistors; it includes "
+         f"{1e6 * model['line_divider']:+.1f} uV/V from the divider's ratio, read with the switch gates at "
+         f"VIN {blocks.LINE_LOW:g} and {blocks.LINE_HIGH:g} V, while the supply term is still taken at the "
+         f"5 mA VSG of VIN {corner.vdd:g} V and the gate term with the gain there, though the pass "
+         f"device's VSG and the OTA's gain change along the VIN sweep")
     note(f"noise: model {100 * (model['noise_total'] / noise - 1):+.2f} % from .noise; the model takes "
          f"the closed-loop gain as 1/beta up to 100 kHz and leaves out the pass device's own noise")
     note("sigma: from copies of the core and divider at this corner's temperature; the regulation "

@@ -240,6 +240,13 @@ def measure_divider(sim, sel):
     zero with its gate 3.3 V above the channel; at VIN 3.3 V the bypass's gate is 2.1 V above
     it, and the bypass alone read 0.70 of 4kT gds at typical. The divider's 0.75 uVrms there
     (1.0 uVrms at 4kT gds) lies in 24 uVrms in all, which it moves by 0.05 %.
+
+    The ratio is read again with the switches' high side at LINE_LOW and LINE_HIGH, since in
+    the regulator it follows VIN. In the 1.8 V range the bottom switch's on-resistance, in
+    series with the 120 kOhm below VFB, fell from 68 to 50 Ohm over that span at typical: the
+    ratio fell by 41 ppm a volt, which raises VOUT by 74 uV a volt. VFB / VOUT on the
+    regulator's line ramps gave 73 uV/V of the line at typical and 55 uV/V at slow, against this
+    term's 74 and 55.
     """
     range12, range18 = divider_switches(sel, "on")
     body = f"""
@@ -254,11 +261,21 @@ xdut vout vfb 0 {range12} {range18} divider
     "noise v(vfb) vo dec 20 10 100k",
     "setplot previous",
     "wrdata divider_noise.txt onoise_spectrum",
+    f"alter von dc = {LINE_LOW}",
+    "op",
+    "let ratio_line_low = v(vfb)/v(vout)",
+    "print ratio_line_low",
+    f"alter von dc = {LINE_HIGH}",
+    "op",
+    "let ratio_line_high = v(vfb)/v(vout)",
+    "print ratio_line_high",
 ])}
 """
-    values = sim.run("divider", "divider, ratio and noise at VFB", body, ["ratio", "r_total"])
+    values = sim.run("divider", "divider, ratio and noise at VFB", body,
+                     ["ratio", "r_total", "ratio_line_low", "ratio_line_high"])
     noise = sim.columns("divider_noise.txt")
     return {"beta": values["ratio"], "r_total": values["r_total"],
+            "beta_line_low": values["ratio_line_low"], "beta_line_high": values["ratio_line_high"],
             "frequency": noise[:, 0], "density": noise[:, 1] ** 2}
 
 

@@ -47,6 +47,15 @@ def line_regulation(supply_sensitivity, tracking, a_ota, beta):
     return (supply_sensitivity + (tracking - 1.0) / a_ota) / beta
 
 
+def divider_line(vfb, beta, ratio_slope):
+    """dVOUT / dVIN from the divider = -(VREF + Vos) / beta^2 dbeta/dVIN
+
+    vfb is VREF + Vos and ratio_slope is dbeta/dVIN, the change of the ratio with its switch
+    gates at VIN; this adds to line_regulation.
+    """
+    return -vfb / beta**2 * ratio_slope
+
+
 def sigma_vout(sigma_vos, sigma_beta, beta, vout):
     """Random VOUT error: offset and divider ratio in quadrature
 

@@ -202,6 +202,13 @@ def test_line_regulation_terms():
     assert equations.gate_tracking(31e-3, 1.04e-3) == pytest.approx(1.03355, rel=1e-4)
 
 
+def test_divider_line_sign_and_size():
+    # a ratio falling 30 ppm a volt at VFB 1.2 V raises VOUT 1.8 V by 54 uV a volt
+    assert equations.divider_line(1.2, 2 / 3, -20e-6) == pytest.approx(54e-6, rel=1e-9)
+    assert equations.divider_line(1.2, 1.0, 1e-6) == pytest.approx(-1.2e-6, rel=1e-9)
+    assert equations.divider_line(1.2, 2 / 3, 0.0) == 0.0
+
+
 def test_sigma_adds_in_quadrature():
     assert equations.sigma_vout(3e-3, 0.0, 0.75, 1.8) == pytest.approx(4e-3)
     assert equations.sigma_vout(0.0, 1e-3, 0.6, 1.8) == pytest.approx(3e-3)
@@ -425,12 +432,15 @@ def test_regulator_of_no_range_raises():
         blocks.regulator(2)
 
 
-def fake_divider_ngspice(tmp_path, monkeypatch):
+LINE_POINTS = "echo 'ratio_line_low = 0.66679'\necho 'ratio_line_high = 0.66676'\n"
+
+
+def fake_divider_ngspice(tmp_path, monkeypatch, line_points=LINE_POINTS):
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
     script.write_text("#!/bin/sh\nprintf '10 1e-9\\n100000 1e-9\\n' > divider_noise.txt\n"
-                      "echo 'ratio = 1.0'\necho 'r_total = 3e10'\n")
+                      f"echo 'ratio = 1.0'\necho 'r_total = 3e10'\n{line_points}")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
@@ -446,3 +456,23 @@ def test_divider_deck_of_each_range(tmp_path, monkeypatch, sel, vout, divider):
     assert "von on 0 3.3" in lines
     assert divider in lines
     assert result["beta"] == 1.0
+
+
+def test_divider_deck_reads_the_ratio_at_both_ends_of_the_line(tmp_path, monkeypatch):
+    fake_divider_ngspice(tmp_path, monkeypatch)
+    sim = blocks.Simulator(corner(tmp_path, "* cells\n"))
+    result = blocks.measure_divider(sim, 0)
+    lines = (sim.directory / "divider.sp").read_text().splitlines()
+    low, high = lines.index("alter von dc = 2.4"), lines.index("alter von dc = 3.6")
+    assert lines[low + 1:low + 3] == ["op", "let ratio_line_low = v(vfb)/v(vout)"]
+    assert lines[high + 1:high + 3] == ["op", "let ratio_line_high = v(vfb)/v(vout)"]
+    assert lines.index("wrdata divider_noise.txt onoise_spectrum") < low < high
+    assert result["beta_line_low"] == pytest.approx(0.66679)
+    assert result["beta_line_high"] == pytest.approx(0.66676)
+
+
+def test_divider_without_line_points_raises(tmp_path, monkeypatch):
+    fake_divider_ngspice(tmp_path, monkeypatch, line_points="echo 'ratio_line_low = 0.66679'\n")
+    sim = blocks.Simulator(corner(tmp_path, "* cells\n"))
+    with pytest.raises(blocks.SimulationError, match="ratio_line_high"):
+        blocks.measure_divider(sim, 0)
