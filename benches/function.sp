@@ -2,6 +2,9 @@
 .include ../cells/olera.spice
 .param vdd=3.3
 .param sel=0
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 
 * supply ramp, enable following VIN
 vin vin 0 pwl(0 0 10u {vdd})
@@ -39,7 +42,7 @@ let vout_lowest_v = vecmin(v(vout))
 let vout_v = vout_settled
 
 * report a failing figure for a dead bias or a sink pulling VOUT below ground
-if ground_ua lt 25
+if ground_ua lt alive_ua
   echo "bias dead: ground current below half its 50 uA at typical"
   let vout_v = 0
 end

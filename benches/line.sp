@@ -3,6 +3,9 @@
 .param vdd=3.3
 .param sel=0
 .csparam vset={1.8-0.6*sel}
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 
 * At 5 mA, VIN moves from vdd to 2.4 V, settles, ramps to 3.6 V over 1.2 ms and back over 1.2 ms
 vin vin 0 pwl(0 {vdd} 10u 2.4 50u 2.4 1250u 3.6 1260u 3.6 2460u 2.4)
@@ -47,7 +50,7 @@ let rejection_db = 20*log10(1.2/max(vout_spread_uv*1e-6, 1e-9))
 let ground_min_ua = tran1.ground_min_ua
 let vout_mean_v = mean(static)
 print ground_min_ua vout_mean_v vout_spread_uv lag_uv
-if (op1.ground_ua lt 25) or (ground_min_ua lt 25) or (length(vout) ne 247)
+if (op1.ground_ua lt alive_ua) or (ground_min_ua lt alive_ua) or (length(vout) ne 247)
   echo "bias dead: ground current below half its 50 uA at typical"
   let rejection_db = 0
 end

@@ -3,6 +3,9 @@
 .param vdd=3.3
 .param sel=0
 .csparam vset={1.8-0.6*sel}
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 
 vin vin 0 {vdd}
 ren vin en 10k
@@ -52,7 +55,7 @@ meas tran fall_max max v(vout) from=50u to=80u
 let undershoot_mv = 1000*max(max(light_v, heavy_v) - rise_min, max(heavy_v, final_v) - fall_min)
 let overshoot_mv = 1000*max(rise_max - min(light_v, heavy_v), fall_max - min(heavy_v, final_v))
 print light_v heavy_v final_v refss_error_mv ground_current_ua
-if (abs(light_v - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt 25)
+if (abs(light_v - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt alive_ua)
   echo "regulator not settled before the step: VOUT, REFSS or ground current"
   let undershoot_mv = 9999
   let overshoot_mv = 9999

@@ -6,6 +6,9 @@
 .param vdd=3.3
 .param sel=0
 .csparam vset={1.8-0.6*sel}
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 .param iload=100u
 
 vin vin 0 {vdd}
@@ -51,7 +54,7 @@ op
 let vout_dc = v(vout)
 let refss_error_mv = 1e3*(v(xcore.REFSS) - v(vref))
 let ground_current_ua = 1e6*(-i(vin) - i(vsense))
-let settled = (abs(vout_dc - vset) le 0.02*vset) and (abs(refss_error_mv) le 1) and (ground_current_ua ge 25)
+let settled = (abs(vout_dc - vset) le 0.02*vset) and (abs(refss_error_mv) le 1) and (ground_current_ua ge alive_ua)
 print vout_dc refss_error_mv ground_current_ua
 
 * voltage injection, then current injection into the divider side

@@ -3,6 +3,9 @@
 .param vdd=3.3
 .param sel=0
 .csparam vset={1.8-0.6*sel}
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 
 vin vin 0 {vdd}
 ren vin en 10k
@@ -37,7 +40,7 @@ let refss_error_mv = 1e3*(v(xdut.xcore.REFSS) - v(vref))
 let ground_current_ua = 1e6*(-i(vin) - i(vsense))
 print vout_dc refss_error_mv ground_current_ua
 let vout_uvrms = noise2.vout_uvrms
-if (abs(vout_dc - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt 25)
+if (abs(vout_dc - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1) or (ground_current_ua lt alive_ua)
   echo "operating point off regulation: VOUT, REFSS or ground current"
   let vout_uvrms = 99999
 end

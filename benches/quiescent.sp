@@ -3,6 +3,9 @@
 .param vdd=3.3
 .param sel=0
 .csparam vset={1.8-0.6*sel}
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 
 vin vin 0 {vdd}
 ren vin en 10k
@@ -39,7 +42,7 @@ let iq_ua = 1e6*(-vin_current - load_current)
 print vout_settled refss_error_mv
 
 * a dead bias leaves only the divider's 10 uA
-if (iq_ua lt 25) or (abs(vout_settled - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1)
+if (iq_ua lt alive_ua) or (abs(vout_settled - vset) gt 0.02*vset) or (abs(refss_error_mv) gt 1)
   echo "bias dead or regulator out of regulation: ground current, VOUT or REFSS"
   let iq_ua = 9999
 end

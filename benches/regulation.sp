@@ -2,6 +2,9 @@
 .include ../cells/olera.spice
 .param vdd=3.3
 .param sel=0
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 
 * VIN ramps 2.4 to 3.6 V at 0.1 mA, the load rises to 5 mA, and VIN ramps back down.
 * Slow ramps in one transient stand in for a DC sweep: signoff's simulator mode solves every
@@ -32,7 +35,7 @@ save v(vout) i(vin) i(vsense) v(xdut.xpull.pull)
 * prove the bias alive at the corner's own VIN
 op
 let ground_ua = 1e6*(-i(vin) - i(vsense))
-let alive = ground_ua ge 25
+let alive = ground_ua ge alive_ua
 print ground_ua
 
 * each load over its own VIN ramp; the load's change between them is the load step's business
@@ -54,7 +57,7 @@ let pulldown_v = vecmax(v(xdut.xpull.pull)*judged)
 print ground_min_ua light_min_v light_max_v heavy_min_v heavy_max_v
 
 * report failing figures for a dead bias anywhere in the ramps
-if (op1.alive eq 0) or (ground_min_ua lt 25)
+if (op1.alive eq 0) or (ground_min_ua lt alive_ua)
   echo "bias dead: ground current below half its 50 uA at typical"
   let vout_min_v = 0
   let vout_max_v = 99

@@ -2,6 +2,9 @@
 .include ../cells/olera.spice
 .param vdd=3.3
 .param iload=100u
+* the bias counts as alive above 25 uA in the 1.8 V range; the 1.2 V range, in which this
+* bench ends, draws no divider current, so its check is 10 uA lower
+.csparam alive_ua=15
 
 * VIN at vdd; EN low until 40 us, then high with a 100 ns edge through 10 kOhm
 vin vin 0 pwl(0 0 10u {vdd})
@@ -43,7 +46,7 @@ meas tran vin_current avg i(vin) from=65u to=70u
 meas tran load_current avg i(vsense) from=65u to=70u
 let ground_ua = 1e6*(-vin_current - load_current)
 print ground_ua vout_peak_v vout_off_mv
-if (ground_ua lt 25) or (vout_off_mv gt 50) or (vout_peak_v gt 1.267)
+if (ground_ua lt alive_ua) or (vout_off_mv gt 50) or (vout_peak_v gt 1.267)
   echo "wrong state: VOUT up while disabled, a start above 1.267 V, or a dead bias"
   let settle_us = 999
 end

@@ -4,6 +4,9 @@
 .param iload=100u
 .param first=1
 .csparam vset={1.2 + 0.6*(1-first)}
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*first}
 
 * VIN from 0 to vdd in 10 us, enable following VIN
 vin vin 0 pwl(0 0 10u {vdd})
@@ -47,7 +50,7 @@ let ground_ua = 1e6*(-vin_current - load_current)
 print ground_ua pulldown_end_v vout_lowest_v vout_peak_v
 
 * a wrong final state: dead bias, pull-down still on, VOUT above 1.9 V or far below ground
-if (ground_ua lt 25) or (pulldown_end_v gt 0.5) or (vout_peak_v gt 1.9) or (vout_lowest_v lt -0.3)
+if (ground_ua lt alive_ua) or (pulldown_end_v gt 0.5) or (vout_peak_v gt 1.9) or (vout_lowest_v lt -0.3)
   echo "wrong state after the range changes: bias, pull-down or VOUT"
   let settle_us = 999
 end

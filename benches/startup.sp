@@ -3,6 +3,9 @@
 .param vdd=3.3
 .param sel=0
 .csparam vset={1.8-0.6*sel}
+* the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
+* 1.2 V range draws no divider current, so its check is 10 uA lower
+.csparam alive_ua={25 - 10*sel}
 .param iload=100u
 .param refrise=0
 
@@ -43,7 +46,7 @@ meas tran vin_current avg i(vin) from=35u to=40u
 meas tran load_current avg i(vsense) from=35u to=40u
 let ground_ua = 1e6*(-vin_current - load_current)
 print ground_ua vout_lowest_v
-if (ground_ua lt 25) or (vout_lowest_v lt -0.3)
+if (ground_ua lt alive_ua) or (vout_lowest_v lt -0.3)
   echo "bias dead, or VOUT below -0.3 V"
   let settle_us = 999
   let vout_peak_v = 99

@@ -23,7 +23,9 @@ NOISE_LOAD = 1e-3
 LINE_LOW = 2.4
 LINE_HIGH = 3.6
 CORE_ALIVE_UA = 15.0
-GROUND_ALIVE_UA = 25.0
+# the regulator's bias counts as alive above half the 1.8 V range's typical ground current;
+# the 1.2 V range draws no divider current, so its check is 10 uA lower
+GROUND_ALIVE_UA = {0: 25.0, 1: 15.0}
 SPREAD_STEP = 0.004  # V either side of VREF at which each mismatch copy's gate current is read
 
 # ngspice's own reltol of 1e-3 leaves VOUT loose by a millivolt, ten times the load step
@@ -632,7 +634,7 @@ bload vl 0 i = v(ctl)*tanh(max(v(vl),0)/0.2)
     values = sim.run("regulator", "regulator transistors at 0.1, 1 and 5 mA", body, required)
     values.update(measure_regulator_line(sim, sel))
     for name in ("ground_ua", "ground_load_min_ua", "ground_line_min_ua", "ground_noise_ua"):
-        if values[name] < GROUND_ALIVE_UA:
+        if values[name] < GROUND_ALIVE_UA[sel]:
             raise SimulationError(f"regulator: {name} = {values[name]:.1f} uA, the bias is not alive")
     for name in ("vout_op_v", "vout_noise_v"):
         if abs(values[name] - expected) > 0.02 * expected:
