@@ -825,3 +825,15 @@ nothing in the 1.8 V range, where it is shunted by the lower units. With the Cc 
 Fix: a transmission gate (5 um NMOS on range12, 5 um PMOS on range18 with its well on VOUT)
 shorts the upper unit in the 1.2 V range; the phase margin there is now 52.1 deg at the same
 point.
+
+Bias-alive check of the 1.8 V range in the 1.2 V range
+------------------------------------------------------
+
+The benches and the model take the bias as alive above 25 uA of ground current, half the
+1.8 V range's typical figure. In the 1.2 V range the divider draws no current, and the model's
+regulator read 24.2 uA at slow, -40 C, so the model bench stopped with "the bias is not
+alive"; the lowest operating-point ground current of the 1.2 V range's 30 ``regulation``
+samples at slow, -40 C was 25.46 uA, within 0.5 uA of a false dead bias.
+
+Fix: the check in the 1.2 V range is 15 uA, 10 uA lower, in every bench that runs that range
+and in the model. A dead bias reads a few microamperes.
