@@ -8,6 +8,7 @@ a 1.2 V reference and drives the gate of a common-source PMOS pass device. A Mil
 with a nulling resistor, from VOUT to the gate, compensates the loop. A beta-multiplier
 biases the OTA, and an undervoltage lockout and a soft-start sequence the output. An edge
 injector senses dVIN/dt and mirrors it into the gate, so that the gate follows fast VIN steps.
+A select input, SEL, changes the output to 1.2 V with the same reference, OTA and pass device.
 
 ::
 
@@ -28,7 +29,8 @@ injector senses dVIN/dt and mirrors it into the gate, so that the gate follows f
 
 ``bias``, ``softstart``, ``ota`` and ``edge`` (the edge injector, which drives GATE from VIN,
 nbias, pcas, ncas and the bias mirror's gate; not drawn above) form ``core``, which is drawn by
-``layout/core.py`` and simulated as its extracted netlist. The pass device, the Miller branch and the divider are
+``layout/core.py`` and simulated as its extracted netlist. The pass device, the Miller branch, the divider
+and the blocks of the 1.2 V range (``select``, ``piece`` and ``pulldown``, also not drawn above) are
 simulated from their schematics.
 
 Ports
@@ -56,7 +58,11 @@ Ports
        186 kOhm, after release
    * - VOUT
      - output
-     - 1.8 V, 0.1 to 5 mA; place 200 pF of cap_mim_m3_1 at the pin
+     - 1.8 V (SEL low) or 1.2 V (SEL high), 0.1 to 5 mA; place 200 pF of cap_mim_m3_1 at the pin
+   * - SEL
+     - input
+     - VIN-domain CMOS level, high selects the 1.2 V range; a weak pull-down (2.9 to 11.8 uA
+       from a pin at VIN) keeps an open pin in the 1.8 V range
 
 Operating range
 ---------------
@@ -117,6 +123,41 @@ OTA does not wind up, and the output peaks at most 45 mV above 1.8 V (1.8453 V, 
 
 EN rising with VIN already present repeats the same sequence. EN low turns the bias off, pulls
 the gate to VIN, resets Css and discharges VOUT. OLERA then draws at most 1 uA.
+
+Output range
+~~~~~~~~~~~~
+
+With SEL low or open VOUT is 1.8 V, and with SEL high it is 1.2 V. The reference, the OTA
+and its input common mode near 1.2 V, and the pass device are the same in both ranges. In the
+1.2 V range the divider's bottom switch opens, so no current flows through the upper unit, and
+a transmission gate shorts that unit, so VFB is VOUT and the feedback factor is 1 in place of
+2/3. The loop gain then rises by 1.5, and a Cc piece (6.4 pF in series with about 8.8 kOhm, its switch included) is
+switched in beside Cc, so that the range runs with 1.5 Cc and Rz / 1.5 and keeps the 1.8 V
+range's crossover and zero (``doc/loop_analysis.rst``). While the piece is out, its plate is
+held one VSG below VIN, near the gate's light-load voltage, so that switching it in moves the
+gate little.
+
+SEL may change at any time, with the regulator running, during start-up or with EN low. The
+change from 1.8 to 1.2 V starts with VFB 0.6 V above REFSS, which drives the gate to VIN. The
+regulator then pulls VOUT down and does not wait for the load: a comparator of VOUT against
+VREF, enabled in the 1.2 V range once the lockout releases, turns on an NMOS with 2.4 kOhm from
+VOUT (0.75 mA at 1.8 V) until VOUT is 36 to 60 mV above VREF. VOUT falls no lower than
+1.1782 V (fast, 0.1 mA). The change back to 1.8 V is a slew of the gate through the Miller
+capacitor, which does not wind up, and VOUT peaks at 1.8098 V at most (fast, 0.1 mA). After
+either change VOUT is within 2 % of its new setting in at most 1.28 us (slow, 0.1 mA)
+(``mode_change``, 100 ns edges through 10 kOhm, every corner and both loads;
+``doc/plots/mode_change.png``). In regulation the pull-down stays off: its gate stays at
+10.3 uV or below over the 1.2 V range's regulation samples (``pulldown_idle``).
+
+The rows of the 1.2 V range are its own (Characteristics). The band and the start-up peak
+scale with the output, to 1.2 V plus or minus 24 mV and at most 1.267 V. The excursions of the
+load step keep the specification's 150 mV, because the load change, the 200 pF and the
+crossover set them in both ranges; they are also printed against the 100 mV that a scaled
+limit would give. Phase and gain margin, start-up time, line rejection, ground current and the
+model's agreement keep the 1.8 V range's limits. Dropout, the lockout, dips and brown-out,
+VIN steps, the rejection at 1 MHz, the reference's late arrival and the rows with EN low are
+run in the 1.8 V range only; these circuits are shared, and the 1.2 V range has 0.6 V more
+headroom over the pass device.
 
 Undervoltage lockout, dips and brown-out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -447,6 +488,138 @@ limit. The least margins there were a phase margin of 51.5 deg (ss, 125 C, low p
 0.1 mA), a core start-up of 10.56 us (ff, 125 C, VIN 2.1 V) and a start-up with a rising
 reference of 15.45 us (ss, -40 C, 2.4 V).
 
+Rows of the 1.2 V range, SEL high, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical corner
+     - minimum
+     - maximum
+     - margin
+   * - VOUT at 1 mA after start-up (``function12``)
+     - 1.176 to 1.224 V
+     - 1.2002 V
+     - 1.2001 V (fast)
+     - 1.2003 V (slow)
+     - 23.7 mV
+   * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout12_low``, ``vout12_high``)
+     - 1.176 to 1.224 V
+     - 1.1924 to 1.2125 V
+     - 1.1896 V (slow, -40 C)
+     - 1.2138 V (fast, -40 C)
+     - 10.2 mV
+   * - pull-down gate in regulation, same samples (``pulldown_idle``)
+     - at most 0.3 V
+     - 0.68 uV
+     - 
+     - 10.3 uV (slow, -40 C)
+     - 0.30 V
+   * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin12``)
+     - at least 45 deg
+     - 57.0 deg
+     - 52.2 deg (fast, 0.1 mA, 125 C)
+     - 107.2 deg
+     - 7.2 deg
+   * - loop gain margin, same runs (``gain_margin12``)
+     - at least 10 dB
+     - 12.9 dB
+     - 12.8 dB (slow, 5 mA, 125 C)
+     - 30.8 dB
+     - 2.8 dB
+   * - undershoot, 0.1 to 5 mA in 1 us, -40 and 125 C (``undershoot12``)
+     - at most 150 mV
+     - 87.6 mV
+     - 53.7 mV
+     - 95.6 mV (slow, 125 C)
+     - 54.4 mV
+   * - overshoot, 5 to 0.1 mA in 1 us (``overshoot12``)
+     - at most 150 mV
+     - 95.8 mV
+     - 60.4 mV
+     - 110.8 mV (slow, 125 C)
+     - 39.2 mV
+   * - the same against 100 mV (``undershoot12_scaled``, ``overshoot12_scaled``, stretch)
+     - at most 100 mV
+     - 87.6 and 95.8 mV
+     - 
+     - 95.6 and 110.8 mV (slow, 125 C)
+     - overshoot missed by 10.8 mV
+   * - start-up with SEL high, VIN 0 to 3.3 V in 10 us, time to stay within 2 % (``startup12_settle``)
+     - at most 20 us
+     - 10.50 us
+     - 7.73 us
+     - 12.20 us (slow, 5 mA, -40 C)
+     - 7.80 us
+   * - start-up peak (``startup12_peak``)
+     - at most 1.267 V
+     - 1.2117 V
+     - 1.2046 V
+     - 1.2150 V (fast, 0.1 mA, -40 C)
+     - 52.0 mV
+   * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection12``)
+     - at least 46 dB
+     - 74.4 dB
+     - 73.1 dB (fast, 125 C)
+     - 77.8 dB
+     - 27.1 dB
+   * - ground current at 0.1 mA, typical (``ground_current12``)
+     - at most 80 uA
+     - 48.9 uA
+     - 
+     - 
+     - 31.1 uA
+   * - output noise, 10 Hz to 100 kHz, 1 mA (``noise12``, stretch)
+     - at most 40 uVrms
+     - 28.2 uVrms
+     - 20.4 uVrms
+     - 28.2 uVrms (typical, 125 C)
+     - 11.8 uVrms
+   * - model against transistors, 0.1 to 5 mA load step (``model_agreement12``)
+     - at most 1
+     - 0.0016
+     - 0.00047
+     - 0.024 (fast)
+     - 0.98
+   * - lowest VOUT through a change of SEL each way, 0.1 and 5 mA (``mode_change_low``)
+     - at least 1.05 V
+     - 1.1874 V
+     - 1.1782 V (fast, 0.1 mA)
+     - 1.1983 V
+     - 128.2 mV
+   * - highest VOUT, same runs (``mode_change_peak``)
+     - at most 1.9 V
+     - 1.8031 V
+     - 1.8007 V
+     - 1.8098 V (fast, 0.1 mA)
+     - 90.2 mV
+   * - time to stay within 2 % of the new setting, the longer of the two changes (``mode_change_settle``)
+     - at most 20 us
+     - 0.88 us
+     - 0.44 us
+     - 1.28 us (slow, 0.1 mA)
+     - 18.7 us
+   * - SEL toggled twice during a 10 us VIN ramp, time to stay within 2 % after its last change (``sel_start_settle``)
+     - at most 20 us
+     - 0.54 us
+     - 0.36 us
+     - 2.09 us (slow, ending at 1.8 V)
+     - 17.9 us
+   * - VIN current with EN low while SEL toggles, -40 and 125 C (``sel_disabled_supply``)
+     - at most 1000 nA
+     - 30.9 nA
+     - 14.0 nA
+     - 45.1 nA (fast, -40 C)
+     - 955 nA
+   * - start-up in the 1.2 V range after EN rises, SEL having toggled while EN was low (``sel_disabled_settle``)
+     - at most 20 us
+     - 4.96 us
+     - 2.30 us
+     - 7.23 us (slow, -40 C)
+     - 12.8 us
+
 The model (``model/``, the ``model`` bench) takes its parameters from block simulations at the
 same corner and predicts the static error and the noise:
 
@@ -509,6 +682,48 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - 4.97 and 5.09 mV
      - 4.57 and 5.04 mV
 
+In the 1.2 V range (SEL high, ``model_agreement12``) the model measures the divider with its
+switches in that range's position, so beta reads 1, and the pass device and the OTA at 1.2 V.
+The step agrees within 1.2 % at typical, 0.4 % at slow and 6.5 % at fast. The line agrees within
+0.6 % at typical and fast and differs by 15 % at slow, as in the 1.8 V range; with the bottom
+switch open the divider adds nothing to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 1.2 V range
+     - typical
+     - slow
+     - fast
+   * - feedback factor (``beta``)
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - load step 0.1 to 5 mA, model and transistors (``model_step_uv``, ``transistor_step_uv``)
+     - -38.90 and -39.38 uV
+     - -36.07 and -35.93 uV
+     - -103.71 and -110.97 uV
+   * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
+     - 0.0016
+     - 0.00047
+     - 0.024
+   * - line regulation, model and transistors (``model_line_uv_per_v``)
+     - 88.0 and 87.9 uV/V
+     - 111.1 and 96.6 uV/V
+     - 113.4 and 114.1 uV/V
+   * - VOUT at 1 mA, model and transistors (``model_vout_v``)
+     - 1.20021 and 1.20021 V
+     - 1.20028 and 1.20028 V
+     - 1.20013 and 1.20014 V
+   * - output noise, model and .noise (``model_noise_uvrms``)
+     - 24.02 and 24.00 uVrms
+     - 20.45 and 20.43 uVrms
+     - 28.19 and 28.18 uVrms
+   * - VOUT sigma from mismatch, model (``model_sigma_mv``)
+     - 3.13 mV
+     - 2.89 mV
+     - 3.36 mV
+
 Typical curves
 --------------
 
@@ -522,6 +737,7 @@ Each plot is drawn by ``make plots`` (``scripts/plots.py``) from typical-corner 
 .. image:: plots/load_regulation.png
 .. image:: plots/noise.png
 .. image:: plots/vin_step.png
+.. image:: plots/mode_change.png
 
 The drawn core (``make layout``), 201.5 x 587.0 um:
 
@@ -567,12 +783,18 @@ injector it was 3.7 dB at worst. The injector makes the gate follow VIN at 1 MHz
 (its gain is 0.83 of the gate's capacitance and its pole near 2 MHz), and the pass device's
 output conductance alone, 0.31 mS at 1 mA against the 200 pF's 800 Ohm at 1 MHz, bounds the
 rejection near 12 dB (``doc/loop_analysis.rst``). The row is printed and gates nothing, and it
-stands in ``signoff/pending``. Every other row of the specification and of the project is met.
+stands in ``signoff/pending``. In the 1.2 V range the stretch row ``overshoot12_scaled``
+prints the overshoot against the 100 mV that a limit scaled with the output would give and is
+not met (110.8 mV at slow, 125 C); the row that gates, ``overshoot12``, keeps the
+specification's 150 mV, and a smaller excursion would need a faster loop than the 200 pF and
+the crossover allow in either range (``doc/design_review.rst``). It also stands in
+``signoff/pending``. Every other row of the specification and of the project is met.
 
 These were not run or are not covered:
 
-- The pass device, the Miller branch, the divider and the output discharge are not drawn. They
-  are simulated from their schematics with estimated wire loads of 10 fF.
+- The pass device, the Miller branch, the divider, the output discharge and the blocks of the
+  1.2 V range (``select``, ``piece``, ``pulldown``) are not drawn. They are simulated from their
+  schematics with estimated wire loads of 5 to 20 fF.
 - Antenna and density rules are not run on the core, and no check compares the voltage across
   each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.
 - ``core_start`` runs without mismatch; the rows with ``samples`` run 30 fixed-seed samples
@@ -588,6 +810,9 @@ These were not run or are not covered:
   well: ``noise`` at typical, 125 C reads 44.7 uVrms against 39.1 uVrms without the injector
   (schematic, ngspice).
 - A reference that falls away while the regulator runs is not a row.
+- In the 1.2 V range, dropout, the lockout and its dips, brown-out, VIN steps, the rejection at
+  1 MHz, the reference's late or slow arrival and the rows with EN low other than
+  ``sel_disabled`` are not run; they run in the 1.8 V range only (Output range).
 - The model's VOUT sigma comes from 30 mismatch copies of the core at each corner's own
   temperature, while the ``regulation`` samples run at -40 and 125 C; a sigma from 30 draws is
   good to about 13 %.

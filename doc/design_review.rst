@@ -291,7 +291,7 @@ Review of the signed-off regulator
 ----------------------------------
 
 Findings 23 to 29 are the review's findings 18 to 24 and 30 to 35 its findings 25 to 30, in
-its order; the gaps (33 and 34) are the findings on the 1.2 V range, which is not built yet. Each new row was first shown failing, either on a scratch copy
+its order; 33 and 34, the findings on the 1.2 V range, are in the next table. Each new row was first shown failing, either on a scratch copy
 of the signed-off design (core drawn and extracted, with the new bench) or, where the signed-off
 design had no such part, on a scratch copy of this design with the fault named; that case is
 given under "failing case". Results are from ``signoff run signoff/olera.toml`` and
@@ -448,6 +448,36 @@ Review of the plan beyond the specification
        waits for the rising threshold.
      - ``uvlo_park`` (10 samples at typical, slow and fast, both loads, counting soft-start
        resets with ``ready`` high as well as ``ready`` changes, at most one): 1 in every sample.
+   * - 33
+     - The change from 1.8 to 1.2 V winds the gate up to VIN and undershoots
+     - On a scratch copy of this design without the output pull-down, ``mode_change_low``
+       reads 0.9147 V at typical, 0.1 mA (SEL rising with a 100 ns edge through 10 kOhm):
+       VFB starts 0.6 V above REFSS, the OTA drives the gate to VIN and only the load and the
+       divider discharge the 200 pF. With the Cc piece's plate held at VSS while open, the
+       piece kicks the gate on the change and ``mode_change_peak`` reads 2.1402 V (typical,
+       0.1 mA); held at VIN, VOUT bottomed at 1.043 V (slow, 0.1 mA).
+     - serious
+     - The regulator pulls VOUT down and does not wait: in the 1.2 V range a comparator of
+       VOUT against VREF, tripping 36 to 60 mV above VREF, drives an NMOS and 2.4 kOhm from
+       VOUT (0.75 mA at 1.8 V). The piece is held while open at a node one VSG below VIN, near
+       the gate's own light-load voltage. The change back to 1.8 V is a Miller slew.
+     - ``mode_change_low`` (at least 1.05 V), ``mode_change_peak`` (at most 1.9 V) and
+       ``mode_change_settle`` (at most 20 us), 0.1 and 5 mA, every corner: 1.1782 V (fast,
+       0.1 mA), 1.8098 V (fast, 0.1 mA) and 1.28 us (slow, 0.1 mA) at worst.
+   * - 34
+     - Excursion rows scaled to 100 mV in the 1.2 V range cannot be met by the same loop
+     - The 1.2 V load step at slow, 125 C overshoots by 110.8 mV (``load_step``, core
+       extracted), since the load change, the 200 pF and the crossover stay where they are
+       in the 1.8 V range (1.5 Cc and Rz / 1.5 with the feedback factor of 1).
+     - moderate
+     - ``undershoot12`` and ``overshoot12`` keep the specification's 150 mV; the stretch rows
+       ``undershoot12_scaled`` and ``overshoot12_scaled`` print them against 100 mV, and
+       ``overshoot12_scaled`` stands in ``signoff/pending``. On a scratch copy with the piece
+       sized for 5 Cc in place of 0.5 Cc (MIM 566 x 56.6 um, resistor 3.53 um long) both rows
+       fail at slow, 125 C (175.1 and 201.3 mV).
+     - ``undershoot12`` and ``overshoot12`` (every corner, both temperature ends, at most
+       150 mV): 95.6 and 110.8 mV at worst (slow, 125 C). ``overshoot12_scaled``, printed and
+       missed (``signoff/pending``), and ``undershoot12_scaled``, met at 95.6 mV.
    * - 35
      - A reference check without hysteresis chatters on a slow reference
      - On a scratch copy of this design with the check's degeneration never shorted and the
@@ -459,3 +489,96 @@ Review of the plan beyond the specification
      - 248 to 363 mV of hysteresis in the check (finding 24).
      - ``vref_ramp_ready`` (VREF ramps of 100 us and 1 ms, every corner, at most one change):
        1 in every run.
+
+Rows of the 1.2 V range and their failing cases
+-----------------------------------------------
+
+Each row of the 1.2 V range was first run on a scratch copy of this design with one slip, and
+kept once it failed there. The runs are ``signoff sim signoff/olera.toml BENCH`` at the corner
+named, with SEL high where the row runs so, on the extracted core; where the slip changed the
+core, the copy's core was drawn again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 12 26
+
+   * - row
+     - slip on the scratch copy
+     - corner
+     - figure on the copy
+   * - ``function12``
+     - the select's first inverter on VSS, so the range never leaves 1.8 V
+     - typical
+     - 1.8000 V
+   * - ``vout12_high``
+     - the same
+     - typical, 2 samples
+     - 1.8072 V
+   * - ``vout12_low``
+     - the piece's hold switch on range18, so the held diode feeds the gate in the 1.2 V range
+     - typical, 2 samples
+     - 1.1277 V
+   * - ``pulldown_idle``
+     - the pull-down's mirror one to one
+     - typical, 30 samples
+     - above 0.3 V in 37 of 60 runs
+   * - ``phase_margin12``
+     - the divider's bypass of the upper unit left out
+     - fast
+     - 42.73 deg
+   * - ``gain_margin12``
+     - the Cc piece left out
+     - typical
+     - 8.50 dB
+   * - ``undershoot12``, ``overshoot12``
+     - the piece sized for 5 Cc in place of 0.5 Cc (MIM 566 x 56.6 um, resistor 3.53 um long)
+     - slow
+     - 175.1 and 201.3 mV
+   * - ``startup12_peak``, ``startup12_settle``
+     - the select's first inverter on VSS
+     - typical
+     - 1.8075 V, 40 us (never within 2 % of 1.2 V)
+   * - ``line_rejection12``
+     - the same
+     - typical
+     - 0 dB (VOUT not within 2 % of 1.2 V)
+   * - ``ground_current12``
+     - the pull-down's mirror reversed, four to one, so it trips below VREF
+     - typical
+     - 457.1 uA
+   * - ``noise12`` (stretch)
+     - the select's first inverter on VSS
+     - typical
+     - 99999 uVrms (VOUT not within 2 % of 1.2 V)
+   * - ``model_agreement12``
+     - the model's divider measured with its switches in the 1.8 V position in either range
+     - typical
+     - not measured: the model bench stops, its regulator's VOUT 1.2002 V against 1.8000 V
+   * - ``mode_change_low``
+     - the output pull-down left out
+     - typical, 0.1 mA
+     - 0.9147 V
+   * - ``mode_change_peak``
+     - the piece's plate held at VSS while open
+     - typical, 0.1 mA
+     - 2.1402 V
+   * - ``mode_change_settle``
+     - the select's first inverter on VSS
+     - typical
+     - 40 us (never within 2 % of 1.2 V)
+   * - ``sel_start_settle``
+     - the same
+     - typical, SEL ending high
+     - 33 us
+   * - ``sel_disabled_supply``
+     - the pull-down's comparator enabled with EN low (both enable gates on VIN)
+     - fast, 125 C
+     - 1018.6 nA
+   * - ``sel_disabled_settle``
+     - the select's first inverter on VSS
+     - typical
+     - 999 us (a start above 1.267 V)
+
+The planted fault ``divider_switch_inverted`` (the divider's bottom switch on range12) is
+caught by ``function12``, which reads 1.2849 V at slow; at typical and fast the same slip reads
+1.2071 and 1.2078 V, inside the band.

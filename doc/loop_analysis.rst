@@ -189,6 +189,39 @@ With Rz = 4.42 kOhm the plateau is at -5.8 dB, and the gain margin is 13.0 dB at
 ratio omega_u / omega_z is fixed by the crossover and the zero, not by the absolute size of
 Cc, so the zero cannot be moved down to the light-load pole without raising this plateau.
 
+The 1.2 V range
+---------------
+
+In the 1.2 V range VFB is VOUT, so beta is 1 and the loop gain is 1.5 times that of the
+1.8 V range. With Cc alone the crossover beta Gm / (2 pi Cc) would move up by 1.5 to the light-load
+output pole and beyond, and the plateau beta Gm Rz of the heavy load would rise by 3.5 dB.
+The Cc piece switches a branch of 0.5 Cc in series with 2 Rz in parallel with the Miller
+branch. Both branches have the time constant Rz Cc, so together they act as 1.5 Cc in series
+with Rz / 1.5, and
+
+.. math::
+
+   \omega_u &= \frac{1 \cdot G_m}{1.5\, C_c} = \frac{(2/3)\, G_m}{C_c} \\
+   \omega_z &= \frac{1}{1.5\, C_c (R_z / 1.5 - 1/g_{m,p})} \approx \frac{1}{C_c R_z} \\
+   |T|_{plateau} &\approx 1 \cdot G_m \frac{R_z}{1.5} = \frac{2}{3} G_m R_z
+
+so the crossover, the zero and the plateau stay where the 1.8 V range has them. The output pole
+omega_2 is close to gm_p / C_L in both ranges, and the Rz pole omega_3 moves up by 1.5. The
+piece's transmission gate (166 Ohm at typical, 2.75 kOhm at ss, -40 C and VIN 2.4 V) is part of
+its 2 Rz.
+
+The divider's pole omega_in changes. With the bottom switch open, the upper 60 kOhm unit
+carries no current but still feeds VFB, against the input device's gate and the lower units'
+capacitance, which now hang from VFB without the bottom's short. On the ``loop`` bench that
+pole took the phase margin to 42.7 deg at fast, 125 C, 0.1 mA, with the piece in. A
+transmission gate that shorts the upper unit in the 1.2 V range moves it out of the loop's
+band; it carries no DC current, so its resistance sets no error.
+
+The ``loop`` bench in the 1.2 V range (``phase_margin12`` and ``gain_margin12``, every corner,
+0.1 and 5 mA, -40, 27 and 125 C, core extracted, ``signoff run`` of 2026-12-26) gives a phase
+margin of 52.2 deg at worst (fast, 0.1 mA, 125 C), against 50.2 deg in the 1.8 V range, and a
+gain margin of 12.8 dB (slow, 5 mA, 125 C), against 12.9 dB.
+
 Prediction against the bench
 ----------------------------
 

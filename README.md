@@ -10,7 +10,9 @@ the soft-start capacitor empty and VOUT discharged until the bias runs, VREF is 
 is above the undervoltage threshold; a dip of VIN towards VOUT sets the same lockout at once.
 An edge injector senses dVIN/dt on a capacitor and mirrors it into the pass gate, so that the
 gate follows a fast VIN step without a capacitor from VIN to the gate inside the loop.
-`doc/datasheet.rst` is the user guide.
+A select input, SEL, switches the output to 1.2 V: the divider's feedback factor goes from 2/3
+to 1, half a Cc more is switched into the Miller branch, and an output pull-down brings VOUT
+down on the change from 1.8 to 1.2 V. `doc/datasheet.rst` is the user guide.
 
 ```
   VIN ──────────────┬──────────────────────────────┬──────────────┐
@@ -149,9 +151,12 @@ PASS from `signoff run` is signed off. `.ci/run` installs the system packages it
 | `core` | `cells/core.spice`, `layout/core.py` | bias, soft-start and OTA; the drawn block, simulated extracted; `HOLD` is its port for the output discharge |
 | `pass` | `cells/pass.spice` | pfet_g5v0d10v5, W = 1000 um, L = 0.5 um, 50 fingers |
 | `comp` | `cells/comp.spice` | Rz = 4.42 kOhm of res_high_po in series with Cc = 12.9 pF of MIM |
-| `divider` | `cells/divider.spice` | three 60 kOhm res_high_po units with dummies, VFB = VOUT x 2/3 |
+| `divider` | `cells/divider.spice` | three 60 kOhm res_high_po units with dummies, VFB = VOUT x 2/3; in the 1.2 V range its bottom switch (40 um NMOS) opens and a transmission gate shorts the upper unit, so VFB = VOUT |
+| `select` | `cells/select.spice` | the SEL input's weak pull-down (two W = 0.5, L = 20 um NMOS in series) and two inverters to `range18` and `range12` |
+| `piece` | `cells/piece.spice` | 0.5 Cc (6.4 pF of MIM) in series with 2 Rz, switched beside the Miller branch in the 1.2 V range by a transmission gate whose PMOS well follows the plate; while out, its plate is held one VSG below VIN by a PMOS diode of 0.12 to 0.25 uA |
+| `pulldown` | `cells/pulldown.spice` | in the 1.2 V range, once the lockout releases, a comparator of VOUT against VREF (a one-to-four mirror, tripping 36 to 60 mV above VREF) turns on an NMOS with 2.4 kOhm from VOUT |
 | `discharge` | `cells/discharge.spice` | a 50 um NMOS from VOUT to VSS on `HOLD`, which holds VOUT low while the lockout holds |
-| `olera` | `cells/olera.spice` | the whole regulator |
+| `olera` | `cells/olera.spice` | the whole regulator, ports VIN VSS EN VREF VOUT SEL |
 
 The ports follow the plan with these additions: `bias` also takes VREF for its supply
 comparator and reference check and REFSS for its dip detector, `softstart` takes VIN, `nbias`
@@ -166,9 +171,9 @@ and bias units in one row with dummies, each group in its own guard ring under t
 Css as MIM, and the resistor strings side by side. Wires are straight: one met2 track per net
 above each row and met3 trunks between rows. `signoff/core.toml` judges its DRC, LVS and
 `core_start` on the extracted netlist, and `signoff/olera.toml` simulates every row with that
-netlist in place of the three blocks. The pass device, the Miller branch, the divider and the
-discharge stay schematic, with estimated wire loads of 10 fF on their inner nets and on GATE and
-VFB.
+netlist in place of the three blocks. The pass device, the Miller branch, the divider, the
+discharge and the blocks of the 1.2 V range stay schematic, with estimated wire loads of 5 to
+20 fF on their inner nets and 10 fF on GATE and VFB.
 
 | document | contents |
 |---|---|
