@@ -582,3 +582,12 @@ core, the copy's core was drawn again.
 The planted fault ``divider_switch_inverted`` (the divider's bottom switch on range12) is
 caught by ``function12``, which reads 1.2849 V at slow; at typical and fast the same slip reads
 1.2071 and 1.2078 V, inside the band.
+
+One ``regulation`` run of the 1.2 V range took 6.8 s on average (2.4 to 11.8 s, from the run
+folders' file times) in the clean-clone run, so its 180 mismatch runs (30 samples at both
+temperature ends of three corners) cost about 20 CPU minutes;
+both ends stay, because the lowest sample lies at 125 C at typical and fast but at -40 C at
+slow, and the highest at -40 C at typical and fast but at 125 C at slow. With the rows of the 1.2 V range the whole ``.ci/run`` on a clean clone took 23 min 41 s
+on 8 cores (2026-12-26, SIGNOFF PASS on both configurations), against 12 min 33 s before. The
+model's runs in the 1.2 V range take 160 to 304 s each and come first among the project's rows,
+so that they overlap the rest.
