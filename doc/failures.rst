@@ -823,7 +823,7 @@ nothing in the 1.8 V range, where it is shunted by the lower units. With the Cc 
 1.2 V range's phase margin was 42.7 deg at fast, 125 C, 0.1 mA (``loop``, core extracted).
 
 Fix: a transmission gate (5 um NMOS on range12, 5 um PMOS on range18 with its well on VOUT)
-shorts the upper unit in the 1.2 V range; the phase margin there is now 52.1 deg at the same
+shorts the upper unit in the 1.2 V range; the phase margin there is now 52.2 deg at the same
 point.
 
 Bias-alive check of the 1.8 V range in the 1.2 V range
