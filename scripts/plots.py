@@ -307,51 +307,57 @@ def noise(results):
           f"at 10 kHz, {total:.1f} uVrms from 10 Hz to 100 kHz")
 
 
-def vin_step(results):
+def stacked(results, runs, window, labels, describe):
+    """Plot a driven input above VOUT for each run; return one note a run.
+
+    labels holds the input's and VOUT's axis labels and VOUT's scale; describe turns a run's
+    name and log into its legend entry and note.
+    """
+    (input_label, output_label, scale) = labels
     fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=(1, 2))
     notes = []
-    for name, iload in (("vin_step_100u", "0.1 mA"), ("vin_step_5m", "5 mA")):
+    for index, (name, iload) in enumerate(runs):
         values, log = results[name]
-        guard("vin_step.sp", "regulator not settled before the step", log, name)
-        excursion = figure("excursion_mv", log, name)
-        time_s, vin, vout = values.T
-        shown = (time_s >= 25e-6) & (time_s <= 70e-6)
-        if name == "vin_step_100u":
-            upper.plot(time_s[shown] * 1e6, vin[shown], color="0.4")
-        lower.plot(time_s[shown] * 1e6, vout[shown] * 1e3, label=f"{iload}, largest excursion {excursion:.1f} mV")
-        notes.append(f"{iload}: {excursion:.1f} mV")
-    upper.set_ylabel("VIN (V)")
-    lower.set_ylabel("VOUT (mV)")
+        label, note = describe(name, log)
+        time_s, driven, vout = values.T
+        shown = (time_s >= window[0]) & (time_s <= window[1])
+        if index == 0:
+            upper.plot(time_s[shown] * 1e6, driven[shown], color="0.4")
+        lower.plot(time_s[shown] * 1e6, vout[shown] * scale, label=f"{iload}, {label}")
+        notes.append(f"{iload}: {note}")
+    upper.set_ylabel(input_label)
+    lower.set_ylabel(output_label)
     lower.set_xlabel("time (us)")
-    lower.legend(loc="upper right", fontsize=8)
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
+    return fig, lower, notes
+
+
+def vin_step(results):
+    def describe(name, log):
+        guard("vin_step.sp", "regulator not settled before the step", log, name)
+        excursion = figure("excursion_mv", log, name)
+        return f"largest excursion {excursion:.1f} mV", f"{excursion:.1f} mV"
+
+    runs = (("vin_step_100u", "0.1 mA"), ("vin_step_5m", "5 mA"))
+    fig, lower, notes = stacked(results, runs, (25e-6, 70e-6), ("VIN (V)", "VOUT (mV)", 1e3), describe)
+    lower.legend(loc="upper right", fontsize=8)
     fig.suptitle(f"vin_step: VIN 2.4 to 3.6 V and back, 1 us edges\n{SOURCE}", fontsize=10)
     save(fig, "vin_step.png")
     print(f"plots: vin_step ({SOURCE}): largest excursion " + "; ".join(notes))
 
 
 def mode_change(results):
-    fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=(1, 2))
-    notes = []
-    for name, iload in (("mode_change_100u", "0.1 mA"), ("mode_change_5m", "5 mA")):
-        values, log = results[name]
+    def describe(name, log):
         guard("mode_change.sp", "regulator not settled in the 1.8 V range before the change", log, name)
         lowest = figure("vout_low_v", log, name)
         settle = figure("settle_us", log, name)
-        time_s, sel, vout = values.T
-        shown = (time_s >= 25e-6) & (time_s <= 110e-6)
-        if name == "mode_change_100u":
-            upper.plot(time_s[shown] * 1e6, sel[shown], color="0.4")
-        lower.plot(time_s[shown] * 1e6, vout[shown],
-                   label=f"{iload}, lowest {lowest:.3f} V, settled in {settle:.2f} us")
-        notes.append(f"{iload}: lowest {lowest:.4f} V, settled in {settle:.2f} us")
-    upper.set_ylabel("SEL (V)")
-    lower.set_ylabel("VOUT (V)")
-    lower.set_xlabel("time (us)")
+        return (f"lowest {lowest:.3f} V, settled in {settle:.2f} us",
+                f"lowest {lowest:.4f} V, settled in {settle:.2f} us")
+
+    runs = (("mode_change_100u", "0.1 mA"), ("mode_change_5m", "5 mA"))
+    fig, lower, notes = stacked(results, runs, (25e-6, 110e-6), ("SEL (V)", "VOUT (V)", 1.0), describe)
     lower.legend(loc="lower right", fontsize=8)
-    for axis in (upper, lower):
-        axis.grid(True, alpha=0.3)
     fig.suptitle(f"mode_change: SEL high at 30 us and low at 70 us\n{SOURCE}", fontsize=10)
     save(fig, "mode_change.png")
     print(f"plots: mode_change ({SOURCE}): " + "; ".join(notes))
