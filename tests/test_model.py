@@ -330,6 +330,15 @@ def test_regulation_samples_grouped_by_sample(tmp_path):
     assert records.regulation_samples(tmp_path / "missing") is None
 
 
+def test_regulation_samples_leave_out_the_1v2_range(tmp_path):
+    folder = tmp_path / "regulation" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text((CASES / "model_regulation_values_ranges.csv").read_text())
+    samples = records.regulation_samples(tmp_path)
+    assert sorted(samples) == ["slow temp=125 sample 1", "typical temp=-40 sample 1"]
+    assert samples["typical temp=-40 sample 1"] == {"vout_low": 1.7904295666, "vout_high": 1.7906324819}
+
+
 # output range
 
 def test_range_defaults_to_1v8_without_sel(monkeypatch):
