@@ -111,15 +111,15 @@ is above the undervoltage threshold. Until then the OTA's output holds the pass 
 the output discharge holds VOUT near 0 V, and the soft-start capacitor Css (20 pF) is held at
 zero with its series switch open. Below the PMOS threshold, near 1 V of VIN, no transistor can
 hold anything; capacitors keep ``ready`` low and ``hold`` high through that stretch, and the
-discharge's NMOS threshold lies below the pass device's, so VOUT stays within 37.2 mV of 0 V
+discharge's NMOS threshold lies below the pass device's, so VOUT stays within 39.4 mV of 0 V
 on a 10 us ramp at 0.1 mA.
 
 When ``ready`` rises, a driver charges Css from VIN with up to 24 times its comparator's tail
 current until REFSS is within the comparator's offset (about 41 mV at slow, 73 mV at fast) of
 VREF, and Rss (186 kOhm) from the VREF pin closes the rest with a time constant of 3.7 us.
-VOUT follows at 1.5 times REFSS. The pin itself moves by at most 23.5 mV (fast, 1 ms ramp) during start-up,
+VOUT follows at 1.5 times REFSS. The pin itself moves by at most 23.4 mV (fast, 66 us ramp) during start-up,
 so the reference can be shared. VOUT's target rises more slowly than VIN can carry it, so the
-OTA does not wind up, and the output peaks at most 45 mV above 1.8 V (1.8453 V, slow, 0.1 mA, -40 C).
+OTA does not wind up, and the output peaks at most 10 mV above 1.8 V (1.8096 V, fast, 0.1 mA, -40 C).
 
 EN rising with VIN already present repeats the same sequence. EN low turns the bias off, pulls
 the gate to VIN, resets Css and discharges VOUT. OLERA then draws at most 1 uA.
@@ -162,8 +162,8 @@ headroom over the pass device.
 Undervoltage lockout, dips and brown-out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A comparator in ``bias`` compares a divided VIN with VREF. Its rising threshold is 1.958 to 1.994 V
-and its falling threshold 34 to 42 mV lower, over every corner, both temperature ends and 30
+A comparator in ``bias`` compares a divided VIN with VREF. Its rising threshold is 1.956 to 1.986 V
+and its falling threshold 34 to 40 mV lower, over every corner, both temperature ends and 30
 mismatch samples each. While VIN is between the thresholds ``ready`` keeps its state. When VIN
 falls below the falling threshold, the regulator turns off as with EN low, and when VIN returns
 it restarts through the soft-start.
@@ -182,11 +182,11 @@ What the regulator holds through, and what it does not:
 - A dip below the trip, of any length from none to 1 us at 1.7 V with 0.5 us edges, or of
   10 us at 1.8 V: the regulator is not held through it. VOUT falls (to 0 V with the discharge
   and the load) and restarts through the soft-start. It does not overshoot (``vin_dip_peak``
-  at most 1.8088 V, ``brownout_peak`` at most 1.8660 V), and after 10 us at 1.8 V it is back
-  within 2 % at most 3.35 us after VIN starts to return to 3.3 V (``brownout_settle``).
+  at most 1.8002 V, ``brownout_peak`` at most 1.8056 V), and after 10 us at 1.8 V it is back
+  within 2 % at most 5.19 us after VIN starts to return to 3.3 V (``brownout_settle``).
 - A reference that is absent at power-up or arrives late: ``ready`` stays low and VOUT within
-  37.2 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
-  1.8097 V and settles within 7.19 us (``vref_late``).
+  39.4 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
+  1.8001 V and settles within 7.38 us (``vref_late``).
 - A reference that rises slowly with VIN up (100 us or 1 ms): ``ready`` changes once
   (``vref_ramp_ready``). The reference check reads VREF present above a gate-source voltage of
   its input device, 0.83 to 1.02 V, and has 248 to 363 mV of hysteresis (200 us VREF ramps on
@@ -195,7 +195,7 @@ What the regulator holds through, and what it does not:
   falling threshold the lockout holds, as above; between it and 1.2 V the regulator follows
   the reference down.
 - VIN steps inside the range, 2.4 to 3.6 V and back with 1 us edges, at 0.1 or 5 mA: VOUT
-  stays within 87.0 mV of its settled value at every corner and both temperature ends
+  stays within 87.2 mV of its settled value at every corner and both temperature ends
   (``vin_step_excursion``; the limit is the load step's 150 mV). At typical, 27 C it is back
   within 10 mV 1.1 to 1.5 us after an edge starts, within 5 mV after 4.6 us and within 2 mV
   after 8.4 us, the tail being REFSS's recovery through Rss (``make plots``,
@@ -209,8 +209,8 @@ What the regulator holds through, and what it does not:
 Dropout
 ~~~~~~~
 
-At VIN = 2.1 V and 5 mA the output is still in regulation at every corner (1.7999 V at slow,
-both temperature ends), with the gate at 0.67 to 0.86 V. Deeper dropout, with the gate at its
+At VIN = 2.1 V and 5 mA the output is still in regulation at every corner (1.7994 V at slow,
+125 C, and 1.7997 V at -40 C), with the gate at 0.67 to 0.86 V. Deeper dropout, with the gate at its
 floor and ``ready`` high, cannot be reached: at 5 mA the lockout turns the regulator off at
 1.935 to 1.939 V, while the gate is still at 0.40 to 0.61 V (``make modes``,
 ``vin_recovery``). Recovery from a low VIN is
@@ -226,7 +226,7 @@ reset test or digital flow to look for.
 Characteristics
 ---------------
 
-Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-25, run by
+Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-26, run by
 ``.ci/run`` on a clean clone (SIGNOFF PASS), with the core drawn and extracted and the pass
 device, Miller branch, divider and output discharge from their schematics,
 except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
@@ -248,46 +248,46 @@ Rows of the specification:
      - margin
    * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout_low``, ``vout_high``)
      - 1.764 to 1.836 V
-     - 1.7891 to 1.8190 V
-     - 1.7835 V (slow, -40 C)
-     - 1.8190 V (typical, -40 C)
-     - 17.0 mV
+     - 1.7895 to 1.8161 V
+     - 1.7839 V (slow, -40 C)
+     - 1.8212 V (fast, -40 C)
+     - 14.8 mV
    * - VOUT at 1 mA after start-up (``function``)
      - 1.764 to 1.836 V
-     - 1.8003 V
-     - 1.8001 V (fast)
-     - 1.8004 V (slow)
-     - 35.6 mV
+     - 1.8000 V
+     - 1.7998 V (fast)
+     - 1.8002 V (slow)
+     - 35.8 mV
    * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin``)
      - at least 45 deg
      - 54.9 deg
-     - 50.3 deg (fast, 0.1 mA, 125 C)
-     - 99.5 deg
-     - 5.3 deg
+     - 50.2 deg (fast, 0.1 mA, 125 C)
+     - 99.4 deg
+     - 5.2 deg
    * - undershoot, 0.1 to 5 mA in 1 us (``undershoot``)
      - at most 150 mV
-     - 94.6 mV
-     - 57.4 mV
-     - 103.3 mV (slow, 125 C)
-     - 46.7 mV
+     - 94.9 mV
+     - 57.6 mV
+     - 103.6 mV (slow, 125 C)
+     - 46.4 mV
    * - overshoot, 5 to 0.1 mA in 1 us (``overshoot``)
      - at most 150 mV
-     - 97.3 mV
-     - 60.8 mV
-     - 113.5 mV (slow, 125 C)
-     - 36.5 mV
+     - 97.4 mV
+     - 60.9 mV
+     - 113.7 mV (slow, 125 C)
+     - 36.3 mV
    * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection``)
      - at least 46 dB
-     - 74.0 dB
-     - 72.7 dB (slow, 125 C)
-     - 75.5 dB
-     - 26.7 dB
+     - 69.0 dB
+     - 69.0 dB (typical, 125 C)
+     - 73.0 dB
+     - 23.0 dB
    * - VOUT at VIN 2.1 V and 5 mA, slow, -40 and 125 C (``dropout``)
      - at least 1.76 V
      - 
-     - 1.7998 V (slow, 125 C)
-     - 1.8000 V
-     - 39.8 mV
+     - 1.7994 V (slow, 125 C)
+     - 1.7997 V
+     - 39.4 mV
    * - start-up, VIN 0 to 3.3 V in 10 us, time to stay within 2 % (``startup_settle``)
      - at most 20 us
      - 10.39 us
@@ -296,8 +296,8 @@ Rows of the specification:
      - 8.05 us
    * - start-up peak (``startup_peak``)
      - at most 1.9 V
-     - 1.8077 V
-     - 1.8016 V
+     - 1.8075 V
+     - 1.8013 V
      - 1.8096 V (fast, 0.1 mA, -40 C)
      - 90.4 mV
    * - bias start-up against a forced-live point (``bias_start``)
@@ -314,10 +314,10 @@ Rows of the specification:
      - 3.55 us
    * - ground current at 0.1 mA, typical (``ground_current``)
      - at most 80 uA
-     - 58.2 uA
+     - 58.4 uA
      - 
      - 
-     - 21.8 uA
+     - 21.6 uA
    * - model against transistors, 0.1 to 5 mA load step (``model_agreement``)
      - at most 1
      - 0.0021
@@ -327,7 +327,7 @@ Rows of the specification:
    * - output noise, 10 Hz to 100 kHz, 1 mA (``noise``, stretch)
      - at most 60 uVrms
      - 44.6 uVrms
-     - 32.4 uVrms
+     - 32.3 uVrms
      - 44.6 uVrms (typical, 125 C)
      - 15.4 uVrms
    * - rejection at 1 MHz (``psrr_1mhz``, stretch)
@@ -351,9 +351,9 @@ The project's own rows, which cover the modes:
    * - gain margin, 0.1 and 5 mA, -40, 27 and 125 C (``gain_margin``)
      - at least 10 dB
      - 12.9 dB
-     - 12.8 dB (fast, 5 mA, 125 C)
+     - 12.9 dB (fast, 5 mA, 125 C)
      - 23.2 dB
-     - 2.8 dB
+     - 2.9 dB
    * - OTA tail VDS above VDSAT, OTA schematic bench (``tail_headroom``)
      - at least 0.05 V
      - 0.1086 V
@@ -362,40 +362,40 @@ The project's own rows, which cover the modes:
      - 52.5 mV
    * - start-up with VREF rising with VIN (``tracking_startup_settle``)
      - at most 20 us
-     - 13.79 us
+     - 13.83 us
      - 11.65 us
-     - 15.60 us (slow, 5 mA, 125 C)
-     - 4.40 us
+     - 15.65 us (slow, 5 mA, 125 C)
+     - 4.35 us
    * - peak on VIN ramps of 30 us, 66 us and 1 ms at 0.1 mA (``slow_ramp_peak``)
      - at most 1.9 V
-     - 1.8059 V
-     - 1.8004 V
-     - 1.8066 V (fast, 0.1 mA, 30 us ramp)
-     - 93.4 mV
+     - 1.8056 V
+     - 1.8001 V
+     - 1.8062 V (fast, 0.1 mA, 30 us ramp)
+     - 93.8 mV
    * - EN rising with VIN at 2.4 V, time to settle (``en_rise_settle``)
      - at most 20 us
-     - 4.56 us
-     - 2.64 us
-     - 7.17 us (slow, 5 mA)
-     - 12.83 us
+     - 4.67 us
+     - 2.86 us
+     - 7.18 us (slow, 5 mA)
+     - 12.82 us
    * - EN rising with VIN at 2.4 V, peak (``en_rise_peak``)
      - at most 1.9 V
-     - 1.8093 V
-     - 1.8079 V
-     - 1.8104 V (fast, 0.1 mA)
-     - 89.6 mV
+     - 1.8085 V
+     - 1.8077 V
+     - 1.8091 V (fast, 0.1 mA)
+     - 90.9 mV
    * - VOUT at the end of 40 us with EN low (``disabled_off_vout``)
      - at most 50 mV
-     - 0.000137 mV
-     - 1.37e-07 mV
-     - 0.000359 mV (fast, 0.1 mA, 125 C)
+     - 0.000260 mV
+     - 3.57e-07 mV
+     - 0.000553 mV (fast, 0.1 mA, 125 C)
      - 50.0 mV
    * - VIN current at the end of 40 us with EN low (``disabled_supply``)
      - at most 1 uA
-     - 16.5 nA
-     - 3.55 nA
-     - 24.5 nA (fast, 0.1 mA, 125 C)
-     - 976 nA
+     - 19.6 nA
+     - 3.64 nA
+     - 30.2 nA (fast, 0.1 mA, 125 C)
+     - 970 nA
    * - rising undervoltage threshold, 30 samples at -40 and 125 C (``uvlo_rise``)
      - at most 2.05 V
      - 1.9849 V
@@ -416,16 +416,16 @@ The project's own rows, which cover the modes:
      - 0
    * - VREF pin current while held (``vref_held``)
      - at most 10 nA
-     - 0.00340 nA
+     - 0.00425 nA
      - 0.00132 nA
-     - 0.00364 nA (fast)
-     - 10 nA
+     - 0.0169 nA (fast)
+     - 9.98 nA
    * - VREF pin current once settled (``vref_settled``)
      - at most 10 nA
-     - 0.0467 nA
-     - 0.0223 nA
-     - 0.436 nA (fast)
-     - 9.56 nA
+     - 0.0469 nA
+     - 0.0224 nA
+     - 0.433 nA (fast)
+     - 9.57 nA
    * - brown-out to 1.8 V and back, time to settle (``brownout_settle``)
      - at most 20 us
      - 3.28 us
@@ -434,34 +434,34 @@ The project's own rows, which cover the modes:
      - 14.81 us
    * - brown-out peak (``brownout_peak``)
      - at most 1.9 V
-     - 1.8003 V
      - 1.8000 V
-     - 1.8059 V (fast, 0.1 mA)
-     - 94.1 mV
+     - 1.7996 V
+     - 1.8056 V (fast, 0.1 mA)
+     - 94.4 mV
    * - VOUT peak after a VIN dip from vdd to 1.7 V, 0.5 us edges, dwell 0 to 1 us, 0.1 and 5 mA (``vin_dip_peak``)
      - at most 1.9 V
-     - 1.8003 V
-     - 1.8000 V
-     - 1.8004 V (slow, 0.1 mA, 50 ns dwell)
-     - 99.6 mV
+     - 1.8001 V
+     - 1.7997 V
+     - 1.8002 V (slow, 0.1 mA, every dwell)
+     - 99.8 mV
    * - VOUT while VREF is absent on a 10 us VIN ramp, until 40 us (``vref_late_off``)
      - at most 50 mV
-     - 33.0 mV
+     - 32.8 mV
      - 3.2 mV
-     - 39.5 mV (fast, 0.1 mA)
-     - 10.5 mV
+     - 39.4 mV (fast, 0.1 mA)
+     - 10.6 mV
    * - VOUT peak after VREF arrives (``vref_late_peak``)
      - at most 1.9 V
-     - 1.8003 V
      - 1.8000 V
-     - 1.8004 V (slow, 0.1 mA)
-     - 99.6 mV
+     - 1.7997 V
+     - 1.8001 V (slow, 0.1 mA)
+     - 99.9 mV
    * - time to settle within 2 % after VREF arrives (``vref_late_settle``)
      - at most 20 us
-     - 4.85 us
-     - 3.01 us
-     - 7.37 us (slow, 5 mA)
-     - 12.63 us
+     - 4.99 us
+     - 3.19 us
+     - 7.38 us (slow, 5 mA)
+     - 12.62 us
    * - ``ready`` changes while VREF ramps from 0 to 1.2 V in 100 us or 1 ms with VIN up (``vref_ramp_ready``)
      - at most 1
      - 1
@@ -471,15 +471,15 @@ The project's own rows, which cover the modes:
    * - VREF pin excursion during start-up, VIN ramps of 30 us, 66 us and 1 ms, 0.1 mA (``vref_startup_excursion``)
      - at most 100 mV
      - 12.8 mV
-     - 5.5 mV
+     - 5.6 mV
      - 23.4 mV (fast, 66 us ramp)
      - 76.6 mV
    * - VOUT's largest excursion while VIN steps from 2.4 to 3.6 V and back with 1 us edges, 0.1 and 5 mA, -40 and 125 C (``vin_step_excursion``)
      - at most 150 mV
-     - 72.0 mV
-     - 47.2 mV
-     - 87.0 mV (slow, 0.1 mA, -40 C)
-     - 63.0 mV
+     - 72.2 mV
+     - 51.4 mV
+     - 87.2 mV (slow, 0.1 mA, -40 C)
+     - 62.8 mV
 
 On the signed-off design before the dip detector, the reference check and the output
 discharge (not rerun since), ``make crossings`` ran each block's shortest bench once more at six crossings of process,
@@ -628,12 +628,13 @@ carries each load, so its step follows the loop's own equation, dVOUT = dVos / b
 gate currents are read in transients (``doc/failures.rst``), and the model's step agrees with
 the transistors' within 1.1 % at typical and slow and 5.4 % at fast (0.028 of the row's unit).
 Taking the OTA as one Gm Rout instead misses by up to 2.6 %, because the OTA's gain changes
-over the 0.3 V gate swing. The line regulation agrees within 0.3 % at typical and fast and
-differs by 15 % at slow (170.4 against 147.8 uV/V), which was not traced further; the
+over the 0.3 V gate swing. The line regulation includes the divider's change of ratio with VIN,
+since the bottom switch's on-resistance falls as VIN rises. It agrees within 0.8 % at typical and
+fast and differs by 12 % at slow (225.7 against 202.0 uV/V), which was not traced further; the
 transistors' figure comes from slow VIN ramps, as in ``line``. The noise differs by less than
 0.2 %, since the model takes the closed-loop gain as 1/beta up to 100 kHz and leaves out the
 pass device's own noise. The model's sigma, from 30 mismatch copies of the core and divider at
-each corner's own temperature, is 4.41 to 5.11 mV against 4.55 to 5.09 mV from the
+each corner's own temperature, is 4.41 to 5.11 mV against 4.20 to 5.44 mV from the
 ``regulation`` samples (30 draws fix a sigma to about 13 %). Over 100,000 draws of its own
 parameters the model stayed within the specification's 36 mV every time on an earlier design
 (``make model-records``, ``doc/model_runs.txt``, not rerun on this one).
@@ -646,41 +647,41 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - slow
      - fast
    * - load-regulation step, 0.1 to 5 mA, model (``model_step_uv``)
-     - -57.66 uV
+     - -57.69 uV
      - -56.04 uV
-     - -145.33 uV
+     - -145.35 uV
    * - the same step from the transistors, same run (``transistor_step_uv``)
-     - -58.30 uV
+     - -58.31 uV
      - -55.68 uV
-     - -153.66 uV
+     - -153.64 uV
    * - the step from Gm Rout alone, at 0.1 mA (``model_step_linear_uv``)
-     - -59.72 uV
-     - -57.12 uV
-     - -154.41 uV
+     - -59.71 uV
+     - -57.10 uV
+     - -154.43 uV
    * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
      - 0.0021
      - 0.0012
      - 0.028
    * - line regulation, model and transistors (``model_line_uv_per_v``)
-     - 135.4 and 135.7 uV/V
-     - 170.4 and 147.8 uV/V
-     - 184.8 and 184.8 uV/V
+     - 209.5 and 207.9 uV/V
+     - 225.7 and 202.0 uV/V
+     - 289.1 and 287.6 uV/V
    * - VOUT at 1 mA, model and transistors (``model_vout_v``)
-     - 1.80031 and 1.80032 V
-     - 1.80041 and 1.80042 V
-     - 1.80017 and 1.80019 V
+     - 1.80005 and 1.80005 V
+     - 1.80015 and 1.80016 V
+     - 1.79982 and 1.79983 V
    * - output noise, model and .noise (``model_noise_uvrms``)
-     - 38.01 and 37.99 uVrms
-     - 32.39 and 32.35 uVrms
-     - 44.33 and 44.32 uVrms
+     - 38.00 and 37.98 uVrms
+     - 32.38 and 32.35 uVrms
+     - 44.32 and 44.31 uVrms
    * - VOUT sigma from mismatch, model (``model_sigma_mv``)
      - 4.77 mV
      - 4.41 mV
      - 5.11 mV
    * - VOUT sigma of the 30 ``regulation`` samples at -40 and 125 C, from each sample's lowest VOUT
-     - 4.55 and 5.08 mV
-     - 4.97 and 5.09 mV
-     - 4.57 and 5.04 mV
+     - 4.20 and 4.92 mV
+     - 5.44 and 4.93 mV
+     - 4.54 and 4.88 mV
 
 In the 1.2 V range (SEL high, ``model_agreement12``) the model measures the divider with its
 switches in that range's position, so beta reads 1, and the pass device and the OTA at 1.2 V.

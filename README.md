@@ -33,8 +33,8 @@ down on the change from 1.8 to 1.2 V. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-25, run by `.ci/run` on
-a clean clone (12 min 33 s on 8 cores for the whole of `.ci/run`, SIGNOFF PASS on both
+Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-26, run by `.ci/run` on
+a clean clone (23 min 41 s on 8 cores for the whole of `.ci/run`, SIGNOFF PASS on both
 configurations), with the core (bias, soft-start, OTA and edge injector) drawn by
 `layout/core.py` and extracted, and the pass device, Miller branch, divider and output
 discharge from their schematics. `tail_headroom` is from the OTA's schematic bench and
@@ -47,46 +47,76 @@ the other end. Rows marked "project" are the project's own rows in `signoff/oler
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typical, VOUT at 1 mA | 1.764 to 1.836 V | 1.8003 V | | | met |
-| function, VOUT at 1 mA | 1.764 to 1.836 V | 1.8003 V | 1.8004 V | 1.8001 V | met |
-| vout_low, 30 samples, -40 and 125 C | at least 1.764 V | 1.7891 V | 1.7835 V | 1.7897 V | met |
-| vout_high, 30 samples, -40 and 125 C | at most 1.836 V | 1.8190 V | 1.8135 V | 1.8169 V | met |
-| phase_margin, 0.1 and 5 mA, -40, 27, 125 C | at least 45 deg | 54.9 deg | 59.6 deg | 50.3 deg | met |
-| undershoot, 0.1 to 5 mA, 1 us edges | at most 150 mV | 94.6 mV | 103.3 mV | 86.8 mV | met |
-| overshoot, 5 to 0.1 mA, 1 us edges | at most 150 mV | 97.3 mV | 113.5 mV | 85.2 mV | met |
-| line_rejection, 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 74.0 dB | 72.7 dB | 73.5 dB | met |
-| dropout, VIN 2.1 V, 5 mA, -40 and 125 C | at least 1.76 V | | 1.7998 V | | met |
+| function_typical, VOUT at 1 mA | 1.764 to 1.836 V | 1.8000 V | | | met |
+| function, VOUT at 1 mA | 1.764 to 1.836 V | 1.8000 V | 1.8002 V | 1.7998 V | met |
+| vout_low, 30 samples, -40 and 125 C | at least 1.764 V | 1.7895 V | 1.7839 V | 1.7894 V | met |
+| vout_high, 30 samples, -40 and 125 C | at most 1.836 V | 1.8161 V | 1.8141 V | 1.8212 V | met |
+| phase_margin, 0.1 and 5 mA, -40, 27, 125 C | at least 45 deg | 54.9 deg | 59.6 deg | 50.2 deg | met |
+| undershoot, 0.1 to 5 mA, 1 us edges | at most 150 mV | 94.9 mV | 103.6 mV | 87.1 mV | met |
+| overshoot, 5 to 0.1 mA, 1 us edges | at most 150 mV | 97.4 mV | 113.7 mV | 85.3 mV | met |
+| line_rejection, 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 69.0 dB | 69.1 dB | 70.1 dB | met |
+| dropout, VIN 2.1 V, 5 mA, -40 and 125 C | at least 1.76 V | | 1.7994 V | | met |
 | startup_settle, 0 to 3.3 V in 10 us | at most 20 us | 10.39 us | 11.95 us | 9.01 us | met |
-| startup_peak | at most 1.9 V | 1.8077 V | 1.8072 V | 1.8096 V | met |
+| startup_peak | at most 1.9 V | 1.8075 V | 1.8070 V | 1.8096 V | met |
 | bias_start | at most 12 us | 4.63 us | 6.35 us | 4.15 us | met |
-| core_start (core configuration) | at most 12 us | 6.15 us | 8.45 us | 5.63 us | met |
-| ground_current, 0.1 mA | at most 80 uA | 58.2 uA | | | met |
+| core_start (core configuration) | at most 12 us | 6.15 us | 8.45 us | 5.95 us | met |
+| ground_current, 0.1 mA | at most 80 uA | 58.4 uA | | | met |
 | model_agreement | at most 1 | 0.0021 | 0.0012 | 0.028 | met |
 | noise (stretch), 10 Hz to 100 kHz, -40 and 125 C | at most 60 uVrms | 44.6 uVrms | 44.6 uVrms | 44.3 uVrms | met |
 | psrr_1mhz (stretch), -40 and 125 C | at least 20 dB | 9.0 dB | 5.9 dB | 11.7 dB | missed, printed only |
-| gain_margin (project) | at least 10 dB | 12.9 dB | 13.5 dB | 12.8 dB | met |
+| gain_margin (project) | at least 10 dB | 12.9 dB | 13.6 dB | 12.9 dB | met |
 | tail_headroom (project), OTA schematic | at least 0.05 V | 0.109 V | 0.103 V | 0.113 V | met |
-| tracking_startup_settle (project), VREF rising with VIN | at most 20 us | 13.8 us | 15.6 us | 14.0 us | met |
-| slow_ramp_peak (project), 30 us to 1 ms ramps | at most 1.9 V | 1.806 V | 1.806 V | 1.807 V | met |
-| en_rise_settle (project), VIN at 2.4 V | at most 20 us | 4.6 us | 7.2 us | 2.9 us | met |
-| en_rise_peak (project) | at most 1.9 V | 1.8093 V | 1.8080 V | 1.8104 V | met |
-| disabled_off_vout (project), end of EN low | at most 50 mV | 0.0001 mV | 0.0001 mV | 0.0004 mV | met |
-| disabled_supply (project), end of EN low | at most 1 uA | 16.5 nA | 12.7 nA | 24.5 nA | met |
+| tracking_startup_settle (project), VREF rising with VIN | at most 20 us | 13.8 us | 15.6 us | 14.1 us | met |
+| slow_ramp_peak (project), 30 us to 1 ms ramps | at most 1.9 V | 1.806 V | 1.806 V | 1.806 V | met |
+| en_rise_settle (project), VIN at 2.4 V | at most 20 us | 4.7 us | 7.2 us | 3.1 us | met |
+| en_rise_peak (project) | at most 1.9 V | 1.8085 V | 1.8078 V | 1.8091 V | met |
+| disabled_off_vout (project), end of EN low | at most 50 mV | 0.0003 mV | 0.0001 mV | 0.0006 mV | met |
+| disabled_supply (project), end of EN low | at most 1 uA | 19.6 nA | 14.2 nA | 30.2 nA | met |
 | disabled_vout (project), bench load | at least -0.3 V | 0 V | 0 V | 0 V | met |
 | uvlo_rise (project), 30 samples, -40 and 125 C | at most 2.05 V | 1.985 V | 1.986 V | 1.985 V | met |
 | uvlo_hysteresis (project), same samples | at least 20 mV | 34.4 mV | 35.0 mV | 33.6 mV | met |
 | uvlo_park (project), VIN stepped 1.98 to 1.86 V, 10 samples, counting soft-start resets | at most 1 change | 1 | 1 | 1 | met |
-| vref_held (project), VREF pin while held | at most 10 nA | 0.003 nA | 0.001 nA | 0.004 nA | met |
-| vref_settled (project), VREF pin in regulation | at most 10 nA | 0.047 nA | 0.022 nA | 0.44 nA | met |
+| vref_held (project), VREF pin while held | at most 10 nA | 0.004 nA | 0.001 nA | 0.017 nA | met |
+| vref_settled (project), VREF pin in regulation | at most 10 nA | 0.047 nA | 0.022 nA | 0.43 nA | met |
 | brownout_settle (project), 1.8 V dip and back | at most 20 us | 3.3 us | 5.2 us | 2.3 us | met |
-| brownout_peak (project) | at most 1.9 V | 1.8003 V | 1.8004 V | 1.8059 V | met |
-| vin_dip_peak (project), dips to 1.7 V, 0 to 1 us, both loads | at most 1.9 V | 1.8003 V | 1.8004 V | 1.8002 V | met |
-| vref_late_off (project), VREF absent on a 10 us VIN ramp | at most 50 mV | 33.0 mV | 24.1 mV | 39.5 mV | met |
-| vref_late_peak (project), VREF arriving at 40 us | at most 1.9 V | 1.8003 V | 1.8004 V | 1.8002 V | met |
-| vref_late_settle (project) | at most 20 us | 4.9 us | 7.4 us | 3.3 us | met |
+| brownout_peak (project) | at most 1.9 V | 1.8000 V | 1.8002 V | 1.8056 V | met |
+| vin_dip_peak (project), dips to 1.7 V, 0 to 1 us, both loads | at most 1.9 V | 1.8001 V | 1.8002 V | 1.7998 V | met |
+| vref_late_off (project), VREF absent on a 10 us VIN ramp | at most 50 mV | 32.8 mV | 23.9 mV | 39.4 mV | met |
+| vref_late_peak (project), VREF arriving at 40 us | at most 1.9 V | 1.8000 V | 1.8001 V | 1.7998 V | met |
+| vref_late_settle (project) | at most 20 us | 5.0 us | 7.4 us | 3.5 us | met |
 | vref_ramp_ready (project), VREF ramped in 100 us and 1 ms | at most 1 change | 1 | 1 | 1 | met |
 | vref_startup_excursion (project), VREF pin during start-up | at most 100 mV | 12.8 mV | 5.6 mV | 23.4 mV | met |
-| vin_step_excursion (project), VIN 2.4 to 3.6 V and back in 1 us edges, both loads | at most 150 mV | 72.0 mV | 87.0 mV | 59.6 mV | met |
+| vin_step_excursion (project), VIN 2.4 to 3.6 V and back in 1 us edges, both loads | at most 150 mV | 72.2 mV | 87.2 mV | 59.7 mV | met |
+
+The 1.2 V range (SEL high) keeps the specification's limits for the excursions, margins,
+start-up time, line rejection, ground current and model agreement and scales the band to
+1.2 V +- 2 % and the start-up peak to 1.267 V, and `doc/datasheet.rst` says which rows are run
+only in the 1.8 V range.
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| function12 (project), VOUT at 1 mA | 1.176 to 1.224 V | 1.2002 V | 1.2003 V | 1.2001 V | met |
+| vout12_low (project), 30 samples, -40 and 125 C | at least 1.176 V | 1.1924 V | 1.1896 V | 1.1922 V | met |
+| vout12_high (project), 30 samples, -40 and 125 C | at most 1.224 V | 1.2125 V | 1.2097 V | 1.2138 V | met |
+| pulldown_idle (project), pull-down gate in regulation, same samples | at most 0.3 V | 0.68 uV | 10.3 uV | 1.21 uV | met |
+| phase_margin12 (project), 0.1 and 5 mA, -40, 27, 125 C | at least 45 deg | 57.0 deg | 61.5 deg | 52.2 deg | met |
+| gain_margin12 (project) | at least 10 dB | 12.9 dB | 12.8 dB | 13.2 dB | met |
+| undershoot12 (project), 0.1 to 5 mA, 1 us edges | at most 150 mV | 87.6 mV | 95.6 mV | 80.5 mV | met |
+| overshoot12 (project), 5 to 0.1 mA, 1 us edges | at most 150 mV | 95.8 mV | 110.8 mV | 83.9 mV | met |
+| undershoot12_scaled (project, stretch), the same steps | at most 100 mV | 87.6 mV | 95.6 mV | 80.5 mV | met |
+| overshoot12_scaled (project, stretch), the same steps | at most 100 mV | 95.8 mV | 110.8 mV | 83.9 mV | missed, printed only |
+| startup12_settle (project), 0 to 3.3 V in 10 us | at most 20 us | 10.50 us | 12.20 us | 9.09 us | met |
+| startup12_peak (project) | at most 1.267 V | 1.2116 V | 1.2136 V | 1.2150 V | met |
+| line_rejection12 (project), 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 74.4 dB | 74.2 dB | 73.1 dB | met |
+| ground_current12 (project), 0.1 mA | at most 80 uA | 48.9 uA | | | met |
+| noise12 (project, stretch), 10 Hz to 100 kHz, -40 and 125 C | at most 40 uVrms | 28.2 uVrms | 28.0 uVrms | 28.2 uVrms | met |
+| model_agreement12 (project) | at most 1 | 0.0016 | 0.00047 | 0.024 | met |
+| mode_change_low (project), SEL changed each way, both loads | at least 1.05 V | 1.1874 V | 1.1962 V | 1.1782 V | met |
+| mode_change_peak (project) | at most 1.9 V | 1.8031 V | 1.8007 V | 1.8098 V | met |
+| mode_change_settle (project), the longer of the two changes | at most 20 us | 0.88 us | 1.28 us | 0.62 us | met |
+| sel_start_settle (project), SEL toggled twice during a 10 us VIN ramp | at most 20 us | 0.54 us | 2.09 us | 0.61 us | met |
+| sel_disabled_supply (project), EN low while SEL toggles, -40 and 125 C | at most 1 uA | 30.9 nA | 22.6 nA | 45.1 nA | met |
+| sel_disabled_settle (project), EN rising after SEL toggled with EN low | at most 20 us | 4.96 us | 7.23 us | 3.72 us | met |
 
 `signoff run signoff/core.toml` gives zero DRC errors in Magic and in the kit's KLayout deck
 and an LVS match of the 157 devices that `layout/core.py` draws and 7 ports for the drawn core
@@ -95,22 +125,28 @@ and an LVS match of the 157 devices that `layout/core.py` draws and 7 ports for 
 Load-step figure of merit at typical, 27 C: C_L dV I_Q / dI^2 = 200 pF x 80.2 mV x 58.2 uA /
 (4.9 mA)^2 = 38.9 ps, with dV the larger of the undershoot and overshoot of `load_step` (74.6 and
 80.2 mV) and I_Q the ground current at 0.1 mA of `quiescent` (58.2 uA), both from `signoff sim
-signoff/olera.toml BENCH --corner typical` (`--at temp=27` for `load_step`) on 2026-12-25 with
-the core extracted, and dI = 5 - 0.1 mA. The same runs on the design before the edge injector
-gave 79.7 mV and 55.4 uA, 36.8 ps: the injector's standing current costs 2.8 uA.
+signoff/olera.toml BENCH --corner typical` (`--at temp=27` for `load_step`) with the core
+extracted, run on 2026-12-25 before the 1.2 V range was added, and dI = 5 - 0.1 mA. The sign-off
+run steps the load only at -40 and 125 C, so these runs were not repeated on the present design.
+The same runs on the design before the edge injector gave 79.7 mV and 55.4 uA, 36.8 ps: the
+injector's standing current costs 2.8 uA.
 
-VIN steps from 2.4 to 3.6 V and back with 1 us edges move VOUT by at most 87.0 mV
+VIN steps from 2.4 to 3.6 V and back with 1 us edges move VOUT by at most 87.2 mV
 (`vin_step_excursion`, slow, 0.1 mA, -40 C); before the edge injector they moved it by 888 mV
 (typical, 5 mA, -40 C). The datasheet says which steps the regulator holds through.
 
 The planted faults are caught: `no_startup_leg` (the bias start-up leg on a mistyped net,
 in the netlist and so in the drawn core) by `bias_start`, `divider_long_unit` (the divider unit
-above VFB drawn 30 um long) by `function` and `mim_plates_swapped` (the layout script reading
-each MIM's plates in the wrong order) by LVS.
+above VFB drawn 30 um long) by `function`, `divider_switch_inverted` (the divider's bottom switch
+driven by `range12`, so it closes in the 1.2 V range) by `function12` at slow (1.2849 V), and
+`mim_plates_swapped` (the layout script reading each MIM's plates in the wrong order) by LVS.
 
 The stretch row `psrr_1mhz` is printed and missed (5.9 dB at slow, -40 C, against 20 dB; 3.7 dB
-before the edge injector) and gates nothing; it stands in `signoff/pending` with its reason, which CI prints at the end of
-every run. `signoff/pending` also lists the whole regulator drawn as one macro and the row
+before the edge injector) and gates nothing; it stands in `signoff/pending` with its reason,
+which CI prints at the end of every run. The 1.2 V range's stretch row `overshoot12_scaled`
+stands there as well, since its 110.8 mV at slow, 125 C misses the 100 mV that a limit scaled
+with the output would give. The row that gates, `overshoot12`, keeps the specification's 150 mV.
+`signoff/pending` also lists the whole regulator drawn as one macro and the row
 `regulator_function` of `signoff/regulator.limits.toml` that judges it, which are not built
 yet. `regulation` and `line` take VOUT from slow VIN ramps after one operating point,
 since signoff's simulator mode solves every point of a DC sweep from scratch
