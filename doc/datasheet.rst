@@ -228,8 +228,8 @@ Characteristics
 
 Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-26, run by
 ``.ci/run`` on a clean clone (SIGNOFF PASS), with the core drawn and extracted and the pass
-device, Miller branch, divider and output discharge from their schematics,
-except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
+device, Miller branch, divider, output discharge, select, Cc piece and pull-down from their
+schematics, except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
 which comes from ``signoff run signoff/core.toml`` on the extracted core alone. The typical
 corner column covers that corner's own temperatures, loads and samples; minimum and maximum
 cover every corner, temperature, load and mismatch sample that the row runs. The margin is
@@ -555,7 +555,7 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 7.80 us
    * - start-up peak (``startup12_peak``)
      - at most 1.267 V
-     - 1.2117 V
+     - 1.2116 V
      - 1.2046 V
      - 1.2150 V (fast, 0.1 mA, -40 C)
      - 52.0 mV
@@ -686,8 +686,8 @@ parameters the model stayed within the specification's 36 mV every time on an ea
 In the 1.2 V range (SEL high, ``model_agreement12``) the model measures the divider with its
 switches in that range's position, so beta reads 1, and the pass device and the OTA at 1.2 V.
 The step agrees within 1.2 % at typical, 0.4 % at slow and 6.5 % at fast. The line agrees within
-0.6 % at typical and fast and differs by 15 % at slow, as in the 1.8 V range; with the bottom
-switch open the divider adds nothing to it.
+0.6 % at typical and fast and differs by 15 % at slow (12 % in the 1.8 V range); with the
+bottom switch open the divider adds nothing to it.
 
 .. list-table::
    :header-rows: 1

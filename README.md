@@ -36,8 +36,8 @@ down on the change from 1.8 to 1.2 V. `doc/datasheet.rst` is the user guide.
 Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-26, run by `.ci/run` on
 a clean clone (23 min 41 s on 8 cores for the whole of `.ci/run`, SIGNOFF PASS on both
 configurations), with the core (bias, soft-start, OTA and edge injector) drawn by
-`layout/core.py` and extracted, and the pass device, Miller branch, divider and output
-discharge from their schematics. `tail_headroom` is from the OTA's schematic bench and
+`layout/core.py` and extracted, and the pass device, Miller branch, divider, output
+discharge, select, Cc piece and pull-down from their schematics. `tail_headroom` is from the OTA's schematic bench and
 `core_start` from `signoff run signoff/core.toml` on the extracted core in the same run.
 A corner's figure is its worst case over the row's temperatures, loads, ramps and mismatch
 samples. Typical is tt, 3.3 V, 27 C; slow is ss, 2.4 V, -40 C with high resistors and
@@ -122,14 +122,12 @@ only in the 1.8 V range.
 and an LVS match of the 157 devices that `layout/core.py` draws and 7 ports for the drawn core
 (201.5 x 587.0 um), with 4121 fF of extracted wiring capacitance.
 
-Load-step figure of merit at typical, 27 C: C_L dV I_Q / dI^2 = 200 pF x 80.2 mV x 58.2 uA /
-(4.9 mA)^2 = 38.9 ps, with dV the larger of the undershoot and overshoot of `load_step` (74.6 and
-80.2 mV) and I_Q the ground current at 0.1 mA of `quiescent` (58.2 uA), both from `signoff sim
-signoff/olera.toml BENCH --corner typical` (`--at temp=27` for `load_step`) with the core
-extracted, run on 2026-12-25 before the 1.2 V range was added, and dI = 5 - 0.1 mA. The sign-off
-run steps the load only at -40 and 125 C, so these runs were not repeated on the present design.
-The same runs on the design before the edge injector gave 79.7 mV and 55.4 uA, 36.8 ps: the
-injector's standing current costs 2.8 uA.
+Load-step figure of merit at typical, 27 C: C_L dV I_Q / dI^2 = 200 pF x 80.3 mV x 58.4 uA /
+(4.9 mA)^2 = 39.1 ps, with dV the larger of the undershoot and overshoot of `load_step` at
+typical, 27 C (74.8 and 80.3 mV, from `make plots` on 2026-12-26 with the core extracted), I_Q
+the ground current at 0.1 mA of `ground_current` in the sign-off run (58.4 uA), and
+dI = 5 - 0.1 mA. On the design before the edge injector the same figures were 79.7 mV and
+55.4 uA, 36.8 ps: the injector's standing current costs 2.8 uA.
 
 VIN steps from 2.4 to 3.6 V and back with 1 us edges move VOUT by at most 87.2 mV
 (`vin_step_excursion`, slow, 0.1 mA, -40 C); before the edge injector they moved it by 888 mV
