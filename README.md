@@ -195,7 +195,9 @@ PASS from `signoff run` is signed off. `.ci/run` installs the system packages it
 The ports follow the plan with these additions: `bias` also takes VREF for its supply
 comparator and reference check and REFSS for its dip detector, `softstart` takes VIN, `nbias`
 and `ready` for its driver and is reset by `hold`, `core` exports `HOLD` to `discharge`, and
-`comp` has VSS for the body of its resistor.
+`comp` has VSS for the body of its resistor. For the 1.2 V range `olera` takes SEL as its last
+port, `select` drives `range12` and `range18` into `divider`, `piece` and `pulldown`, and
+`piece` and `pulldown` also take `HOLD` and VREF, which reaches only their gates.
 Every res_high_po has one of the kit's widths, which `tests/test_cells.py` checks.
 
 The core is drawn by `layout/core.py`, a gdstk script that reads the device list from the
