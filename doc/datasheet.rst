@@ -131,8 +131,8 @@ With SEL low or open VOUT is 1.8 V, and with SEL high it is 1.2 V. The reference
 and its input common mode near 1.2 V, and the pass device are the same in both ranges. In the
 1.2 V range the divider's bottom switch opens, so no current flows through the upper unit, and
 a transmission gate shorts that unit, so VFB is VOUT and the feedback factor is 1 in place of
-2/3. The loop gain then rises by 1.5, and a Cc piece (6.4 pF in series with about 8.8 kOhm, its switch included) is
-switched in beside Cc, so that the range runs with 1.5 Cc and Rz / 1.5 and keeps the 1.8 V
+2/3. The loop gain then rises by 1.5, and a Cc piece (6.4 pF in series with about 8.8 kOhm,
+its switch included) is switched in beside Cc, so that the range runs with 1.5 Cc and Rz / 1.5 and keeps the 1.8 V
 range's crossover and zero (``doc/loop_analysis.rst``). While the piece is out, its plate is
 held one VSG below VIN, near the gate's light-load voltage, so that switching it in moves the
 gate little.
@@ -155,8 +155,8 @@ load step keep the specification's 150 mV, because the load change, the 200 pF a
 crossover set them in both ranges; they are also printed against the 100 mV that a scaled
 limit would give. Phase and gain margin, start-up time, line rejection, ground current and the
 model's agreement keep the 1.8 V range's limits. Dropout, the lockout, dips and brown-out,
-VIN steps, the rejection at 1 MHz, the reference's late arrival and the rows with EN low are
-run in the 1.8 V range only; these circuits are shared, and the 1.2 V range has 0.6 V more
+VIN steps, the rejection at 1 MHz, the reference's late arrival and the rows with EN low other
+than ``sel_disabled`` are run in the 1.8 V range only; these circuits are shared, and the 1.2 V range has 0.6 V more
 headroom over the pass device.
 
 Undervoltage lockout, dips and brown-out
