@@ -588,6 +588,7 @@ folders' file times) in the clean-clone run, so its 180 mismatch runs (30 sample
 temperature ends of three corners) cost about 20 CPU minutes;
 both ends stay, because the lowest sample lies at 125 C at typical and fast but at -40 C at
 slow, and the highest at -40 C at typical and fast but at 125 C at slow. With the rows of the 1.2 V range the whole ``.ci/run`` on a clean clone took 23 min 41 s
-on 8 cores (2026-12-26, SIGNOFF PASS on both configurations), against 12 min 33 s before. The
+and, in a second run with the same figures, 20 min 52 s on 8 cores (2026-12-26, SIGNOFF PASS on
+both configurations), against 12 min 33 s before. The
 model's runs in the 1.2 V range take 160 to 304 s each and come first among the project's rows,
 so that they overlap the rest.
