@@ -43,7 +43,7 @@ let vout_v = vout_settled
 
 * report a failing figure for a dead bias or a sink pulling VOUT below ground
 if ground_ua lt alive_ua
-  echo "bias dead: ground current below half its 50 uA at typical"
+  echo "bias dead: ground current below the alive level of the range"
   let vout_v = 0
 end
 if vout_lowest_v lt -0.3

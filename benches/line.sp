@@ -51,7 +51,7 @@ let ground_min_ua = tran1.ground_min_ua
 let vout_mean_v = mean(static)
 print ground_min_ua vout_mean_v vout_spread_uv lag_uv
 if (op1.ground_ua lt alive_ua) or (ground_min_ua lt alive_ua) or (length(vout) ne 247)
-  echo "bias dead: ground current below half its 50 uA at typical"
+  echo "bias dead: ground current below the alive level of the range"
   let rejection_db = 0
 end
 if abs(vout_mean_v - vset) gt 0.02*vset

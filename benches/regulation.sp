@@ -58,7 +58,7 @@ print ground_min_ua light_min_v light_max_v heavy_min_v heavy_max_v
 
 * report failing figures for a dead bias anywhere in the ramps
 if (op1.alive eq 0) or (ground_min_ua lt alive_ua)
-  echo "bias dead: ground current below half its 50 uA at typical"
+  echo "bias dead: ground current below the alive level of the range"
   let vout_min_v = 0
   let vout_max_v = 99
   let pulldown_v = 99

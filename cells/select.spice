@@ -3,8 +3,8 @@
 .subckt select VIN VSS SEL range12 range18
 
 * weak pull-down
-* Two W=0.5 L=20 devices in series with their gates on VIN, so an open pin reads low. One such
-* device sinks 2.9 uA (ss, -40 C, 2.4 V) to 11.8 uA (ff, -40 C, 3.6 V) from a pin at VIN.
+* Two W=0.5 L=20 devices in series with their gates on VIN, so an open pin reads low. The pair
+* sinks 1.4 uA (ss, -40 C, 2.4 V) to 5.8 uA (ff, -40 C, 3.6 V) from a pin at VIN.
 xmw1 SEL VIN weak VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmw2 weak VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

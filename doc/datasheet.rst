@@ -61,8 +61,9 @@ Ports
      - 1.8 V (SEL low) or 1.2 V (SEL high), 0.1 to 5 mA; place 200 pF of cap_mim_m3_1 at the pin
    * - SEL
      - input
-     - VIN-domain CMOS level, high selects the 1.2 V range; a weak pull-down (2.9 to 11.8 uA
-       from a pin at VIN) keeps an open pin in the 1.8 V range
+     - VIN-domain CMOS level, high selects the 1.2 V range; a weak pull-down keeps an open pin
+       in the 1.8 V range. It takes 1.4 uA (ss, -40 C, 2.4 V) to 5.8 uA (ff, -40 C, 3.6 V) from
+       a pin at VIN (operating points of the schematic cell, ngspice)
 
 Operating range
 ---------------
@@ -141,7 +142,9 @@ SEL may change at any time, with the regulator running, during start-up or with 
 change from 1.8 to 1.2 V starts with VFB 0.6 V above REFSS, which drives the gate to VIN. The
 regulator then pulls VOUT down and does not wait for the load: a comparator of VOUT against
 VREF, enabled in the 1.2 V range once the lockout releases, turns on an NMOS with 2.4 kOhm from
-VOUT (0.75 mA at 1.8 V) until VOUT is 36 to 60 mV above VREF. VOUT falls no lower than
+VOUT (0.75 mA at 1.8 V) until VOUT is about 36 to 60 mV above VREF (n UT ln 4 of its
+one-to-four mirror at -40 and 125 C, an estimate). In the sign-off run of 2026-12-26 with the
+core extracted, VOUT falls no lower than
 1.1782 V (fast, 0.1 mA). The change back to 1.8 V is a slew of the gate through the Miller
 capacitor, which does not wind up, and VOUT peaks at 1.8098 V at most (fast, 0.1 mA). After
 either change VOUT is within 2 % of its new setting in at most 1.28 us (slow, 0.1 mA)
@@ -683,7 +686,7 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - 5.44 and 4.93 mV
      - 4.54 and 4.88 mV
 
-In the 1.2 V range (SEL high, ``model_agreement12``) the model measures the divider with its
+In the 1.2 V range (SEL high, ``model_agreement12``, same run) the model measures the divider with its
 switches in that range's position, so beta reads 1, and the pass device and the OTA at 1.2 V.
 The step agrees within 1.2 % at typical, 0.4 % at slow and 6.5 % at fast. The line agrees within
 0.6 % at typical and fast and differs by 15 % at slow (12 % in the 1.8 V range); with the

@@ -458,12 +458,13 @@ Review of the plan beyond the specification
        0.1 mA); held at VIN, VOUT bottomed at 1.043 V (slow, 0.1 mA).
      - serious
      - The regulator pulls VOUT down and does not wait: in the 1.2 V range a comparator of
-       VOUT against VREF, tripping 36 to 60 mV above VREF, drives an NMOS and 2.4 kOhm from
+       VOUT against VREF, tripping an estimated 36 to 60 mV above VREF, drives an NMOS and 2.4 kOhm from
        VOUT (0.75 mA at 1.8 V). The piece is held while open at a node one VSG below VIN, near
        the gate's own light-load voltage. The change back to 1.8 V is a Miller slew.
      - ``mode_change_low`` (at least 1.05 V), ``mode_change_peak`` (at most 1.9 V) and
        ``mode_change_settle`` (at most 20 us), 0.1 and 5 mA, every corner: 1.1782 V (fast,
-       0.1 mA), 1.8098 V (fast, 0.1 mA) and 1.28 us (slow, 0.1 mA) at worst.
+       0.1 mA), 1.8098 V (fast, 0.1 mA) and 1.28 us (slow, 0.1 mA) at worst (``signoff run`` of
+       2026-12-26, core extracted).
    * - 34
      - Excursion rows scaled to 100 mV in the 1.2 V range cannot be met by the same loop
      - The 1.2 V load step at slow, 125 C overshoots by 110.8 mV (``load_step``, core
@@ -476,7 +477,8 @@ Review of the plan beyond the specification
        sized for 5 Cc in place of 0.5 Cc (MIM 566 x 56.6 um, resistor 3.53 um long) both rows
        fail at slow, 125 C (175.1 and 201.3 mV).
      - ``undershoot12`` and ``overshoot12`` (every corner, both temperature ends, at most
-       150 mV): 95.6 and 110.8 mV at worst (slow, 125 C). ``overshoot12_scaled``, printed and
+       150 mV): 95.6 and 110.8 mV at worst (slow, 125 C; ``signoff run`` of 2026-12-26, core
+       extracted). ``overshoot12_scaled``, printed and
        missed (``signoff/pending``), and ``undershoot12_scaled``, met at 95.6 mV.
    * - 35
      - A reference check without hysteresis chatters on a slow reference
@@ -530,7 +532,8 @@ core, the copy's core was drawn again.
      - the Cc piece left out
      - typical
      - 8.50 dB
-   * - ``undershoot12``, ``overshoot12``
+   * - ``undershoot12``, ``overshoot12``, and the stretch rows ``undershoot12_scaled`` and
+       ``overshoot12_scaled``
      - the piece sized for 5 Cc in place of 0.5 Cc (MIM 566 x 56.6 um, resistor 3.53 um long)
      - slow
      - 175.1 and 201.3 mV

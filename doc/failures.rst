@@ -798,7 +798,7 @@ Cc piece held at VIN
 
 With the open plate held at VIN, switching the piece in kicked the pass gate about 0.4 V toward
 VIN, and VOUT bottomed at 1.043 V on the change to 1.2 V (``mode_change``, slow, -40 C,
-0.1 mA), below the 1.05 V of ``mode_change_low``.
+0.1 mA, ``signoff sim``, core extracted), below the 1.05 V of ``mode_change_low``.
 
 Fix: the plate is held near the gate's own light-load voltage (previous entry), 70 to 110 mV
 above it.
@@ -808,7 +808,8 @@ Cc piece held at VOUT with its well on the plate
 
 A version held the open plate at VOUT and tied the transmission gate's PMOS well to the plate.
 At the fast corner the pass gate lay far enough above the plate that the PMOS drain junction
-to its well was forward biased, and VOUT regulated at 1.94 V in the 1.8 V range.
+to its well was forward biased, and VOUT regulated at 1.94 V in the 1.8 V range (fast corner,
+core extracted).
 
 Fix: the well is switched to the plate only while the piece is in (no body effect in the
 1.2 V range, 2.75 kOhm at ss, -40 C and VIN 2.4 V for the 20/20 um pair), and to VIN while it
@@ -831,9 +832,33 @@ Bias-alive check of the 1.8 V range in the 1.2 V range
 
 The benches and the model take the bias as alive above 25 uA of ground current, half the
 1.8 V range's typical figure. In the 1.2 V range the divider draws no current, and the model's
-regulator read 24.2 uA at slow, -40 C, so the model bench stopped with "the bias is not
-alive"; the lowest operating-point ground current of the 1.2 V range's 30 ``regulation``
+regulator read 24.2 uA at slow, -40 C in the clean-clone ``signoff run`` of 2026-12-26
+(core extracted), so the model bench stopped with "the bias is not alive"; the lowest operating-point ground current of the 1.2 V range's 30 ``regulation``
 samples at slow, -40 C was 25.46 uA, within 0.5 uA of a false dead bias.
 
 Fix: the check in the 1.2 V range is 15 uA, 10 uA lower, in every bench that runs that range
 and in the model. A dead bias reads a few microamperes.
+
+Change to 1.2 V without an output pull-down
+-------------------------------------------
+
+With SEL rising and nothing but the load and the divider to discharge the 200 pF, VFB started
+0.6 V above REFSS, the OTA drove the gate to VIN, and once VOUT passed 1.2 V the gate had to
+come back while VOUT kept falling: ``mode_change_low`` read 0.9147 V at typical, 0.1 mA, on a
+scratch copy of this design with the pull-down left out (``signoff sim``, core extracted).
+
+Fix: the ``pulldown`` block, in the 1.2 V range once the lockout releases, pulls VOUT down
+through 2.4 kOhm until VOUT is an estimated 36 to 60 mV above VREF; ``mode_change_low`` is now 1.1782 V at
+worst (fast, 0.1 mA).
+
+Model's line without the divider's switch
+-----------------------------------------
+
+With the divider's bottom switch in place, the model's line regulation read 135.4 uV/V at
+typical in the 1.8 V range against 207.9 uV/V for the transistors (``signoff sim``, model
+bench, core extracted). The switch's gate is at VIN, so its on-resistance, in series with the
+120 kOhm below VFB, fell from 68 to 50 Ohm over 2.4 to 3.6 V, and the ratio fell by 41 ppm a
+volt; the model measured the divider at the corner's VIN alone.
+
+Fix: the model reads the ratio with the switch gates at 2.4 and 3.6 V and adds
+-(VREF + Vos) / beta^2 dbeta/dVIN to the line; it now reads 209.5 against 207.9 uV/V at typical.

@@ -207,13 +207,13 @@ with Rz / 1.5, and
 
 so the crossover, the zero and the plateau stay where the 1.8 V range has them. The output pole
 omega_2 is close to gm_p / C_L in both ranges, and the Rz pole omega_3 moves up by 1.5. The
-piece's transmission gate (166 Ohm at typical, 2.75 kOhm at ss, -40 C and VIN 2.4 V) is part of
-its 2 Rz.
+piece's transmission gate (166 Ohm at typical, 2.75 kOhm at ss, -40 C and VIN 2.4 V, from
+operating points of the schematic cell) is part of its 2 Rz.
 
 The divider's pole omega_in changes. With the bottom switch open, the upper 60 kOhm unit
 carries no current but still feeds VFB, against the input device's gate and the lower units'
-capacitance, which now hang from VFB without the bottom's short. On the ``loop`` bench that
-pole took the phase margin to 42.7 deg at fast, 125 C, 0.1 mA, with the piece in. A
+capacitance, which now hang from VFB without the bottom's short. On the ``loop`` bench
+(``signoff sim``, core extracted) that pole took the phase margin to 42.7 deg at fast, 125 C, 0.1 mA, with the piece in. A
 transmission gate that shorts the upper unit in the 1.2 V range moves it out of the loop's
 band; it carries no DC current, so its resistance sets no error.
 

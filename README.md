@@ -189,7 +189,7 @@ PASS from `signoff run` is signed off. `.ci/run` installs the system packages it
 | `divider` | `cells/divider.spice` | three 60 kOhm res_high_po units with dummies, VFB = VOUT x 2/3; in the 1.2 V range its bottom switch (40 um NMOS) opens and a transmission gate shorts the upper unit, so VFB = VOUT |
 | `select` | `cells/select.spice` | the SEL input's weak pull-down (two W = 0.5, L = 20 um NMOS in series) and two inverters to `range18` and `range12` |
 | `piece` | `cells/piece.spice` | 0.5 Cc (6.4 pF of MIM) in series with 2 Rz, switched beside the Miller branch in the 1.2 V range by a transmission gate whose PMOS well follows the plate; while out, its plate is held one VSG below VIN by a PMOS diode of 0.12 to 0.25 uA |
-| `pulldown` | `cells/pulldown.spice` | in the 1.2 V range, once the lockout releases, a comparator of VOUT against VREF (a one-to-four mirror, tripping 36 to 60 mV above VREF) turns on an NMOS with 2.4 kOhm from VOUT |
+| `pulldown` | `cells/pulldown.spice` | in the 1.2 V range, once the lockout releases, a comparator of VOUT against VREF (a one-to-four mirror, tripping an estimated 36 to 60 mV above VREF) turns on an NMOS with 2.4 kOhm from VOUT |
 | `discharge` | `cells/discharge.spice` | a 50 um NMOS from VOUT to VSS on `HOLD`, which holds VOUT low while the lockout holds |
 | `olera` | `cells/olera.spice` | the whole regulator, ports VIN VSS EN VREF VOUT SEL |
 
