@@ -12,9 +12,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
 
 from model import blocks, equations, numeric, records  # noqa: E402
 from model.numeric import MeasurementError  # noqa: E402
+import core  # noqa: E402
 
 FREQUENCY = np.logspace(1, 5, 81)
 
@@ -384,48 +386,34 @@ def test_divider_switches_of_each_range(sel, switches):
     assert blocks.divider_switches(sel, "vin") == switches
 
 
-def subckt_ports():
-    """Ports of every cell in cells/, by name."""
-    ports = {}
-    for path in (ROOT / "cells").glob("*.spice"):
-        for line in path.read_text().splitlines():
-            fields = line.split()
-            if fields and fields[0].lower() == ".subckt":
-                ports[fields[1].lower()] = [field.lower() for field in fields[2:]]
-    return ports
+def subckts(*extra):
+    """The cells of cells/ and any extra netlists, read as layout/core.py reads them."""
+    return core.read_subckts([*sorted((ROOT / "cells").glob("*.spice")), *extra])
 
 
-def instances(text):
-    """Subcircuit instances of a netlist as {instance: (cell, nodes)}, lower case."""
-    found = {}
-    for line in text.lower().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("x") and "=" not in line:
-            found[fields[0]] = (fields[-1], fields[1:-1])
-    return found
-
-
-def olera_in_regulator_nodes():
-    """The blocks of cells/olera.spice with its ports renamed to the model deck's nodes."""
-    text = (ROOT / "cells" / "olera.spice").read_text()
-    body = text[text.lower().index(".subckt olera"):text.lower().index(".ends olera")]
-    header, *lines = body.splitlines()
-    rename = dict(zip(header.lower().split()[2:], ["vin", "0", "en", "vref", "vout", "selpin"]))
-    return {name: (cell, [rename.get(node, node) for node in nodes])
-            for name, (cell, nodes) in instances("\n".join(lines)).items()}
+def blocks_of(subckt, rename=None):
+    """Subcircuit instances of one subcircuit as {instance: (cell, nets)}, lower case, with
+    its ports renamed by rename."""
+    ports, elements = subckt
+    rename = dict(zip(ports, rename or ports))
+    return {name.lower(): (cell.lower(), [rename.get(net, net).lower() for net in nets])
+            for name, nets, cell, _ in elements if name.lower().startswith("x")}
 
 
 @pytest.mark.parametrize("sel", [0, 1])
-def test_regulator_holds_the_blocks_of_olera(sel):
-    regulator = instances(blocks.regulator(sel))
-    olera = olera_in_regulator_nodes()
+def test_regulator_holds_the_blocks_of_olera(tmp_path, sel):
+    deck = tmp_path / "regulator.spice"
+    deck.write_text(f".subckt regulator\n{blocks.regulator(sel)}.ends\n")
+    cells = subckts(deck)
+    regulator = blocks_of(cells["regulator"])
+    olera = blocks_of(cells["olera"], ["vin", "0", "en", "vref", "vout", "selpin"])
     # the output discharge is off in regulation, and the regulator leaves it out
     assert set(olera) - set(regulator) == {"xdis"}
-    for name, (cell, nodes) in regulator.items():
+    for name, (cell, nets) in regulator.items():
         if name == "xcl":
             continue
-        assert (cell, nodes) == olera[name], name
-        assert len(nodes) == len(subckt_ports()[cell]), name
+        assert (cell, nets) == olera[name], name
+        assert len(nets) == len(cells[cell][0]), name
 
 
 @pytest.mark.parametrize("sel, gain", [(0, "0"), (1, "1")])
