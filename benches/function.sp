@@ -2,6 +2,7 @@
 .include ../cells/olera.spice
 .param vdd=3.3
 .param sel=0
+.param iload=1m
 * the bias counts as alive above 25 uA, half the 1.8 V range's typical ground current; the
 * 1.2 V range draws no divider current, so its check is 10 uA lower
 .csparam alive_ua={25 - 10*sel}
@@ -19,10 +20,10 @@ esel selsrc 0 vin 0 {sel}
 rsel selsrc selpin 10k
 xdut vin 0 en vref vout selpin olera
 
-* load: 200 pF MIM and a 1 mA sink that collapses near 0 V
+* load: 200 pF MIM and a sink that collapses near 0 V
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 vsense vout vl 0
-bload vl 0 i = 1m*tanh(max(v(vl),0)/0.2)
+bload vl 0 i = {iload}*tanh(max(v(vl),0)/0.2)
 
 .control
 set num_threads=1

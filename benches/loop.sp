@@ -27,6 +27,7 @@ xpiece gate vout vin 0 vref hold range12 range18 piece
 xdiv vout vfb_div 0 range12 range18 divider
 xsel vin 0 selpin range12 range18 select
 xpull vin 0 vref vout hold range12 pulldown
+xlim vin 0 gate gate vout vref hold limit
 vinj vfb_ota vfb_div dc 0 ac 1
 iinj 0 vfb_div dc 0 ac 0
 cwg gate 0 10f

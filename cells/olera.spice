@@ -12,6 +12,7 @@
 .include discharge.spice
 .include select.spice
 .include pulldown.spice
+.include limit.spice
 
 .subckt olera VIN VSS EN VREF VOUT SEL
 xcore VIN VSS EN VREF VFB GATE HOLD core
@@ -22,6 +23,7 @@ xdiv VOUT VFB VSS range12 range18 divider
 xdis VOUT HOLD VSS discharge
 xsel VIN VSS SEL range12 range18 select
 xpull VIN VSS VREF VOUT HOLD range12 pulldown
+xlim VIN VSS GATE GATE VOUT VREF HOLD limit
 
 * estimated wire loads
 cw1 GATE VSS 10f

@@ -531,6 +531,7 @@ xpiece gate vout vin 0 vref hold range12 range18 piece
 xdiv vout vfb 0 range12 range18 divider
 xsel vin 0 selpin range12 range18 select
 xpull vin 0 vref vout hold range12 pulldown
+xlim vin 0 gate gate vout vref hold limit
 esel selsrc 0 vin 0 {sel}
 rsel selsrc selpin 10k
 cwg gate 0 10f
