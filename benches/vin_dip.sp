@@ -3,13 +3,14 @@
 .param vdd=3.3
 .param iload=100u
 .param dwell=50n
+.param edge=0.5u
 
-* VIN falls to 1.7 V in 0.5 us from 5 us, stays for dwell and returns in 0.5 us.
+* VIN falls to 1.7 V from 5 us, stays for dwell and returns, in edges of length edge.
 * The two edges are separate sources in series, so a zero dwell still gives increasing PWL times.
 .param fall=5u
 vsupply supply 0 {vdd}
-vfall lowered supply pwl(0 0 {fall} 0 {fall + 0.5u} {1.7 - vdd})
-vrise vin lowered pwl(0 0 {fall + 0.5u + dwell} 0 {fall + 1u + dwell} {vdd - 1.7})
+vfall lowered supply pwl(0 0 {fall} 0 {fall + edge} {1.7 - vdd})
+vrise vin lowered pwl(0 0 {fall + edge + dwell} 0 {fall + 2*edge + dwell} {vdd - 1.7})
 ren vin en 10k
 vref vrefsrc 0 1.2
 rref vrefsrc vref 10k

@@ -177,16 +177,48 @@ that is near 1.92 V; a capacitor stretches the trip, which pulls the comparator'
 and so sets the lockout itself. The gate goes to VIN, Css is reset, VOUT is discharged, and the
 restart waits for the rising threshold and the soft-start.
 
-What the regulator holds through, and what it does not:
+What the regulator holds through depends on how fast VIN moves. Each item below names its
+edge time and the run that gave its figures. Rows come from the sign-off run
+(Characteristics). Edges faster than the rows' are recorded by ``make modes`` in
+``doc/mode_runs.txt`` and judged by no row. Those runs use the same netlists as the rows, with
+the core drawn and extracted and the other blocks from their schematics, at every corner and
+both loads, and at both temperature ends for the steps and sags.
 
-- VIN staying above about 1.95 V, however fast (within the range's own line and load rows):
-  the output stays in regulation or, between 2.1 V and the trip, in dropout; ``ready`` does
-  not change (``uvlo_park``: at most one change, 1 in every sample).
+- VIN lowered into the lockout's band, from vdd to 1.98 V in 2 us and then in 20 mV steps with
+  1 us edges down to 1.86 V: ``ready`` falls once, and the soft-start is not reset while
+  ``ready`` is high (``uvlo_park``, 10 samples: 1 change in every sample).
+- VIN steps inside the range, 2.4 to 3.6 V and back with 1 us edges, at 0.1 or 5 mA: VOUT
+  stays within 87.2 mV of its settled value at every corner and both temperature ends
+  (``vin_step_excursion``; the limit is the load step's 150 mV). At typical, 27 C it is back
+  within 10 mV 1.1 to 1.5 us after an edge starts, within 5 mV after 4.6 us and within 2 mV
+  after 8.4 us, the tail being REFSS's recovery through Rss (``make plots``,
+  ``doc/plots/vin_step.png``). Slower steps ask less. Steps outside 2.4 to 3.6 V are not run.
+- The same steps with faster edges: the regulator keeps running and ``ready`` does not change,
+  but VOUT leaves the 2 % band. With 0.5 us edges VOUT moves by up to 309.6 mV, and 7 of the
+  12 runs exceed 150 mV. With 0.2 us edges it moves by 236.9 to 839.2 mV and falls to
+  0.9612 V (``make modes``, ``vin_step``, table below). The edge injector gives the gate
+  C dVIN/dt, so a faster edge asks proportionally more of it and of the OTA. The undershoot on
+  the falling edge is the larger figure in every run with 0.5 us edges and in 10 of the 12
+  with 0.2 us edges.
+- A sag from 3.6 V to 2.0 V, above the dip detector's trip, held for 10 us and returning with
+  the same edge: the regulator keeps running, ``ready`` does not change, and in the last
+  microsecond of the 10 us VOUT is back in regulation (1.7961 V or more). VOUT leaves the 2 %
+  band on the way, even with 1 us edges. With 1 us edges it spans 1.5973 to 1.9438 V, is
+  outside the band for at most 2.62 us in all, and is back within it at most 1.14 us after VIN
+  starts to return. With 0.2 us edges it spans 0.4777 to 2.3198 V, is outside the band for at
+  most 3.66 us, and is back within it at most 2.04 us after VIN starts to return
+  (``make modes``, ``vin_sag``, table below). Both peaks are above the 1.9 V that the start-up
+  and brown-out rows allow. Sags starting below 3.6 V and sags with 0.5 us edges are not run.
 - A dip below the trip, of any length from none to 1 us at 1.7 V with 0.5 us edges, or of
-  10 us at 1.8 V: the regulator is not held through it. VOUT falls (to 0 V with the discharge
-  and the load) and restarts through the soft-start. It does not overshoot (``vin_dip_peak``
-  at most 1.8002 V, ``brownout_peak`` at most 1.8056 V), and after 10 us at 1.8 V it is back
-  within 2 % at most 5.19 us after VIN starts to return to 3.3 V (``brownout_settle``).
+  10 us at 1.8 V with 2 us edges: the regulator is not held through it. VOUT falls (to 0 V
+  with the discharge and the load) and restarts through the soft-start. It does not overshoot
+  (``vin_dip_peak`` at most 1.8002 V, ``brownout_peak`` at most 1.8056 V), and after 10 us at
+  1.8 V it is back within 2 % at most 5.19 us after VIN starts to return to 3.3 V
+  (``brownout_settle``).
+- The same dips to 1.7 V with 0.2 us edges: ``ready`` falls and Css is reset in every run,
+  VOUT falls to within 50.2 mV of 0 V and restarts, peaks at most 1.8002 V (slow, 0.1 mA) and
+  is back within 2 % at most 6.77 us after VIN starts to fall (slow, 5 mA, no dwell)
+  (``make modes``, ``vin_dip``).
 - A reference that is absent at power-up or arrives late: ``ready`` stays low and VOUT within
   39.4 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
   1.8001 V and settles within 7.38 us (``vref_late``).
@@ -197,17 +229,52 @@ What the regulator holds through, and what it does not:
 - A reference that falls away while the regulator runs is not run as a row. Below the check's
   falling threshold the lockout holds, as above; between it and 1.2 V the regulator follows
   the reference down.
-- VIN steps inside the range, 2.4 to 3.6 V and back with 1 us edges, at 0.1 or 5 mA: VOUT
-  stays within 87.2 mV of its settled value at every corner and both temperature ends
-  (``vin_step_excursion``; the limit is the load step's 150 mV). At typical, 27 C it is back
-  within 10 mV 1.1 to 1.5 us after an edge starts, within 5 mV after 4.6 us and within 2 mV
-  after 8.4 us, the tail being REFSS's recovery through Rss (``make plots``,
-  ``doc/plots/vin_step.png``). The edge injector gives the gate C dVIN/dt, so a faster edge
-  asks proportionally more of it and of the OTA; edges faster than 1 us and steps outside
-  2.4 to 3.6 V are not run as rows. Slower steps ask less.
 - VIN ripple: rejected by 5.9 dB at 1 MHz at worst (slow, -40 C, 1 mA), about 60 dB at 1 kHz
   (``psrr``). A 100 mV ripple at 1 MHz and 5 mA behaves as the small-signal figure says (within
   0.28 dB at typical, ``doc/loop_analysis.rst``).
+
+The runs of ``make modes`` with edges faster than the rows' are summarized below. The dips start
+from the corner's VIN, the steps from 2.4 V and the sags from 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN (bench)
+     - edges
+     - lowest VOUT
+     - highest VOUT
+     - largest excursion
+     - ``ready``
+   * - 2.4 to 3.6 V and back, 30 us apart (``vin_step``)
+     - 0.5 us
+     - 1.4908 V (slow, 5 mA, -40 C)
+     - 1.9279 V (slow, 0.1 mA, 125 C)
+     - 309.6 mV (slow, 5 mA, -40 C)
+     - no change
+   * - 2.4 to 3.6 V and back, 30 us apart (``vin_step``)
+     - 0.2 us
+     - 0.9612 V (slow, 5 mA, -40 C)
+     - 2.1340 V (slow, 5 mA, -40 C)
+     - 839.2 mV (slow, 5 mA, -40 C)
+     - no change
+   * - 3.6 to 2.0 V, 10 us there, and back (``vin_sag``)
+     - 1 us
+     - 1.5973 V (slow, 5 mA, -40 C)
+     - 1.9438 V (slow, 5 mA, -40 C)
+     - 203.1 mV (slow, 5 mA, -40 C)
+     - no change
+   * - 3.6 to 2.0 V, 10 us there, and back (``vin_sag``)
+     - 0.2 us
+     - 0.4777 V (slow, 5 mA, -40 C)
+     - 2.3198 V (slow, 5 mA, -40 C)
+     - 1322.7 mV (slow, 5 mA, -40 C)
+     - no change
+   * - vdd to 1.7 V, 0 to 1 us there, and back (``vin_dip``)
+     - 0.2 us
+     - -50.2 mV (slow, 5 mA)
+     - 1.8002 V (slow, 0.1 mA)
+     - a restart
+     - falls in every run
 
 Dropout
 ~~~~~~~
@@ -806,7 +873,10 @@ These were not run or are not covered:
 - Recovery from deep dropout with ``ready`` high cannot be reached, because the lockout turns
   the regulator off first (see Dropout). ``make modes`` records ``vin_recovery``, which
   reports that, and no row judges it. The brown-out and dip rows judge the restart instead.
-- VIN steps with edges faster than 1 us, or outside 2.4 to 3.6 V, are not rows.
+- VIN steps and sags with edges faster than 1 us are not rows. ``make modes`` records steps
+  with 0.5 and 0.2 us edges, sags to 2.0 V with 1 and 0.2 us edges and dips to 1.7 V with
+  0.2 us edges, and VOUT leaves the 2 % band in every step and sag among them (Undervoltage
+  lockout, dips and brown-out). Steps outside 2.4 to 3.6 V are not run.
 - The edge injector's two standing currents (2.6 uA each at typical) mismatch, which widens the
   spread of VOUT: 4.85 mV sigma over 30 samples of ``function`` at typical, against 3.61 mV on
   the design before it (``signoff sim``, extracted core), and the largest ``vout_high`` sample

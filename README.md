@@ -171,7 +171,7 @@ PASS from `signoff run` is signed off. `.ci/run` installs the system packages it
 | `make layout` | draws the core with `layout/core.py` into `build/layout/core.gds` and `doc/plots/core_layout.png` |
 | `make test` | the tests of the project's own scripts (sizing, layout script, netlist rules, model) |
 | `make plots` | the datasheet plots in `doc/plots/`, from typical-corner runs with the core extracted |
-| `make modes` | the mode-change runs, recorded in `doc/mode_runs.txt` |
+| `make modes` | the mode-change runs and VIN's dips, steps and sags with edges faster than the rows', recorded in `doc/mode_runs.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.txt` |
 | `make model-records` | the model's yield and noise records, in `doc/model_runs.txt` |
 | `make tables` | the gm/ID and mismatch tables in `sizing/tables/` from kit sweeps |
