@@ -8,6 +8,7 @@ a 1.2 V reference and drives the gate of a common-source PMOS pass device. A Mil
 with a nulling resistor, from VOUT to the gate, compensates the loop. A beta-multiplier
 biases the OTA, and an undervoltage lockout and a soft-start sequence the output. An edge
 injector senses dVIN/dt and mirrors it into the gate, so that the gate follows fast VIN steps.
+A current limit senses a hundredth of the pass current and bounds a short to 14 to 19 mA.
 A select input, SEL, changes the output to 1.2 V with the same reference, OTA and pass device.
 
 ::
@@ -29,9 +30,9 @@ A select input, SEL, changes the output to 1.2 V with the same reference, OTA an
 
 ``bias``, ``softstart``, ``ota`` and ``edge`` (the edge injector, which drives GATE from VIN,
 nbias, pcas, ncas and the bias mirror's gate; not drawn above) form ``core``, which is drawn by
-``layout/core.py`` and simulated as its extracted netlist. The pass device, the Miller branch, the divider
-and the blocks of the 1.2 V range (``select``, ``piece`` and ``pulldown``, also not drawn above) are
-simulated from their schematics.
+``layout/core.py`` and simulated as its extracted netlist. The pass device, the Miller branch, the divider, the current
+limit (``limit``, also not drawn above) and the blocks of the 1.2 V range (``select``, ``piece`` and
+``pulldown``, also not drawn above) are simulated from their schematics.
 
 Ports
 -----
@@ -285,6 +286,69 @@ floor and ``ready`` high, cannot be reached: at 5 mA the lockout turns the regul
 1.935 to 1.939 V, while the gate is still at 0.40 to 0.61 V (``make modes``,
 ``vin_recovery``). Recovery from a low VIN is
 therefore a restart through the soft-start, as for a brown-out.
+
+Current limit and short circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block ``limit`` bounds the pass current. A sense PMOS of 10 um, a hundredth of the pass
+device with its L, shares the pass device's gate and source. A common-gate PMOS holds its drain
+near VOUT, so that sense and pass device see similar drain voltages in regulation and in
+dropout. A quarter of the sensed current is compared with a reference of VREF across
+240 kOhm (5 uA, mirrored six times), so the limit spreads with that resistor and with
+mismatch, not with the bias current. Above the reference the excess, sixteen times, pulls the
+pass gate toward VIN against the OTA. The limit is simulated from its schematic with estimated
+wire loads; its sense device is meant for the pass device's finger array.
+
+The limit sits where the table gives it, in ``signoff sim`` runs on 2026-12-26 with the core
+extracted and nominal devices. At VOUT = 1.7 V it is the load at which VOUT leaves regulation
+(``limit_loop``); shorted, it is the current that VIN delivers (``short``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VOUT held at 1.7 V
+     - VOUT held at 1.0 V
+     - VOUT shorted through 1 Ohm
+   * - typical, -40 and 125 C
+     - 12.6 and 11.6 mA
+     - 14.0 and 13.1 mA
+     - 15.9 and 14.8 mA
+   * - slow, -40 and 125 C
+     - 12.1 and 11.3 mA
+     - 13.3 and 12.4 mA
+     - 15.5 and 14.4 mA
+   * - fast, -40 and 125 C
+     - 14.4 and 13.2 mA
+     - 16.0 and 15.0 mA
+     - 18.2 and 16.9 mA
+
+With 10 mismatch samples at every corner and both temperature ends, a short carries 13.6 to
+18.9 mA (``short_current``, at most 30 mA), and 7.5 mA, 1.5 times the largest load, still leaves
+VOUT in regulation at slow, -40 C and VIN 2.4 V (``limit_headroom``, 1.7932 V at worst). With
+VOUT shorted at VIN = 3.6 V the regulator dissipates at most 68 mW (18.9 mA at fast, -40 C).
+OLERA has no thermal shutdown, so a short lasts as long as the load's fault does.
+
+When VOUT is shorted with a 100 ns edge, Cc pulls the gate down with VOUT and the pass current
+peaks at 35 to 70 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
+where the gate sits lowest). When the short is released, VOUT rises at the limit's current
+into the 200 pF and Cc lifts the gate with it, so VOUT does not overshoot. It peaks at
+1.809 V at most and is back within 2 % 1.91 us after the release at most (10 samples at every
+corner and both temperature ends, 1 mA). In the 1.2 V range a short carries the same current
+and the peak after release is 1.2013 V at most.
+
+Between regulation and a short, the limit and the OTA share the gate. With a conductance that
+holds VOUT near 1.0 and 1.7 V while the limit acts (0.6 and 1.1 V in the 1.2 V range), the limit
+loop's gain, injected where the pull-up meets the gate, crosses 0 dB near 50 to 100 MHz with
+at least 54.9 deg of margin (``limit_phase_margin``, typical, -40 C, 1.0 V), and VOUT settles
+from 1 mA onto that conductance with at most one pass through a 1 % band around its final
+value (``limit_ringing``). Near 1.7 V the main loop still holds the gate below its own
+crossover, so the limit loop's gain crosses 0 dB three times. The margin is taken at every
+crossing.
+
+The limit costs 8.3 uA of ground current at 0.1 mA (5 uA in the reference, about 1 uA each in
+its amplifier's tail and the drain bias, and the sensed current). At 5 mA the sensed current
+and its quarter add 62 uA, 1.25 % of the load.
 
 Logic
 ~~~~~
@@ -863,9 +927,15 @@ the crossover allow in either range (``doc/design_review.rst``). It also stands 
 
 These were not run or are not covered:
 
-- The pass device, the Miller branch, the divider, the output discharge and the blocks of the
-  1.2 V range (``select``, ``piece``, ``pulldown``) are not drawn. They are simulated from their
-  schematics with estimated wire loads of 5 to 20 fF.
+- The pass device, the Miller branch, the divider, the output discharge, the current limit and
+  the blocks of the 1.2 V range (``select``, ``piece``, ``pulldown``) are not drawn. They are
+  simulated from their schematics with estimated wire loads of 5 to 20 fF. The limit's sense
+  device shares the pass device's source in the schematic; drawn, the strap between them enters
+  its gate-source voltage, and the straps must carry the shorted current.
+- A short is judged at 1 mA only, and the limit's current and its release with 10 samples in the
+  1.8 V range; the 1.2 V range's short rows run nominal devices. The first 100 ns of a short
+  (the peak of 35 to 70 mA) are outside ``short_current``'s window and are not a row.
+- OLERA has no thermal shutdown, and the heating of a sustained short is not simulated.
 - Antenna and density rules are not run on the core, and no check compares the voltage across
   each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.
 - ``core_start`` runs without mismatch; the rows with ``samples`` run 30 fixed-seed samples

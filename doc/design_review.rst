@@ -595,3 +595,95 @@ and, in a second run with the same figures, 20 min 52 s on 8 cores (2026-12-26, 
 both configurations), against 12 min 33 s before. The
 model's runs in the 1.2 V range take 160 to 304 s each and come first among the project's rows,
 so that they overlap the rest.
+
+Review of the supply-transient repairs and of the plan for protection
+---------------------------------------------------------------------
+
+Findings 36 to 41 are the review's findings 31, 34, 35, 37, 38 and 41. Its findings 32, 33, 36,
+39 and 40 (VIN steps with 0.5 us edges, recovery from dropout, the records rerun, an adaptive
+OTA tail and the injector's gain) are not closed here; ``make modes`` records the fast edges
+(``doc/mode_runs.txt``). Each new row was first shown failing, on a scratch copy of this design
+with ``limit`` emptied (the design before the limit, with the new benches) or with the slip
+named, in ``signoff sim`` runs on 2026-12-26 with the core extracted. Results are from the same
+``signoff sim`` runs, nominal and with the samples that the rows run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 8 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result seen
+   * - 36
+     - Releasing a short puts VIN on VOUT
+     - Without the limit a 1 Ohm short at 1 mA carries 65.0 mA (slow, 125 C) to 219.5 mA (fast,
+       -40 C), and after the release VOUT peaks at 3.3458 V (fast, 125 C) and 2.9735 V
+       (typical, 125 C), 2.8865 V in the 1.2 V range, so ``short_current``,
+       ``short_release_peak`` and their rows of the 1.2 V range fail. The settling rows pass
+       there (0.44 to 1.86 us) and fail at a 1 uA load, below the range, where the overshoot
+       decays through the divider alone: 20.66 us (typical, 125 C) and 29.9 us, never
+       settled, in the 1.2 V range.
+     - serious
+     - The current limit (``limit``). With the current bounded, VOUT rises after the release at
+       the limit's current into the 200 pF, and Cc lifts the gate with it.
+     - ``short_current``, ``short_release_peak`` and ``short_release_settle`` (10 samples at
+       every corner and both temperature ends, 1 mA): 18.913 mA, 1.809 V and 1.909 us at worst.
+       ``short_current12``, ``short_release_peak12`` and ``short_release_settle12``: 18.515 mA,
+       1.2013 V and 1.45 us at worst.
+   * - 37
+     - The datasheet claimed more than was run for fast VIN edges
+     - A sag from 3.6 to 2.0 V with 0.2 us edges takes VOUT to 0.478 V and 2.320 V while
+       ``ready`` stays high; with 1 us edges it still leaves the 2 % band (1.597 V). VIN steps
+       with 0.5 us edges reach 309.6 mV (slow, 5 mA, -40 C).
+     - moderate
+     - The datasheet gives each dip, sag and step figure with its edge time and the run that
+       made it, and says which were not run.
+     - ``make modes``: the dips, sags and steps with 0.2, 0.5 and 1 us edges at three corners,
+       both loads, in ``doc/mode_runs.txt``.
+   * - 38
+     - ``signoff/pending`` omitted a part of the specification not built
+     - The 1.2 V range stood nowhere in the list while it was not built.
+     - minor
+     - The 1.2 V range is built with its rows. The parts still not built stand in
+       ``signoff/pending`` under keys with no colon (``olera_macro``, ``regulator_function``).
+     - ``.ci/run`` prints ``signoff/pending``.
+   * - 39
+     - A limit referenced to the bias cannot stay between 7.5 and 30 mA
+     - The window's two rows fail on scratch copies: with the reference copied two times in
+       place of six, ``limit_headroom`` reads 0.1895 V at slow (1.2 V range 0.18955 V); with the
+       sense device 1 um wide (the planted fault ``sense_decade_narrow``), ``short_current12``
+       reads 65.0 to 162.9 mA at every corner.
+     - serious
+     - The reference is VREF across 240 kOhm of res_high_po, through an amplifier whose inputs
+       and tail are gates on VREF; the sense device is 10 um.
+     - ``short_current`` (at most 30 mA): 13.6 to 18.9 mA over 10 samples at every corner and
+       both temperature ends. ``limit_headroom`` (10 samples, slow, 7.5 mA): 1.7932 V at
+       worst, ``limit_headroom12`` 1.1956 V.
+   * - 40
+     - The planned limit-loop checks pass with the limit broken
+     - Without the limit ``limit_loop`` finds no pull-up to inject at and the run fails
+       (typical, both ranges). With the pull-up eight times wider (128 um),
+       ``limit_phase_margin`` reads 30.3 deg (typical, 27 C, VOUT near 1.0 V). With 2 pF on
+       the limit's diode node, ``limit_ringing`` counts 2 (typical, 27 C, 1.7 V) and
+       ``limit_ringing12`` 2 (typical, -40 and 125 C, 1.1 V).
+     - serious
+     - Each corner's limit is found first: a conductance sweep, refined by operating points,
+       holds VOUT near 1.0 and 1.7 V (0.6 and 1.1 V in the 1.2 V range) with the pull-up
+       conducting. The margin is taken at every 0 dB crossing, and VOUT's settling onto that
+       conductance from 1 mA is counted for ringing.
+     - ``limit_phase_margin`` (at least 45 deg): 54.9 deg at worst (typical, -40 C, 1.0 V);
+       ``limit_phase_margin12``: 68.4 deg. ``limit_ringing`` and ``limit_ringing12`` (at
+       most 1): 1 at worst.
+   * - 41
+     - The macro's straps sized for 5 mA would carry the limit's current
+     - Not built: only the core is drawn.
+     - serious, for the macro
+     - Straps and vias for the shorted current at fast, 125 C, 3.6 V, with the sense device in
+       the pass device's array on a shared source point.
+     - Open with the macro (``olera_macro`` in ``signoff/pending``); the short rows are to run
+       on the extracted macro.
+
+The limit loop's bench runs 24 cases of about 25 s and the short bench 66 runs of about 11 s.

@@ -862,3 +862,36 @@ volt; the model measured the divider at the corner's VIN alone.
 
 Fix: the model reads the ratio with the switch gates at 2.4 and 3.6 V and adds
 -(VREF + Vos) / beta^2 dbeta/dVIN to the line; it now reads 209.5 against 207.9 uV/V at typical.
+
+Sense drain above VOUT at the largest load
+------------------------------------------
+
+In the first cut of ``limit`` the common-gate device was 25 um against a 1 um diode. The diode
+on VOUT carries 0.6 to 1.0 uA and not the 2 uA planned, so at 5 mA the common-gate device ran at
+twice the diode's current density and the sense drain sat 150 mV above VOUT (``function`` at
+5 mA, typical, with probes on the drain; ``signoff sim``, core extracted). In dropout the sense
+device then reads low, so the limit would have risen there.
+
+Fix: the common-gate device is 50 um; the drain sits 60 to 90 mV above VOUT at 5 mA at every
+corner.
+
+Limit-loop margin at the first crossing
+---------------------------------------
+
+The first ``limit_loop`` took the margin at the first falling 0 dB crossing, as ``loop`` does.
+With VOUT held near 1.7 V the main loop still holds the gate below its own crossover, so the
+limit loop's gain is a few dB at low frequency, dips below 0 dB near 3 to 9 MHz and rises again
+to cross a third time near 90 MHz. The first crossing read 156 to 170 deg and hid the margin of
+the last one, 60.8 deg at typical, -40 C (``signoff sim``, core extracted).
+
+Fix: the bench takes the margin at every crossing and reports the smallest.
+
+Short bench start-up with mismatch
+----------------------------------
+
+The first ``short`` bench ramped VIN from 0 and shorted VOUT at 30 us. In one of 10 samples at
+slow, 125 C, REFSS was still 1.09 mV below VREF at 28 to 30 us, so the bench reported the run as
+not settled (9999 mA) though the limit worked.
+
+Fix: the bench starts from the settled operating point (the optran fallback ramps the supplies
+itself), as ``load_step`` does, and shorts VOUT at 10 us. A run takes about 11 s.

@@ -10,6 +10,9 @@ the soft-start capacitor empty and VOUT discharged until the bias runs, VREF is 
 is above the undervoltage threshold; a dip of VIN towards VOUT sets the same lockout at once.
 An edge injector senses dVIN/dt on a capacitor and mirrors it into the pass gate, so that the
 gate follows a fast VIN step without a capacitor from VIN to the gate inside the loop.
+A current limit compares a hundredth of the pass current, sensed with its drain held near VOUT,
+with VREF across 240 kOhm and pulls the gate back, so that a short carries 14 to 19 mA and its
+release does not overshoot.
 A select input, SEL, switches the output to 1.2 V: the divider's feedback factor goes from 2/3
 to 1, half a Cc more is switched into the Miller branch, and an output pull-down brings VOUT
 down on the change from 1.8 to 1.2 V. `doc/datasheet.rst` is the user guide.
@@ -190,6 +193,7 @@ PASS from `signoff run` is signed off. `.ci/run` installs the system packages it
 | `select` | `cells/select.spice` | the SEL input's weak pull-down (two W = 0.5, L = 20 um NMOS in series) and two inverters to `range18` and `range12` |
 | `piece` | `cells/piece.spice` | 0.5 Cc (6.4 pF of MIM) in series with 2 Rz, switched beside the Miller branch in the 1.2 V range by a transmission gate whose PMOS well follows the plate; while out, its plate is held one VSG below VIN by a PMOS diode of 0.12 to 0.25 uA |
 | `pulldown` | `cells/pulldown.spice` | in the 1.2 V range, once the lockout releases, a comparator of VOUT against VREF (a one-to-four mirror, tripping an estimated 36 to 60 mV above VREF) turns on an NMOS with 2.4 kOhm from VOUT |
+| `limit` | `cells/limit.spice` | current limit: a 10 um sense PMOS on the pass device's gate and source, its drain held near VOUT by a common-gate PMOS; a quarter of the sensed current against six times VREF / 240 kOhm (res_high_po, set by an amplifier whose inputs are gates on VREF); the excess, sixteen times, pulls the pass gate toward VIN; off while the lockout holds |
 | `discharge` | `cells/discharge.spice` | a 50 um NMOS from VOUT to VSS on `HOLD`, which holds VOUT low while the lockout holds |
 | `olera` | `cells/olera.spice` | the whole regulator, ports VIN VSS EN VREF VOUT SEL |
 
@@ -209,7 +213,7 @@ Css as MIM, and the resistor strings side by side. Wires are straight: one met2 
 above each row and met3 trunks between rows. `signoff/core.toml` judges its DRC, LVS and
 `core_start` on the extracted netlist, and `signoff/olera.toml` simulates every row with that
 netlist in place of the three blocks. The pass device, the Miller branch, the divider, the
-discharge and the blocks of the 1.2 V range stay schematic, with estimated wire loads of 5 to
+discharge, the current limit and the blocks of the 1.2 V range stay schematic, with estimated wire loads of 5 to
 20 fF on their inner nets and 10 fF on GATE and VFB.
 
 | document | contents |
