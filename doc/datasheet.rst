@@ -873,6 +873,7 @@ Each plot is drawn by ``make plots`` (``scripts/plots.py``) from typical-corner 
 .. image:: plots/noise.png
 .. image:: plots/vin_step.png
 .. image:: plots/mode_change.png
+.. image:: plots/short.png
 
 The drawn core (``make layout``), 201.5 x 587.0 um:
 

@@ -134,6 +134,7 @@ def decks():
     for iload in ("100u", "5m"):
         text = deck("mode_change.sp", {"vdd": VDD, "iload": iload}, ["v(selpin)", "v(vout)"], ["v(selpin)"])
         jobs.append((f"mode_change_{iload}", text, 3))
+    jobs.append(("short", deck("short.sp", {"vdd": VDD}, ["i(vin)", "v(vout)"]), 3))
     return jobs
 
 
@@ -307,11 +308,11 @@ def noise(results):
           f"at 10 kHz, {total:.1f} uVrms from 10 Hz to 100 kHz")
 
 
-def stacked(results, runs, window, labels, describe):
+def stacked(results, runs, window, labels, describe, input_scale=1.0):
     """Plot a driven input above VOUT for each run; return one note a run.
 
     labels holds the input's and VOUT's axis labels and VOUT's scale; describe turns a run's
-    name and log into its legend entry and note.
+    name and log into its legend entry and note. input_scale multiplies the upper trace.
     """
     (input_label, output_label, scale) = labels
     fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=(1, 2))
@@ -322,7 +323,7 @@ def stacked(results, runs, window, labels, describe):
         time_s, driven, vout = values.T
         shown = (time_s >= window[0]) & (time_s <= window[1])
         if index == 0:
-            upper.plot(time_s[shown] * 1e6, driven[shown], color="0.4")
+            upper.plot(time_s[shown] * 1e6, driven[shown] * input_scale, color="0.4")
         lower.plot(time_s[shown] * 1e6, vout[shown] * scale, label=f"{iload}, {label}")
         notes.append(f"{iload}: {note}")
     upper.set_ylabel(input_label)
@@ -363,6 +364,32 @@ def mode_change(results):
     print(f"plots: mode_change ({SOURCE}): " + "; ".join(notes))
 
 
+def short(results):
+    log = results["short"][1]
+    guard("short.sp", "regulator not settled before the short, or the run ended early", log, "short")
+    limited = figure("pass_current_ma", log, "short")
+    peak = figure("pass_peak_ma", log, "short")
+    vout_mv = figure("vout_short_mv", log, "short")
+    release = figure("release_peak_v", log, "short")
+    settle = figure("settle_us", log, "short")
+
+    def describe(name, log):
+        return (f"{limited:.1f} mA shorted\nreleased: peak {release:.4f} V, within 2 % in {settle:.2f} us",
+                f"{limited:.1f} mA shorted")
+
+    # draw the pass current as VIN's source current with its sign flipped
+    labels = ("VIN current (mA)", "VOUT (V)", 1.0)
+    fig, lower, _ = stacked(results, (("short", "1 mA load"),), (5e-6, 40e-6), labels, describe, input_scale=-1e3)
+    upper = fig.axes[0]
+    upper.set_ylim(0, None)
+    upper.text(10.4, peak * 0.9, f"{peak:.1f} mA peak at the edge", fontsize=8, va="top")
+    lower.legend(loc="center left", bbox_to_anchor=(0.2, 0.5), fontsize=8)
+    fig.suptitle(f"short: VOUT through 1 Ohm from 10 to 30.2 us, 100 ns edges\n{SOURCE}", fontsize=10)
+    save(fig, "short.png")
+    print(f"plots: short ({SOURCE}): {limited:.1f} mA shorted, {peak:.1f} mA peak at the edge, VOUT {vout_mv:.1f} mV "
+          f"shorted, release peak {release:.4f} V, within 2 % {settle:.2f} us after the release")
+
+
 def save(fig, name):
     OUT.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
@@ -387,6 +414,7 @@ def main():
     noise(results)
     vin_step(results)
     mode_change(results)
+    short(results)
     print(f"plots: done in {time.monotonic() - start:.0f} s")
     return 0
 
