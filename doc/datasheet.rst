@@ -330,12 +330,15 @@ VOUT shorted at VIN = 3.6 V the regulator dissipates at most 68 mW (18.9 mA at f
 OLERA has no thermal shutdown, so a short lasts as long as the load's fault does.
 
 When VOUT is shorted with a 100 ns edge, Cc pulls the gate down with VOUT and the pass current
-peaks at 35 to 70 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
-where the gate sits lowest). When the short is released, VOUT rises at the limit's current
-into the 200 pF and Cc lifts the gate with it, so VOUT does not overshoot. It peaks at
-1.809 V at most and is back within 2 % 1.91 us after the release at most (10 samples at every
-corner and both temperature ends, 1 mA). In the 1.2 V range a short carries the same current
-and the peak after release is 1.2013 V at most.
+peaks at 33 to 70 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
+where the gate sits lowest). When the short is released, Cc lifts the gate with VOUT as soon as
+VOUT moves, and the pass current falls to little more than the load (1.4 mA at typical, 27 C,
+1 mA load). VOUT then rises at about 1.5 V/us, as the OTA's sink current (about 20 uA) charges Cc
+(12.9 pF), and does not
+overshoot. It peaks at 1.809 V at most and is back within 2 % 1.91 us after the release at most
+(10 samples at every corner and both temperature ends, 1 mA). In the 1.2 V range a short
+carries the same current and the peak after release is 1.2013 V at most.
+``doc/plots/short.png`` shows a short and its release at typical, 27 C.
 
 Between regulation and a short, the limit and the OTA share the gate. With a conductance that
 holds VOUT near 1.0 and 1.7 V while the limit acts (0.6 and 1.1 V in the 1.2 V range), the limit
