@@ -20,7 +20,7 @@ xm4 drive diode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.5
 xmoff drive ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmset rset drive VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so it matches its copy at 5 uA
 xrset rset VSS VSS sky130_fd_pr__res_high_po w=0.69 l=500 $ 240 kOhm, 5 uA of ground current
-xcm drive rset sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller; the crossover stays well below the pole at rset
+xcm drive rset sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller; crossover 0.55 to 1.4 MHz, at least 56.8 deg
 
 * reference copy
 xmref node drive VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ six times, 30 uA against a quarter of the sensed current: 12 mA before the drain's VDS and the OTA's share
@@ -32,11 +32,13 @@ xms sdrain GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2
 
 * sense drain held at VOUT
 * A diode from VOUT sets the common-gate device's gate, so its source sits near VOUT when it
-* carries the diode's current density, that of a 5 mA load. In dropout the pass device is in
-* triode, and a sense drain left low would read its current several times high. In the 1.2 V
-* range the diode is off and the drain sits 0.2 to 0.5 V above VOUT, on the side that reads low,
-* and VIN never comes near dropout there.
-xmc sensed bias sdrain VIN sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 50 times xmr at 50 times its current: the drain sits 60 to 90 mV above VOUT at 5 mA
+* carries the diode's current density, that of a 5 mA load. In dropout the pass device leaves
+* saturation and a sense drain left low would not, so it would read high. With the drain on the
+* sensed node instead, dropout at 2.1 V and 5 mA was still met (1.7993 V, slow, 125 C), since
+* the pass device is there near the edge of saturation. In the 1.2 V range the diode is off and
+* the drain sits 0.1 to 0.4 V above VOUT, on the side that reads low; VIN never comes near
+* dropout there.
+xmc sensed bias sdrain VIN sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 50 times xmr; at 5 mA the drain sits 60 to 90 mV above VOUT
 xmr bias bias VOUT VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb bias VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 to 1.0 uA; its spread moves the held drain by tens of mV
 

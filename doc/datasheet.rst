@@ -296,8 +296,11 @@ near VOUT, so that sense and pass device see similar drain voltages in regulatio
 dropout. A quarter of the sensed current is compared with a reference of VREF across
 240 kOhm (5 uA, mirrored six times), so the limit spreads with that resistor and with
 mismatch, not with the bias current. Above the reference the excess, sixteen times, pulls the
-pass gate toward VIN against the OTA. The limit is simulated from its schematic with estimated
-wire loads; its sense device is meant for the pass device's finger array.
+pass gate toward VIN against the OTA. The reference's own loop, broken at its amplifier's input
+in an AC run of the cell (``signoff sim`` of a scratch copy, every corner and both temperature
+ends), crosses over at 0.55 to 1.4 MHz with at least 56.8 deg of margin. The limit is simulated
+from its schematic with estimated wire loads; its sense device is meant for the pass device's
+finger array.
 
 The limit sits where the table gives it, in ``signoff sim`` runs on 2026-12-26 with the core
 extracted and nominal devices. At VOUT = 1.7 V it is the load at which VOUT leaves regulation
