@@ -118,9 +118,9 @@ set margins = $curplot
 
 * settling from 1 mA onto the conductance, 100 ns edge at 5 us
 alter vheld dc = 0
-tran 5n 19.9u
-let settle_s = 19.9e-6
-meas tran vout_final avg v(vout) from=18.9u to=19.9u
+tran 10n 15u
+let settle_s = 15e-6
+meas tran vout_final avg v(vout) from=14u to=15u
 let error = abs(v(vout) - vout_final)
 meas tran settle_s when error=0.02*vout_final cross=last from=5u
 let settle_us = 1e6*(settle_s - 5e-6)
