@@ -296,9 +296,11 @@ near VOUT, so that sense and pass device see similar drain voltages in regulatio
 dropout. A quarter of the sensed current is compared with a reference of VREF across
 240 kOhm (5 uA, mirrored six times), so the limit spreads with that resistor and with
 mismatch, not with the bias current. Above the reference the excess, sixteen times, pulls the
-pass gate toward VIN against the OTA. The reference's own loop, broken at its amplifier's input
-in an AC run of the cell (``signoff sim`` of a scratch copy, every corner and both temperature
-ends), crosses over at 0.55 to 1.4 MHz with at least 56.8 deg of margin. The limit is simulated
+pass gate toward VIN against the OTA. The reference's amplifier is compensated by 1 pF to VIN,
+so that its output follows a fast fall of VIN, and a slew-help device brings it up quickly after
+the lockout releases. Its loop, broken at the amplifier's input in an AC run of the cell
+(``signoff sim`` of a scratch copy, every corner and both temperature ends), crosses over at
+1.5 to 4.0 MHz with at least 78 deg of margin. The limit is simulated
 from its schematic with estimated wire loads; its sense device is meant for the pass device's
 finger array.
 

@@ -604,8 +604,8 @@ Findings 36 to 41 are the review's findings 31, 34, 35, 37, 38 and 41. Its findi
 OTA tail and the injector's gain) are not closed here; ``make modes`` records the fast edges
 (``doc/mode_runs.txt``). Each new row was first shown failing, on a scratch copy of this design
 with ``limit`` emptied (the design before the limit, with the new benches) or with the slip
-named, in ``signoff sim`` runs on 2026-12-26 with the core extracted. Results are from the same
-``signoff sim`` runs, nominal and with the samples that the rows run.
+named, in ``signoff sim`` runs on 2026-12-26 with the core extracted. Results are from the
+clean-clone ``signoff run signoff/olera.toml`` of 2026-12-26 with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -631,8 +631,8 @@ named, in ``signoff sim`` runs on 2026-12-26 with the core extracted. Results ar
        the limit's current into the 200 pF, and Cc lifts the gate with it.
      - ``short_current``, ``short_release_peak`` and ``short_release_settle`` (10 samples at
        every corner and both temperature ends, 1 mA): 18.913 mA, 1.809 V and 1.909 us at worst.
-       ``short_current12``, ``short_release_peak12`` and ``short_release_settle12``: 18.515 mA,
-       1.2013 V and 1.45 us at worst.
+       ``short_current12``, ``short_release_peak12`` and ``short_release_settle12``: 18.177 mA,
+       1.2013 V and 1.47 us at worst.
    * - 37
      - The datasheet claimed more than was run for fast VIN edges
      - A sag from 3.6 to 2.0 V with 0.2 us edges takes VOUT to 0.478 V and 2.320 V while
@@ -675,7 +675,7 @@ named, in ``signoff sim`` runs on 2026-12-26 with the core extracted. Results ar
        conducting. The margin is taken at every 0 dB crossing, and VOUT's settling onto that
        conductance from 1 mA is counted for ringing.
      - ``limit_phase_margin`` (at least 45 deg): 54.9 deg at worst (typical, -40 C, 1.0 V);
-       ``limit_phase_margin12``: 68.4 deg. ``limit_ringing`` and ``limit_ringing12`` (at
+       ``limit_phase_margin12``: 66.3 deg. ``limit_ringing`` and ``limit_ringing12`` (at
        most 1): 1 at worst.
    * - 41
      - The macro's straps sized for 5 mA would carry the limit's current

@@ -895,3 +895,20 @@ not settled (9999 mA) though the limit worked.
 
 Fix: the bench starts from the settled operating point (the optran fallback ramps the supplies
 itself), as ``load_step`` does, and shorts VOUT at 10 us. A run takes about 11 s.
+
+Limit reference knocked out by VIN
+----------------------------------
+
+The limit's reference amplifier was first compensated by a 1 pF Miller capacitor from its
+output to rset. The PMOS that sets the reference then had its gate tied to ground through that
+capacitor. On a sag from 3.6 to 2.0 V with 0.2 us edges (slow, 5 mA, -40 C) rset fell from
+1.199 to 0.12 V, the limit held the pass current near the load's 5 mA for about 1 us, and VOUT
+dipped to 0.291 V where it dipped to 0.478 V without the limit. After the lockout released,
+rset took about 6.5 us to reach VREF, and ``en_rise_settle`` at slow, 5 mA rose from 7.2 to
+8.3 us (``signoff sim`` of ``vin_sag`` and ``en_rise`` with the limit's nodes probed, and the
+clean-clone ``signoff run`` of 2026-12-26, core extracted).
+
+Fix: the capacitor goes from the amplifier's output to VIN, so that the PMOS gate follows VIN,
+and an NMOS with its gate on VREF and its source on rset (through a switch on ``ready``) pulls
+the output down while rset is far below VREF. The sag dips to 0.477 V and ``en_rise`` settles
+in 7.18 us at the same point, and the reference loop keeps at least 78 deg.
