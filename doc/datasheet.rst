@@ -113,7 +113,7 @@ is above the undervoltage threshold. Until then the OTA's output holds the pass 
 the output discharge holds VOUT near 0 V, and the soft-start capacitor Css (20 pF) is held at
 zero with its series switch open. Below the PMOS threshold, near 1 V of VIN, no transistor can
 hold anything; capacitors keep ``ready`` low and ``hold`` high through that stretch, and the
-discharge's NMOS threshold lies below the pass device's, so VOUT stays within 39.4 mV of 0 V
+discharge's NMOS threshold lies below the pass device's, so VOUT stays within 39.1 mV of 0 V
 on a 10 us ramp at 0.1 mA.
 
 When ``ready`` rises, a driver charges Css from VIN with up to 24 times its comparator's tail
@@ -146,12 +146,12 @@ VREF, enabled in the 1.2 V range once the lockout releases, turns on an NMOS wit
 VOUT (0.75 mA at 1.8 V) until VOUT is about 36 to 60 mV above VREF (n UT ln 4 of its
 one-to-four mirror at -40 and 125 C, an estimate). In the sign-off run of 2026-12-26 with the
 core extracted, VOUT falls no lower than
-1.1782 V (fast, 0.1 mA). The change back to 1.8 V is a slew of the gate through the Miller
-capacitor, which does not wind up, and VOUT peaks at 1.8098 V at most (fast, 0.1 mA). After
-either change VOUT is within 2 % of its new setting in at most 1.28 us (slow, 0.1 mA)
+1.1781 V (fast, 0.1 mA). The change back to 1.8 V is a slew of the gate through the Miller
+capacitor, which does not wind up, and VOUT peaks at 1.8097 V at most (fast, 0.1 mA). After
+either change VOUT is within 2 % of its new setting in at most 1.29 us (slow, 0.1 mA)
 (``mode_change``, 100 ns edges through 10 kOhm, every corner and both loads;
 ``doc/plots/mode_change.png``). In regulation the pull-down stays off: its gate stays at
-10.3 uV or below over the 1.2 V range's regulation samples (``pulldown_idle``).
+9.81 uV or below over the 1.2 V range's regulation samples (``pulldown_idle``).
 
 The rows of the 1.2 V range are its own (Characteristics). The band and the start-up peak
 scale with the output, to 1.2 V plus or minus 24 mV and at most 1.267 V. The excursions of the
@@ -195,34 +195,34 @@ both loads, and at both temperature ends for the steps and sags.
   after 8.4 us, the tail being REFSS's recovery through Rss (``make plots``,
   ``doc/plots/vin_step.png``). Slower steps ask less. Steps outside 2.4 to 3.6 V are not run.
 - The same steps with faster edges: the regulator keeps running and ``ready`` does not change,
-  but VOUT leaves the 2 % band. With 0.5 us edges VOUT moves by up to 309.6 mV, and 7 of the
-  12 runs exceed 150 mV. With 0.2 us edges it moves by 236.9 to 839.2 mV and falls to
-  0.9612 V (``make modes``, ``vin_step``, table below). The edge injector gives the gate
+  but VOUT leaves the 2 % band. With 0.5 us edges VOUT moves by up to 309.8 mV, and 7 of the
+  12 runs exceed 150 mV. With 0.2 us edges it moves by 237.8 to 839.6 mV and falls to
+  0.9608 V (``make modes``, ``vin_step``, table below). The edge injector gives the gate
   C dVIN/dt, so a faster edge asks proportionally more of it and of the OTA. The undershoot on
   the falling edge is the larger figure in every run with 0.5 us edges and in 10 of the 12
   with 0.2 us edges.
 - A sag from 3.6 V to 2.0 V, above the dip detector's trip, held for 10 us and returning with
   the same edge: the regulator keeps running, ``ready`` does not change, and in the last
   microsecond of the 10 us VOUT is back in regulation (1.7961 V or more). VOUT leaves the 2 %
-  band on the way, even with 1 us edges. With 1 us edges it spans 1.5973 to 1.9438 V, is
-  outside the band for at most 2.62 us in all, and is back within it at most 1.14 us after VIN
-  starts to return. With 0.2 us edges it spans 0.4777 to 2.3198 V, is outside the band for at
-  most 3.66 us, and is back within it at most 2.04 us after VIN starts to return
+  band on the way, even with 1 us edges. With 1 us edges it spans 1.5457 to 1.9439 V, is
+  outside the band for at most 2.79 us in all, and is back within it at most 1.14 us after VIN
+  starts to return. With 0.2 us edges it spans 0.2913 to 2.3202 V, is outside the band for at
+  most 3.80 us, and is back within it at most 2.03 us after VIN starts to return
   (``make modes``, ``vin_sag``, table below). Both peaks are above the 1.9 V that the start-up
   and brown-out rows allow. Sags starting below 3.6 V and sags with 0.5 us edges are not run.
 - A dip below the trip, of any length from none to 1 us at 1.7 V with 0.5 us edges, or of
   10 us at 1.8 V with 2 us edges: the regulator is not held through it. VOUT falls (to 0 V
   with the discharge and the load) and restarts through the soft-start. It does not overshoot
-  (``vin_dip_peak`` at most 1.8002 V, ``brownout_peak`` at most 1.8056 V), and after 10 us at
+  (``vin_dip_peak`` at most 1.8002 V, ``brownout_peak`` at most 1.8055 V), and after 10 us at
   1.8 V it is back within 2 % at most 5.19 us after VIN starts to return to 3.3 V
   (``brownout_settle``).
 - The same dips to 1.7 V with 0.2 us edges: ``ready`` falls and Css is reset in every run,
   VOUT falls to within 50.2 mV of 0 V and restarts, peaks at most 1.8002 V (slow, 0.1 mA) and
-  is back within 2 % at most 6.77 us after VIN starts to fall (slow, 5 mA, no dwell)
+  is back within 2 % at most 7.28 us after VIN starts to fall (slow, 5 mA, no dwell)
   (``make modes``, ``vin_dip``).
 - A reference that is absent at power-up or arrives late: ``ready`` stays low and VOUT within
-  39.4 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
-  1.8001 V and settles within 7.38 us (``vref_late``).
+  39.1 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
+  1.8001 V and settles within 7.97 us (``vref_late``).
 - A reference that rises slowly with VIN up (100 us or 1 ms): ``ready`` changes once
   (``vref_ramp_ready``). The reference check reads VREF present above a gate-source voltage of
   its input device, 0.83 to 1.02 V, and has 248 to 363 mV of hysteresis (200 us VREF ramps on
@@ -248,27 +248,27 @@ from the corner's VIN, the steps from 2.4 V and the sags from 3.6 V.
      - ``ready``
    * - 2.4 to 3.6 V and back, 30 us apart (``vin_step``)
      - 0.5 us
-     - 1.4908 V (slow, 5 mA, -40 C)
+     - 1.4906 V (slow, 5 mA, -40 C)
      - 1.9279 V (slow, 0.1 mA, 125 C)
-     - 309.6 mV (slow, 5 mA, -40 C)
+     - 309.8 mV (slow, 5 mA, -40 C)
      - no change
    * - 2.4 to 3.6 V and back, 30 us apart (``vin_step``)
      - 0.2 us
-     - 0.9612 V (slow, 5 mA, -40 C)
-     - 2.1340 V (slow, 5 mA, -40 C)
-     - 839.2 mV (slow, 5 mA, -40 C)
+     - 0.9608 V (slow, 5 mA, -40 C)
+     - 2.1344 V (slow, 5 mA, -40 C)
+     - 839.6 mV (slow, 5 mA, -40 C)
      - no change
    * - 3.6 to 2.0 V, 10 us there, and back (``vin_sag``)
      - 1 us
-     - 1.5973 V (slow, 5 mA, -40 C)
-     - 1.9438 V (slow, 5 mA, -40 C)
-     - 203.1 mV (slow, 5 mA, -40 C)
+     - 1.5457 V (slow, 5 mA, -40 C)
+     - 1.9439 V (slow, 5 mA, -40 C)
+     - 254.7 mV (slow, 5 mA, -40 C)
      - no change
    * - 3.6 to 2.0 V, 10 us there, and back (``vin_sag``)
      - 0.2 us
-     - 0.4777 V (slow, 5 mA, -40 C)
-     - 2.3198 V (slow, 5 mA, -40 C)
-     - 1322.7 mV (slow, 5 mA, -40 C)
+     - 0.2913 V (slow, 5 mA, -40 C)
+     - 2.3202 V (slow, 5 mA, -40 C)
+     - 1509.0 mV (slow, 5 mA, -40 C)
      - no change
    * - vdd to 1.7 V, 0 to 1 us there, and back (``vin_dip``)
      - 0.2 us
@@ -283,7 +283,7 @@ Dropout
 At VIN = 2.1 V and 5 mA the output is still in regulation at every corner (1.7994 V at slow,
 125 C, and 1.7997 V at -40 C), with the gate at 0.67 to 0.86 V. Deeper dropout, with the gate at its
 floor and ``ready`` high, cannot be reached: at 5 mA the lockout turns the regulator off at
-1.935 to 1.939 V, while the gate is still at 0.40 to 0.61 V (``make modes``,
+1.934 to 1.939 V, while the gate is still at 0.40 to 0.62 V (``make modes``,
 ``vin_recovery``). Recovery from a low VIN is
 therefore a restart through the soft-start, as for a brown-out.
 
@@ -333,7 +333,7 @@ VOUT shorted at VIN = 3.6 V the regulator dissipates at most 68 mW (18.9 mA at f
 OLERA has no thermal shutdown, so a short lasts as long as the load's fault does.
 
 When VOUT is shorted with a 100 ns edge, Cc pulls the gate down with VOUT and the pass current
-peaks at 33 to 70 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
+peaks at 31 to 65 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
 where the gate sits lowest). When the short is released, Cc lifts the gate with VOUT as soon as
 VOUT moves, and the pass current falls to little more than the load (1.4 mA at typical, 27 C,
 1 mA load). VOUT then rises at about 1.5 V/us, as the OTA's sink current (about 20 uA) charges Cc
@@ -345,7 +345,7 @@ carries the same current and the peak after release is 1.2013 V at most.
 
 Between regulation and a short, the limit and the OTA share the gate. With a conductance that
 holds VOUT near 1.0 and 1.7 V while the limit acts (0.6 and 1.1 V in the 1.2 V range), the limit
-loop's gain, injected where the pull-up meets the gate, crosses 0 dB near 50 to 100 MHz with
+loop's gain, injected where the pull-up meets the gate, crosses 0 dB near 40 to 105 MHz with
 at least 54.9 deg of margin (``limit_phase_margin``, typical, -40 C, 1.0 V), and VOUT settles
 from 1 mA onto that conductance with at most one pass through a 1 % band around its final
 value (``limit_ringing``). Near 1.7 V the main loop still holds the gate below its own
@@ -388,10 +388,10 @@ Rows of the specification:
      - margin
    * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout_low``, ``vout_high``)
      - 1.764 to 1.836 V
-     - 1.7895 to 1.8161 V
-     - 1.7839 V (slow, -40 C)
-     - 1.8212 V (fast, -40 C)
-     - 14.8 mV
+     - 1.7895 to 1.8169 V
+     - 1.7831 V (slow, -40 C)
+     - 1.8214 V (fast, -40 C)
+     - 14.6 mV
    * - VOUT at 1 mA after start-up (``function``)
      - 1.764 to 1.836 V
      - 1.8000 V
@@ -400,28 +400,28 @@ Rows of the specification:
      - 35.8 mV
    * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin``)
      - at least 45 deg
-     - 54.9 deg
-     - 50.2 deg (fast, 0.1 mA, 125 C)
+     - 55.0 deg
+     - 50.4 deg (fast, 0.1 mA, 125 C)
      - 99.4 deg
-     - 5.2 deg
+     - 5.4 deg
    * - undershoot, 0.1 to 5 mA in 1 us (``undershoot``)
      - at most 150 mV
-     - 94.9 mV
-     - 57.6 mV
-     - 103.6 mV (slow, 125 C)
-     - 46.4 mV
+     - 94.7 mV
+     - 57.5 mV
+     - 103.4 mV (slow, 125 C)
+     - 46.6 mV
    * - overshoot, 5 to 0.1 mA in 1 us (``overshoot``)
      - at most 150 mV
      - 97.4 mV
-     - 60.9 mV
-     - 113.7 mV (slow, 125 C)
-     - 36.3 mV
+     - 60.8 mV
+     - 113.6 mV (slow, 125 C)
+     - 36.4 mV
    * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection``)
      - at least 46 dB
-     - 69.0 dB
-     - 69.0 dB (typical, 125 C)
+     - 70.3 dB
+     - 66.4 dB (slow, -40 C)
      - 73.0 dB
-     - 23.0 dB
+     - 20.4 dB
    * - VOUT at VIN 2.1 V and 5 mA, slow, -40 and 125 C (``dropout``)
      - at least 1.76 V
      - 
@@ -437,7 +437,7 @@ Rows of the specification:
    * - start-up peak (``startup_peak``)
      - at most 1.9 V
      - 1.8075 V
-     - 1.8013 V
+     - 1.8012 V
      - 1.8096 V (fast, 0.1 mA, -40 C)
      - 90.4 mV
    * - bias start-up against a forced-live point (``bias_start``)
@@ -454,16 +454,16 @@ Rows of the specification:
      - 3.55 us
    * - ground current at 0.1 mA, typical (``ground_current``)
      - at most 80 uA
-     - 58.4 uA
+     - 66.7 uA
      - 
      - 
-     - 21.6 uA
+     - 13.3 uA
    * - model against transistors, 0.1 to 5 mA load step (``model_agreement``)
      - at most 1
-     - 0.0021
-     - 0.0012
-     - 0.028 (fast)
-     - 0.97
+     - 0.0018
+     - 0.0013
+     - 0.060 (fast)
+     - 0.94
    * - output noise, 10 Hz to 100 kHz, 1 mA (``noise``, stretch)
      - at most 60 uVrms
      - 44.6 uVrms
@@ -502,10 +502,10 @@ The project's own rows, which cover the modes:
      - 52.5 mV
    * - start-up with VREF rising with VIN (``tracking_startup_settle``)
      - at most 20 us
-     - 13.83 us
+     - 13.89 us
      - 11.65 us
-     - 15.65 us (slow, 5 mA, 125 C)
-     - 4.35 us
+     - 15.63 us (slow, 0.1 mA, 125 C)
+     - 4.37 us
    * - peak on VIN ramps of 30 us, 66 us and 1 ms at 0.1 mA (``slow_ramp_peak``)
      - at most 1.9 V
      - 1.8056 V
@@ -514,28 +514,28 @@ The project's own rows, which cover the modes:
      - 93.8 mV
    * - EN rising with VIN at 2.4 V, time to settle (``en_rise_settle``)
      - at most 20 us
-     - 4.67 us
-     - 2.86 us
-     - 7.18 us (slow, 5 mA)
-     - 12.82 us
+     - 5.42 us
+     - 2.87 us
+     - 8.31 us (slow, 5 mA)
+     - 11.69 us
    * - EN rising with VIN at 2.4 V, peak (``en_rise_peak``)
      - at most 1.9 V
      - 1.8085 V
-     - 1.8077 V
-     - 1.8091 V (fast, 0.1 mA)
-     - 90.9 mV
+     - 1.8078 V
+     - 1.8090 V (fast, 0.1 mA)
+     - 91.0 mV
    * - VOUT at the end of 40 us with EN low (``disabled_off_vout``)
      - at most 50 mV
      - 0.000260 mV
-     - 3.57e-07 mV
-     - 0.000553 mV (fast, 0.1 mA, 125 C)
+     - 4.08e-07 mV
+     - 0.000554 mV (fast, 0.1 mA, 125 C)
      - 50.0 mV
    * - VIN current at the end of 40 us with EN low (``disabled_supply``)
      - at most 1 uA
-     - 19.6 nA
-     - 3.64 nA
-     - 30.2 nA (fast, 0.1 mA, 125 C)
-     - 970 nA
+     - 20.1 nA
+     - 3.77 nA
+     - 30.9 nA (fast, 0.1 mA, 125 C)
+     - 969 nA
    * - rising undervoltage threshold, 30 samples at -40 and 125 C (``uvlo_rise``)
      - at most 2.05 V
      - 1.9849 V
@@ -556,14 +556,14 @@ The project's own rows, which cover the modes:
      - 0
    * - VREF pin current while held (``vref_held``)
      - at most 10 nA
-     - 0.00425 nA
-     - 0.00132 nA
-     - 0.0169 nA (fast)
+     - 0.00416 nA
+     - 0.00131 nA
+     - 0.0168 nA (fast)
      - 9.98 nA
    * - VREF pin current once settled (``vref_settled``)
      - at most 10 nA
      - 0.0469 nA
-     - 0.0224 nA
+     - 0.0223 nA
      - 0.433 nA (fast)
      - 9.57 nA
    * - brown-out to 1.8 V and back, time to settle (``brownout_settle``)
@@ -576,8 +576,8 @@ The project's own rows, which cover the modes:
      - at most 1.9 V
      - 1.8000 V
      - 1.7996 V
-     - 1.8056 V (fast, 0.1 mA)
-     - 94.4 mV
+     - 1.8055 V (fast, 0.1 mA)
+     - 94.5 mV
    * - VOUT peak after a VIN dip from vdd to 1.7 V, 0.5 us edges, dwell 0 to 1 us, 0.1 and 5 mA (``vin_dip_peak``)
      - at most 1.9 V
      - 1.8001 V
@@ -586,10 +586,10 @@ The project's own rows, which cover the modes:
      - 99.8 mV
    * - VOUT while VREF is absent on a 10 us VIN ramp, until 40 us (``vref_late_off``)
      - at most 50 mV
-     - 32.8 mV
+     - 32.5 mV
      - 3.2 mV
-     - 39.4 mV (fast, 0.1 mA)
-     - 10.6 mV
+     - 39.1 mV (fast, 0.1 mA)
+     - 10.9 mV
    * - VOUT peak after VREF arrives (``vref_late_peak``)
      - at most 1.9 V
      - 1.8000 V
@@ -598,10 +598,10 @@ The project's own rows, which cover the modes:
      - 99.9 mV
    * - time to settle within 2 % after VREF arrives (``vref_late_settle``)
      - at most 20 us
-     - 4.99 us
+     - 5.49 us
      - 3.19 us
-     - 7.38 us (slow, 5 mA)
-     - 12.62 us
+     - 7.97 us (slow, 5 mA)
+     - 12.03 us
    * - ``ready`` changes while VREF ramps from 0 to 1.2 V in 100 us or 1 ms with VIN up (``vref_ramp_ready``)
      - at most 1
      - 1
@@ -616,10 +616,46 @@ The project's own rows, which cover the modes:
      - 76.6 mV
    * - VOUT's largest excursion while VIN steps from 2.4 to 3.6 V and back with 1 us edges, 0.1 and 5 mA, -40 and 125 C (``vin_step_excursion``)
      - at most 150 mV
-     - 72.2 mV
-     - 51.4 mV
+     - 72.1 mV
+     - 51.5 mV
      - 87.2 mV (slow, 0.1 mA, -40 C)
      - 62.8 mV
+   * - VIN current with VOUT shorted through 1 Ohm at 1 mA, 10 samples at -40 and 125 C (``short_current``)
+     - at most 30 mA
+     - 16.6 mA
+     - 13.6 mA
+     - 18.9 mA (fast, -40 C, sample 3)
+     - 11.1 mA
+   * - VOUT peak after the short is released, same samples (``short_release_peak``)
+     - at most 1.9 V
+     - 1.8089 V
+     - 1.7918 V
+     - 1.8090 V (fast, 125 C, sample 5)
+     - 91.0 mV
+   * - time to stay within 2 % after the release, same samples (``short_release_settle``)
+     - at most 20 us
+     - 1.49 us
+     - 0.71 us
+     - 1.91 us (slow, -40 C, sample 8)
+     - 18.09 us
+   * - VOUT at 7.5 mA, slow, 10 samples (``limit_headroom``)
+     - 1.764 to 1.836 V
+     - 
+     - 1.7932 V (slow, sample 2)
+     - 1.8074 V (slow, sample 5)
+     - 28.6 mV
+   * - limit loop phase margin, VOUT held near 1.0 and 1.7 V, -40 and 125 C (``limit_phase_margin``)
+     - at least 45 deg
+     - 54.9 deg
+     - 54.9 deg (typical, -40 C, 1.0 V)
+     - 88.0 deg
+     - 9.9 deg
+   * - passes through a 1 % band as VOUT settles onto the same conductance from 1 mA (``limit_ringing``)
+     - at most 1
+     - 1
+     - 0
+     - 1 (every run near 1.7 V)
+     - 0
 
 On the signed-off design before the dip detector, the reference check and the output
 discharge (not rerun since), ``make crossings`` ran each block's shortest bench once more at six crossings of process,
@@ -647,15 +683,15 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 23.7 mV
    * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout12_low``, ``vout12_high``)
      - 1.176 to 1.224 V
-     - 1.1924 to 1.2125 V
-     - 1.1896 V (slow, -40 C)
-     - 1.2138 V (fast, -40 C)
-     - 10.2 mV
+     - 1.1924 to 1.2139 V
+     - 1.1886 V (slow, -40 C)
+     - 1.2139 V (fast, -40 C)
+     - 10.1 mV
    * - pull-down gate in regulation, same samples (``pulldown_idle``)
      - at most 0.3 V
-     - 0.68 uV
+     - 9.81 uV
      - 
-     - 10.3 uV (slow, -40 C)
+     - 9.81 uV (typical, -40 C)
      - 0.30 V
    * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin12``)
      - at least 45 deg
@@ -671,46 +707,46 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 2.8 dB
    * - undershoot, 0.1 to 5 mA in 1 us, -40 and 125 C (``undershoot12``)
      - at most 150 mV
-     - 87.6 mV
-     - 53.7 mV
-     - 95.6 mV (slow, 125 C)
-     - 54.4 mV
+     - 87.7 mV
+     - 53.8 mV
+     - 95.7 mV (slow, 125 C)
+     - 54.3 mV
    * - overshoot, 5 to 0.1 mA in 1 us (``overshoot12``)
      - at most 150 mV
-     - 95.8 mV
-     - 60.4 mV
+     - 95.9 mV
+     - 60.5 mV
      - 110.8 mV (slow, 125 C)
      - 39.2 mV
    * - the same against 100 mV (``undershoot12_scaled``, ``overshoot12_scaled``, stretch)
      - at most 100 mV
-     - 87.6 and 95.8 mV
+     - 87.7 and 95.9 mV
      - 
-     - 95.6 and 110.8 mV (slow, 125 C)
+     - 95.7 and 110.8 mV (slow, 125 C)
      - overshoot missed by 10.8 mV
    * - start-up with SEL high, VIN 0 to 3.3 V in 10 us, time to stay within 2 % (``startup12_settle``)
      - at most 20 us
      - 10.50 us
-     - 7.73 us
+     - 7.72 us
      - 12.20 us (slow, 5 mA, -40 C)
      - 7.80 us
    * - start-up peak (``startup12_peak``)
      - at most 1.267 V
      - 1.2116 V
      - 1.2046 V
-     - 1.2150 V (fast, 0.1 mA, -40 C)
-     - 52.0 mV
+     - 1.2149 V (fast, 0.1 mA, -40 C)
+     - 52.1 mV
    * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection12``)
      - at least 46 dB
-     - 74.4 dB
+     - 74.3 dB
      - 73.1 dB (fast, 125 C)
-     - 77.8 dB
+     - 76.8 dB
      - 27.1 dB
    * - ground current at 0.1 mA, typical (``ground_current12``)
      - at most 80 uA
-     - 48.9 uA
+     - 56.1 uA
      - 
      - 
-     - 31.1 uA
+     - 23.9 uA
    * - output noise, 10 Hz to 100 kHz, 1 mA (``noise12``, stretch)
      - at most 40 uVrms
      - 28.2 uVrms
@@ -720,26 +756,26 @@ Rows of the 1.2 V range, SEL high, from the same run:
    * - model against transistors, 0.1 to 5 mA load step (``model_agreement12``)
      - at most 1
      - 0.0016
-     - 0.00047
-     - 0.024 (fast)
-     - 0.98
+     - 0.00045
+     - 0.043 (fast)
+     - 0.96
    * - lowest VOUT through a change of SEL each way, 0.1 and 5 mA (``mode_change_low``)
      - at least 1.05 V
-     - 1.1874 V
-     - 1.1782 V (fast, 0.1 mA)
+     - 1.1873 V
+     - 1.1781 V (fast, 0.1 mA)
      - 1.1983 V
-     - 128.2 mV
+     - 128.1 mV
    * - highest VOUT, same runs (``mode_change_peak``)
      - at most 1.9 V
      - 1.8031 V
-     - 1.8007 V
-     - 1.8098 V (fast, 0.1 mA)
-     - 90.2 mV
+     - 1.8006 V
+     - 1.8097 V (fast, 0.1 mA)
+     - 90.3 mV
    * - time to stay within 2 % of the new setting, the longer of the two changes (``mode_change_settle``)
      - at most 20 us
      - 0.88 us
      - 0.44 us
-     - 1.28 us (slow, 0.1 mA)
+     - 1.29 us (slow, 0.1 mA)
      - 18.7 us
    * - SEL toggled twice during a 10 us VIN ramp, time to stay within 2 % after its last change (``sel_start_settle``)
      - at most 20 us
@@ -749,16 +785,52 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 17.9 us
    * - VIN current with EN low while SEL toggles, -40 and 125 C (``sel_disabled_supply``)
      - at most 1000 nA
-     - 30.9 nA
-     - 14.0 nA
-     - 45.1 nA (fast, -40 C)
-     - 955 nA
+     - 31.4 nA
+     - 14.2 nA
+     - 45.5 nA (fast, 125 C)
+     - 954 nA
    * - start-up in the 1.2 V range after EN rises, SEL having toggled while EN was low (``sel_disabled_settle``)
      - at most 20 us
-     - 4.96 us
-     - 2.30 us
-     - 7.23 us (slow, -40 C)
+     - 4.97 us
+     - 2.31 us
+     - 7.24 us (slow, -40 C)
      - 12.8 us
+   * - VIN current with VOUT shorted through 1 Ohm at 1 mA, -40 and 125 C (``short_current12``)
+     - at most 30 mA
+     - 15.9 mA
+     - 14.4 mA
+     - 18.2 mA (fast, -40 C)
+     - 11.8 mA
+   * - VOUT peak after the short is released (``short_release_peak12``)
+     - at most 1.267 V
+     - 1.2011 V
+     - 1.2009 V
+     - 1.2013 V (fast, 125 C)
+     - 65.7 mV
+   * - time to stay within 2 % after the release (``short_release_settle12``)
+     - at most 20 us
+     - 1.13 us
+     - 0.51 us
+     - 1.47 us (slow, -40 C)
+     - 18.53 us
+   * - VOUT at 7.5 mA, slow, 10 samples (``limit_headroom12``)
+     - 1.176 to 1.224 V
+     - 
+     - 1.1956 V (slow, sample 2)
+     - 1.2051 V (slow, sample 5)
+     - 18.9 mV
+   * - limit loop phase margin, VOUT held near 0.6 and 1.1 V, -40 and 125 C (``limit_phase_margin12``)
+     - at least 45 deg
+     - 66.3 deg
+     - 66.3 deg (typical, -40 C, 0.6 V)
+     - 98.3 deg
+     - 21.3 deg
+   * - passes through a 1 % band as VOUT settles onto the same conductance from 1 mA (``limit_ringing12``)
+     - at most 1
+     - 1
+     - 0
+     - 1 (every run near 1.1 V)
+     - 0
 
 The model (``model/``, the ``model`` bench) takes its parameters from block simulations at the
 same corner and predicts the static error and the noise:
@@ -766,15 +838,15 @@ same corner and predicts the static error and the noise:
 Each column is one corner of the same run. The model reads the OTA's offset at the gate voltage that
 carries each load, so its step follows the loop's own equation, dVOUT = dVos / beta. The OTA's
 gate currents are read in transients (``doc/failures.rst``), and the model's step agrees with
-the transistors' within 1.1 % at typical and slow and 5.4 % at fast (0.028 of the row's unit).
-Taking the OTA as one Gm Rout instead misses by up to 2.6 %, because the OTA's gain changes
+the transistors' within 1.0 % at typical and slow and 11.1 % at fast (0.060 of the row's unit).
+Taking the OTA as one Gm Rout instead misses by up to 5.5 %, because the OTA's gain changes
 over the 0.3 V gate swing. The line regulation includes the divider's change of ratio with VIN,
-since the bottom switch's on-resistance falls as VIN rises. It agrees within 0.8 % at typical and
-fast and differs by 12 % at slow (225.7 against 202.0 uV/V), which was not traced further; the
+since the bottom switch's on-resistance falls as VIN rises. It agrees within 0.9 % at typical and
+fast and differs by 12 % at slow (225.7 against 202.1 uV/V), which was not traced further; the
 transistors' figure comes from slow VIN ramps, as in ``line``. The noise differs by less than
 0.2 %, since the model takes the closed-loop gain as 1/beta up to 100 kHz and leaves out the
 pass device's own noise. The model's sigma, from 30 mismatch copies of the core and divider at
-each corner's own temperature, is 4.41 to 5.11 mV against 4.20 to 5.44 mV from the
+each corner's own temperature, is 4.41 to 5.11 mV against 4.29 to 4.93 mV from the
 ``regulation`` samples (30 draws fix a sigma to about 13 %). Over 100,000 draws of its own
 parameters the model stayed within the specification's 36 mV every time on an earlier design
 (``make model-records``, ``doc/model_runs.txt``, not rerun on this one).
@@ -791,21 +863,21 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - -56.04 uV
      - -145.35 uV
    * - the same step from the transistors, same run (``transistor_step_uv``)
-     - -58.31 uV
-     - -55.68 uV
-     - -153.64 uV
+     - -58.24 uV
+     - -55.64 uV
+     - -163.47 uV
    * - the step from Gm Rout alone, at 0.1 mA (``model_step_linear_uv``)
      - -59.71 uV
      - -57.10 uV
      - -154.43 uV
    * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
-     - 0.0021
-     - 0.0012
-     - 0.028
+     - 0.0018
+     - 0.0013
+     - 0.060
    * - line regulation, model and transistors (``model_line_uv_per_v``)
-     - 209.5 and 207.9 uV/V
-     - 225.7 and 202.0 uV/V
-     - 289.1 and 287.6 uV/V
+     - 209.5 and 207.6 uV/V
+     - 225.7 and 202.1 uV/V
+     - 289.1 and 287.0 uV/V
    * - VOUT at 1 mA, model and transistors (``model_vout_v``)
      - 1.80005 and 1.80005 V
      - 1.80015 and 1.80016 V
@@ -819,14 +891,14 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - 4.41 mV
      - 5.11 mV
    * - VOUT sigma of the 30 ``regulation`` samples at -40 and 125 C, from each sample's lowest VOUT
-     - 4.20 and 4.92 mV
-     - 5.44 and 4.93 mV
-     - 4.54 and 4.88 mV
+     - 4.32 and 4.92 mV
+     - 4.70 and 4.93 mV
+     - 4.29 and 4.88 mV
 
 In the 1.2 V range (SEL high, ``model_agreement12``, same run) the model measures the divider with its
 switches in that range's position, so beta reads 1, and the pass device and the OTA at 1.2 V.
-The step agrees within 1.2 % at typical, 0.4 % at slow and 6.5 % at fast. The line agrees within
-0.6 % at typical and fast and differs by 15 % at slow (12 % in the 1.8 V range); with the
+The step agrees within 1.2 % at typical, 0.4 % at slow and 11.1 % at fast. The line agrees within
+0.8 % at typical and fast and differs by 15 % at slow (12 % in the 1.8 V range); with the
 bottom switch open the divider adds nothing to it.
 
 .. list-table::
@@ -843,15 +915,15 @@ bottom switch open the divider adds nothing to it.
    * - load step 0.1 to 5 mA, model and transistors (``model_step_uv``, ``transistor_step_uv``)
      - -38.90 and -39.38 uV
      - -36.07 and -35.93 uV
-     - -103.71 and -110.97 uV
+     - -103.71 and -116.71 uV
    * - agreement, in units of the larger of 0.3 mV and 25 % (``agreement_ratio``)
      - 0.0016
-     - 0.00047
-     - 0.024
+     - 0.00045
+     - 0.043
    * - line regulation, model and transistors (``model_line_uv_per_v``)
      - 88.0 and 87.9 uV/V
      - 111.1 and 96.6 uV/V
-     - 113.4 and 114.1 uV/V
+     - 113.4 and 114.3 uV/V
    * - VOUT at 1 mA, model and transistors (``model_vout_v``)
      - 1.20021 and 1.20021 V
      - 1.20028 and 1.20028 V
@@ -911,7 +983,7 @@ textbook form and their reasons.
   the output resistance is 86.3 and 128 MOhm a side at typical, 49.8 MOhm together, and the
   DC gain Gm Ro is 78.8 dB.
 - Poles, zero and slew re-derived for the loop. The light-load output pole, gm_p / (2 pi C_L)
-  at 0.1 mA and 125 C, is the binding case. The OTA's Gm corner (22.3 to 27.5 MHz) and the
+  at 0.1 mA and 125 C, is the binding case. The OTA's Gm corner (22.3 to 27.6 MHz) and the
   divider's 40 kOhm against the input gate (near 12 MHz) add excess phase, and at 5 mA the
   loop gain above the zero flattens at beta Gm Rz, which sets the gain margin. The gate slews
   at B I_A / (Cc + C_g), and the load step is the row with least margin.
@@ -941,7 +1013,7 @@ These were not run or are not covered:
   its gate-source voltage, and the straps must carry the shorted current.
 - A short is judged at 1 mA only, and the limit's current and its release with 10 samples in the
   1.8 V range; the 1.2 V range's short rows run nominal devices. The first 100 ns of a short
-  (the peak of 35 to 70 mA) are outside ``short_current``'s window and are not a row.
+  (the peak of 31 to 65 mA) are outside ``short_current``'s window and are not a row.
 - OLERA has no thermal shutdown, and the heating of a sustained short is not simulated.
 - Antenna and density rules are not run on the core, and no check compares the voltage across
   each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.

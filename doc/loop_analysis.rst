@@ -71,7 +71,7 @@ its own temperature.
    * - Gm 3 dB corner (``gm_corner_mhz``)
      - 25.0 MHz
      - 23.0 MHz
-     - 26.1 MHz
+     - 26.2 MHz
    * - mirror poles from gate capacitance, PMOS and NMOS
      - 34.3, 45.1 MHz
      - 31.2, 43.0 MHz
@@ -86,7 +86,7 @@ its own temperature.
      - 90.0 MOhm
    * - output resistance together (``rout_mohm``)
      - 49.8 MOhm
-     - 65.0 MOhm
+     - 64.9 MOhm
      - 13.9 MOhm
    * - gm ro ro of both sides together (``rout_textbook_mohm``)
      - 38.8 MOhm
@@ -151,7 +151,7 @@ inside the loop, and it sets the gain margin as much as the OTA does. C_L is 200
 typical and moves with the MIM corner like Cc (178 pF at fast, 224 pF at slow).
 
 The DC loop gain is beta Gm R_o gm_p / (gds_p + 1/R_div), which the ``loop`` bench prints as
-``dc_gain_db`` (107 dB at typical, 0.1 mA, 27 C).
+``dc_gain_db`` (105 dB at typical, 0.1 mA, 27 C).
 
 Light load at 125 C
 -------------------
@@ -185,7 +185,7 @@ at
 until the input pole, the OTA's Gm corner and the output pole roll it off. If this plateau
 is above 0 dB, the crossover moves up to where that phase lag is large. The first cut had
 beta Gm R_z = +1.7 dB (Cc = 12 pF, Rz = 10 kOhm) and only 4.1 dB of gain margin at 5 mA.
-With Rz = 4.42 kOhm the plateau is at -5.8 dB, and the gain margin is 13.0 dB at worst. The
+With Rz = 4.42 kOhm the plateau is at -5.8 dB, and the gain margin is 12.9 dB at worst. The
 ratio omega_u / omega_z is fixed by the crossover and the zero, not by the absolute size of
 Cc, so the zero cannot be moved down to the light-load pole without raising this plateau.
 
@@ -219,7 +219,7 @@ band; it carries no DC current, so its resistance sets no error.
 
 The ``loop`` bench in the 1.2 V range (``phase_margin12`` and ``gain_margin12``, every corner,
 0.1 and 5 mA, -40, 27 and 125 C, core extracted, ``signoff run`` of 2026-12-26) gives a phase
-margin of 52.2 deg at worst (fast, 0.1 mA, 125 C), against 50.2 deg in the 1.8 V range, and a
+margin of 52.2 deg at worst (fast, 0.1 mA, 125 C), against 50.4 deg in the 1.8 V range, and a
 gain margin of 12.8 dB (slow, 5 mA, 125 C), against 12.9 dB.
 
 Prediction against the bench
@@ -326,7 +326,7 @@ Slew limits
 -----------
 
 The OTA can give at most its ``iout_source_ua`` into the gate, 21.5 uA at typical. The tail
-follows the PTAT bias, so at ss and -40 C the OTA sources 14.6 uA and sinks 13.8 uA.
+follows the PTAT bias, so at ss and -40 C the OTA sources 14.6 uA and sinks 13.9 uA.
 
 Two events ask for current:
 
@@ -338,7 +338,7 @@ Two events ask for current:
   at typical.
 
 In ``signoff sim signoff/olera.toml startup --corner slow``, the largest OTA output current
-was 11.0 uA at 5 mA and -40 C and 12.7 uA at 125 C, against the 14.6 and 23.0 uA that the
+was 11.0 uA at 5 mA and -40 C and 12.7 uA at 125 C, against the 14.6 and 23.1 uA that the
 ``ota`` bench gives there. Neither event drives the OTA to its limit, so the load step is set by the loop's
 bandwidth and not by slewing.
 
@@ -393,7 +393,8 @@ VIN (50 fF to VIN, 22 fF to the soft-start driver's gate, 26 fF to ``hold``) aga
 and sags by about 7 mV on a falling edge at slow, which VOUT carries times 1.5.
 
 ``vin_step`` (2.4 to 3.6 V and back, 1 us edges, 0.1 and 5 mA, both temperature ends), largest
-excursion of VOUT from its settled value:
+excursion of VOUT from its settled value, as ``vin_step_excursion`` in the sign-off run of
+2026-12-26:
 
 .. list-table::
    :header-rows: 1
@@ -404,20 +405,20 @@ excursion of VOUT from its settled value:
      - 5 mA, -40 C
      - 5 mA, 125 C
    * - typical
-     - 72.0 mV
-     - 66.9 mV
-     - 61.0 mV
-     - 55.7 mV
+     - 72.1 mV
+     - 67.1 mV
+     - 61.2 mV
+     - 59.0 mV
    * - slow
-     - 87.0 mV
-     - 76.6 mV
-     - 73.4 mV
-     - 64.3 mV
+     - 87.2 mV
+     - 76.8 mV
+     - 73.6 mV
+     - 64.4 mV
    * - fast
-     - 59.6 mV
-     - 57.2 mV
-     - 51.3 mV
-     - 47.2 mV
+     - 59.7 mV
+     - 57.7 mV
+     - 51.5 mV
+     - 58.7 mV
 
 In the schematic the same cases read 38 to 70 mV; the drawn core adds the wiring on REFSS and
 on the bias nodes.
@@ -431,7 +432,7 @@ and the whole ripple stands across the pass device's gate and source (3.7 dB at 
 With it the gate follows VIN by alpha = 8 C_k / (Cc + C_gd) / (1 + j f / f_s), where f_s, the
 sensor's pole (gm of its two devices over C_k), is near 2 MHz by hand: at 1 MHz alpha is
 about 0.83 / (1 + 0.5 j) and |1 - alpha| about 0.47, so the gate term falls by up to 6.6 dB.
-The bench reads 2.0 to 6.6 dB more than before (table below).
+The bench reads 1.9 to 6.5 dB more than before (table below).
 
 Two terms then bound the rejection. The gate term asks |1 - alpha| near 1 % for 20 dB: the
 sensor's pole above 10 MHz and its gain within a few percent of the gate's capacitance at every
@@ -445,7 +446,8 @@ at 1 mA as well, which means a longer channel and more gate capacitance for the 
 The injector adds no capacitance at the gate, so the phase margin does not bound this
 rejection; the pass device's output resistance, the ground current and the static accuracy do.
 
-``psrr`` (1 mA, VIN at the corner's vdd), rejection at 1 MHz:
+``psrr`` (1 mA, VIN at the corner's vdd), rejection at 1 MHz, with the injector as ``psrr_1mhz``
+in the sign-off run of 2026-12-26:
 
 .. list-table::
    :header-rows: 1
@@ -455,16 +457,16 @@ rejection; the pass device's output resistance, the ground current and the stati
      - 125 C
      - before the injector, -40 and 125 C
    * - typical
-     - 8.98 dB
-     - 9.92 dB
+     - 8.96 dB
+     - 9.90 dB
      - 5.17 and 4.63 dB
    * - slow
-     - 5.94 dB
-     - 7.48 dB
+     - 5.93 dB
+     - 7.46 dB
      - 3.99 and 3.66 dB
    * - fast
-     - 11.68 dB
-     - 12.35 dB
+     - 11.66 dB
+     - 12.33 dB
      - 6.50 and 5.80 dB
 
 A transient with 100 mV of VIN ripple (amplitude) at 1 MHz and 5 mA at typical, 27 C
