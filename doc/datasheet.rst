@@ -70,7 +70,8 @@ Operating range
 ---------------
 
 OLERA is specified for VIN from 2.4 to 3.6 V, loads from 0.1 to 5 mA and junction
-temperatures from -40 to 125 C. Every figure below was run at three corners, and each row
+temperatures from -40 to 125 C. Every figure below was run at three corners, except where a
+row names its corner (``dropout``, ``ground_current`` and the limit's headroom), and each row
 that depends on temperature was also run at the other end of the temperature range:
 
 .. list-table::
@@ -304,9 +305,11 @@ the lockout releases. Its loop, broken at the amplifier's input in an AC run of 
 from its schematic with estimated wire loads; its sense device is meant for the pass device's
 finger array.
 
-The limit sits where the table gives it, in ``signoff sim`` runs on 2026-12-26 with the core
-extracted and nominal devices. At VOUT = 1.7 V it is the load at which VOUT leaves regulation
-(``limit_loop``); shorted, it is the current that VIN delivers (``short``).
+The limit sits where the table gives it, from the sign-off run (nominal devices, core
+extracted). At VOUT = 1.7 V it is the load at which VOUT leaves regulation (``limit_loop``);
+shorted, it is the current that VIN delivers (``short`` in the 1.2 V range, whose short rows run
+nominal devices; the 1.8 V range's runs carry mismatch and give the same current to within their
+spread).
 
 .. list-table::
    :header-rows: 1
@@ -351,10 +354,11 @@ loop's gain, injected where the pull-up meets the gate, crosses 0 dB near 40 to 
 at least 54.9 deg of margin (``limit_phase_margin``, typical, -40 C, 1.0 V), and VOUT settles
 from 1 mA onto that conductance with at most one pass through a 1 % band around its final
 value (``limit_ringing``). Near 1.7 V the main loop still holds the gate below its own
-crossover, so the limit loop's gain crosses 0 dB three times. The margin is taken at every
+crossover, so the limit loop's gain can cross 0 dB three times. The margin is taken at every
 crossing.
 
-The limit costs 8.3 uA of ground current at 0.1 mA (5 uA in the reference, about 1 uA each in
+The limit costs 8.3 uA of ground current at 0.1 mA in the 1.8 V range and 7.2 uA in the 1.2 V
+range (5 uA in the reference, about 1 uA each in
 its amplifier's tail and the drain bias, and the sensed current). At 5 mA the sensed current
 and its quarter add 62 uA, 1.25 % of the load.
 
@@ -841,8 +845,10 @@ Each column is one corner of the same run. The model reads the OTA's offset at t
 carries each load, so its step follows the loop's own equation, dVOUT = dVos / beta. The OTA's
 gate currents are read in transients (``doc/failures.rst``), and the model's step agrees with
 the transistors' within 1.0 % at typical and slow and 11.1 % at fast (0.060 of the row's unit).
-Taking the OTA as one Gm Rout instead misses by up to 5.5 %, because the OTA's gain changes
-over the 0.3 V gate swing. The line regulation includes the divider's change of ratio with VIN,
+At fast the transistors' step is 9.8 uV larger than on the design before the current limit,
+whose sense device and pull-up hang on the gate; the model leaves the limit out, and the cause
+was not traced further. Taking the OTA as one Gm Rout misses by up to 5.5 %, and at typical
+and slow by more than the model, because the OTA's gain changes over the 0.3 V gate swing. The line regulation includes the divider's change of ratio with VIN,
 since the bottom switch's on-resistance falls as VIN rises. It agrees within 0.9 % at typical and
 fast and differs by 12 % at slow (225.7 against 202.1 uV/V), which was not traced further; the
 transistors' figure comes from slow VIN ramps, as in ``line``. The noise differs by less than
@@ -1020,7 +1026,8 @@ These were not run or are not covered:
 - Antenna and density rules are not run on the core, and no check compares the voltage across
   each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.
 - ``core_start`` runs without mismatch; the rows with ``samples`` run 30 fixed-seed samples
-  at each corner and temperature end (``uvlo_park`` 10).
+  at each corner and temperature end (``uvlo_park`` and the 1.8 V range's short rows 10, and
+  ``limit_headroom`` and ``limit_headroom12`` 10 at slow, -40 C only).
 - Recovery from deep dropout with ``ready`` high cannot be reached, because the lockout turns
   the regulator off first (see Dropout). ``make modes`` records ``vin_recovery``, which
   reports that, and no row judges it. The brown-out and dip rows judge the restart instead.

@@ -9,9 +9,10 @@ load capacitance compensates a single stage, so the poles, the zero and the slew
 derived here for this loop.
 
 The table of the error amplifier below is from the ``ota`` bench after the tail units were
-widened to W = 8 um. The rest of the page was computed before that change and before the core
-was drawn; the change moved the lowest phase margin from 51.0 to 50.8 deg (``loop``, fast,
-0.1 mA, 125 C, extracted core). Every figure is from the schematic unless it says so. Two benches make
+widened to W = 8 um. The rest of the page was computed before that change, before the core
+was drawn and before the current limit was added; the change moved the lowest phase margin from
+51.0 to 50.8 deg (``loop``, fast, 0.1 mA, 125 C, extracted core), and with the limit it is
+50.4 deg in the sign-off run of 2026-12-26. Every figure is from the schematic unless it says so. Two benches make
 them:
 
 - ``ota`` is a bench of the schematics of ``bias`` and ``ota``, with the pass device, the
@@ -382,8 +383,9 @@ The current depends on dVIN/dt only and not on the gate's voltage, so inside the
 no capacitance at the gate. A plain capacitor C_x from VIN to the gate passes
 C_x d(VIN - V_gate)/dt instead; for the loop, with VIN still, that is C_x from the gate to
 ground, and the loop model gives 42 deg at Cc/2 and 35 deg at Cc at fast, 125 C, 0.1 mA
-(``doc/design_review.rst``, row 30). With the injector, ``loop`` at that case reads 50.3 deg,
-against 50.0 deg without it, and 12.8 dB of gain margin at worst (fast, 5 mA, 125 C).
+(``doc/design_review.rst``, row 30). With the injector, ``loop`` at that case read 50.3 deg,
+against 50.0 deg without it, and 12.8 dB of gain margin at worst (fast, 5 mA, 125 C); with the
+current limit it reads 50.4 deg and 12.9 dB.
 
 With the gate following VIN, Cc carries Cc dVIN/dt into VOUT, 15.4 uA at typical. That is a
 current step at VOUT like a load change, and the loop removes it as it removes one: about
@@ -438,7 +440,7 @@ Two terms then bound the rejection. The gate term asks |1 - alpha| near 1 % for 
 sensor's pole above 10 MHz and its gain within a few percent of the gate's capacitance at every
 corner. The pole moves with the sensor's standing current, and the outputs' standing current
 is eight times that: five times today's 0.34 uA would put about 13 uA more through the gate
-(the ground current is 58.2 uA at typical against 60), and the mismatch of the two standing
+(the ground current is 66.7 uA at typical, against the specification's 80 uA), and the mismatch of the two standing
 currents already moves VOUT with a sigma of 1.95 mV. The output-conductance term does not
 depend on the gate at all: 0.31 mS x 800 Ohm is 0.25, about 12 dB, even with the gate following
 VIN exactly. 20 dB at 1 MHz needs a pass device with at least 2.5 times the output resistance

@@ -41,7 +41,7 @@ a clean clone (SIGNOFF PASS on both configurations, 23 min 41 s on 8 cores for t
 `.ci/run`; a second clean-clone run after changes to documents and scripts alone gave the same
 figures in 20 min 52 s), with the core (bias, soft-start, OTA and edge injector) drawn by
 `layout/core.py` and extracted, and the pass device, Miller branch, divider, output
-discharge, select, Cc piece and pull-down from their schematics. `tail_headroom` is from the OTA's schematic bench and
+discharge, select, Cc piece, pull-down and current limit from their schematics. `tail_headroom` is from the OTA's schematic bench and
 `core_start` from `signoff run signoff/core.toml` on the extracted core in the same run.
 A corner's figure is its worst case over the row's temperatures, loads, ramps and mismatch
 samples. Typical is tt, 3.3 V, 27 C; slow is ss, 2.4 V, -40 C with high resistors and
@@ -153,7 +153,9 @@ The planted faults are caught: `no_startup_leg` (the bias start-up leg on a mist
 in the netlist and so in the drawn core) by `bias_start`, `divider_long_unit` (the divider unit
 above VFB drawn 30 um long) by `function`, `divider_switch_inverted` (the divider's bottom switch
 driven by `range12`, so it closes in the 1.2 V range) by `function12` at slow (1.2849 V), and
-`mim_plates_swapped` (the layout script reading each MIM's plates in the wrong order) by LVS.
+`mim_plates_swapped` (the layout script reading each MIM's plates in the wrong order) by LVS,
+and `sense_decade_narrow` (the limit's sense device 1 um wide in place of 10 um) by
+`short_current12` at every corner (157.6 mA at fast, -40 C).
 
 The stretch row `psrr_1mhz` is printed and missed (5.9 dB at slow, -40 C, against 20 dB; 3.7 dB
 before the edge injector) and gates nothing; it stands in `signoff/pending` with its reason,
@@ -165,7 +167,7 @@ with the output would give. The row that gates, `overshoot12`, keeps the specifi
 yet. `regulation` and `line` take VOUT from slow VIN ramps after one operating point,
 since signoff's simulator mode solves every point of a DC sweep from scratch
 (`doc/failures.rst`). `make model-records`, `make modes` and `make crossings` keep their
-records in `doc/`; they were not rerun on this design.
+records in `doc/`; `make modes` was rerun on this design, and the other two were not.
 
 ## Running it
 
