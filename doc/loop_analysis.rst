@@ -326,7 +326,7 @@ and none of these benches reads a device value, so they run unchanged on an extr
 Slew limits
 -----------
 
-The OTA can give at most its ``iout_source_ua`` into the gate, 21.5 uA at typical. The tail
+The OTA can give at most its ``iout_source_ua`` into the gate, 21.6 uA at typical. The tail
 follows the PTAT bias, so at ss and -40 C the OTA sources 14.6 uA and sinks 13.9 uA.
 
 Two events ask for current:
