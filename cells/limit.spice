@@ -20,14 +20,7 @@ xm4 drive diode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.5
 xmoff drive ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmset rset drive VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so it matches its copy at 5 uA
 xrset rset VSS VSS sky130_fd_pr__res_high_po w=0.69 l=500 $ 240 kOhm, 5 uA of ground current
-xcm drive VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to VIN, so drive follows a fast fall of VIN; crossover 1.5 to 4.0 MHz, at least 78 deg
-
-* slew help after the lockout releases
-* While rset is more than a threshold below VREF, this pulls drive down, since the tail alone
-* slews the 1 pF at about 0.5 V/us and the limit sits low until rset is up. In regulation its
-* gate and source are both at VREF.
-xmboost drive VREF boost VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbs boost ready rset VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm drive VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to VIN, so drive follows a fast fall of VIN; crossover 2.4 to 6.3 MHz, at least 71 deg
 
 * reference copy
 xmref node drive VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ six times, 30 uA against a quarter of the sensed current: 12 mA before the drain's VDS and the OTA's share

@@ -297,11 +297,11 @@ near VOUT, so that sense and pass device see similar drain voltages in regulatio
 dropout. A quarter of the sensed current is compared with a reference of VREF across
 240 kOhm (5 uA, mirrored six times), so the limit spreads with that resistor and with
 mismatch, not with the bias current. Above the reference the excess, sixteen times, pulls the
-pass gate toward VIN against the OTA. The reference's amplifier is compensated by 1 pF to VIN,
-so that its output follows a fast fall of VIN, and a slew-help device brings it up quickly after
-the lockout releases. Its loop, broken at the amplifier's input in an AC run of the cell
-(``signoff sim`` of a scratch copy, every corner and both temperature ends), crosses over at
-1.5 to 4.0 MHz with at least 78 deg of margin. The limit is simulated
+pass gate toward VIN against the OTA. The reference's amplifier is compensated by 0.5 pF to
+VIN, so that its output follows a fast fall of VIN and the limit holds through a sag. Its loop,
+broken at the amplifier's input in an AC run of the cell (``signoff sim`` of a scratch copy,
+every corner and both temperature ends), crosses over at 2.4 to 6.3 MHz with at least 71 deg of
+margin. The limit is simulated
 from its schematic with estimated wire loads; its sense device is meant for the pass device's
 finger array.
 

@@ -908,7 +908,11 @@ rset took about 6.5 us to reach VREF, and ``en_rise_settle`` at slow, 5 mA rose 
 8.3 us (``signoff sim`` of ``vin_sag`` and ``en_rise`` with the limit's nodes probed, and the
 clean-clone ``signoff run`` of 2026-12-26, core extracted).
 
-Fix: the capacitor goes from the amplifier's output to VIN, so that the PMOS gate follows VIN,
-and an NMOS with its gate on VREF and its source on rset (through a switch on ``ready``) pulls
-the output down while rset is far below VREF. The sag dips to 0.477 V and ``en_rise`` settles
-in 7.18 us at the same point, and the reference loop keeps at least 78 deg.
+Fix: a 0.5 pF capacitor goes from the amplifier's output to VIN in place of the Miller
+capacitor, so that the PMOS gate follows VIN, and the smaller capacitor slews faster. The sag
+dips to 0.4773 V and ``en_rise`` settles in 7.18 us at the same point, and the reference loop
+keeps at least 71 deg. A slew-help NMOS from the output, gated by VREF against rset, was tried
+with 1 and 3 pF: with 3 pF it stalled once rset reached VREF less its threshold (9.65 us), and
+with 1 pF the operating-point ladder failed in one ``regulation`` sample (typical, 1.2 V range,
+-40 C, sample 13), whose transient fallback then read -46.7 uA of ground current and the bias as
+dead.
