@@ -630,7 +630,7 @@ clean-clone ``signoff run signoff/olera.toml`` of 2026-12-26 with the core extra
      - The current limit (``limit``). With the current bounded, VOUT rises after the release at
        the limit's current into the 200 pF, and Cc lifts the gate with it.
      - ``short_current``, ``short_release_peak`` and ``short_release_settle`` (10 samples at
-       every corner and both temperature ends, 1 mA): 18.913 mA, 1.809 V and 1.909 us at worst.
+       every corner and both temperature ends, 1 mA): 18.913 mA, 1.809 V and 1.910 us at worst.
        ``short_current12``, ``short_release_peak12`` and ``short_release_settle12``: 18.177 mA,
        1.2013 V and 1.47 us at worst.
    * - 37
@@ -674,8 +674,8 @@ clean-clone ``signoff run signoff/olera.toml`` of 2026-12-26 with the core extra
        holds VOUT near 1.0 and 1.7 V (0.6 and 1.1 V in the 1.2 V range) with the pull-up
        conducting. The margin is taken at every 0 dB crossing, and VOUT's settling onto that
        conductance from 1 mA is counted for ringing.
-     - ``limit_phase_margin`` (at least 45 deg): 54.9 deg at worst (typical, -40 C, 1.0 V);
-       ``limit_phase_margin12``: 66.3 deg. ``limit_ringing`` and ``limit_ringing12`` (at
+     - ``limit_phase_margin`` (at least 45 deg): 50.3 deg at worst (typical, -40 C, 1.0 V);
+       ``limit_phase_margin12``: 61.3 deg. ``limit_ringing`` and ``limit_ringing12`` (at
        most 1): 1 at worst.
    * - 41
      - The macro's straps sized for 5 mA would carry the limit's current
@@ -686,4 +686,7 @@ clean-clone ``signoff run signoff/olera.toml`` of 2026-12-26 with the core extra
      - Open with the macro (``olera_macro`` in ``signoff/pending``); the short rows are to run
        on the extracted macro.
 
-The limit loop's bench runs 24 cases of about 25 s and the short bench 66 runs of about 11 s.
+The limit loop's bench runs 24 cases of 28 s on average and the short bench 66 runs of 10 s in the
+clean-clone run, whose whole ``.ci/run`` took 21 min 28 s on 8 cores (2026-12-26, SIGNOFF PASS
+on both configurations), against 16 min 43 s and 19 min 16 s in the last two clean-clone runs
+before the limit.
