@@ -122,7 +122,7 @@ current until REFSS is within the comparator's offset (about 41 mV at slow, 73 m
 VREF, and Rss (186 kOhm) from the VREF pin closes the rest with a time constant of 3.7 us.
 VOUT follows at 1.5 times REFSS. The pin itself moves by at most 23.4 mV (fast, 66 us ramp) during start-up,
 so the reference can be shared. VOUT's target rises more slowly than VIN can carry it, so the
-OTA does not wind up, and the output peaks at most 10 mV above 1.8 V (1.8096 V, fast, 0.1 mA, -40 C).
+OTA does not wind up, and the output peaks at most 10 mV above 1.8 V (1.8095 V, fast, 0.1 mA, -40 C).
 
 EN rising with VIN already present repeats the same sequence. EN low turns the bias off, pulls
 the gate to VIN, resets Css and discharges VOUT. OLERA then draws at most 1 uA.
@@ -152,7 +152,7 @@ capacitor, which does not wind up, and VOUT peaks at 1.8097 V at most (fast, 0.1
 either change VOUT is within 2 % of its new setting in at most 1.29 us (slow, 0.1 mA)
 (``mode_change``, 100 ns edges through 10 kOhm, every corner and both loads;
 ``doc/plots/mode_change.png``). In regulation the pull-down stays off: its gate stays at
-9.81 uV or below over the 1.2 V range's regulation samples (``pulldown_idle``).
+10.9 uV or below over the 1.2 V range's regulation samples (``pulldown_idle``).
 
 The rows of the 1.2 V range are its own (Characteristics). The band and the start-up peak
 scale with the output, to 1.2 V plus or minus 24 mV and at most 1.267 V. The excursions of the
@@ -338,7 +338,7 @@ VOUT shorted at VIN = 3.6 V the regulator dissipates at most 68 mW (18.9 mA at f
 OLERA has no thermal shutdown, so a short lasts as long as the load's fault does.
 
 When VOUT is shorted with a 100 ns edge, Cc pulls the gate down with VOUT and the pass current
-peaks at 31 to 65 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
+peaks at 29 to 59 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
 where the gate sits lowest). When the short is released, Cc lifts the gate with VOUT as soon as
 VOUT moves, and the pass current falls to little more than the load (1.4 mA at typical, 27 C,
 1 mA load). VOUT then rises at about 1.5 V/us, as the OTA's sink current (about 20 uA) charges Cc
@@ -350,8 +350,8 @@ carries the same current and the peak after release is 1.2013 V at most.
 
 Between regulation and a short, the limit and the OTA share the gate. With a conductance that
 holds VOUT near 1.0 and 1.7 V while the limit acts (0.6 and 1.1 V in the 1.2 V range), the limit
-loop's gain, injected where the pull-up meets the gate, crosses 0 dB near 40 to 105 MHz with
-at least 54.9 deg of margin (``limit_phase_margin``, typical, -40 C, 1.0 V), and VOUT settles
+loop's gain, injected where the pull-up meets the gate, crosses 0 dB near 42 to 110 MHz with
+at least 50.3 deg of margin (``limit_phase_margin``, typical, -40 C, 1.0 V), and VOUT settles
 from 1 mA onto that conductance with at most one pass through a 1 % band around its final
 value (``limit_ringing``). Near 1.7 V the main loop still holds the gate below its own
 crossover, so the limit loop's gain can cross 0 dB three times. The margin is taken at every
@@ -394,10 +394,10 @@ Rows of the specification:
      - margin
    * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout_low``, ``vout_high``)
      - 1.764 to 1.836 V
-     - 1.7895 to 1.8169 V
-     - 1.7831 V (slow, -40 C)
-     - 1.8214 V (fast, -40 C)
-     - 14.6 mV
+     - 1.7895 to 1.8171 V
+     - 1.7830 V (slow, -40 C)
+     - 1.8209 V (fast, -40 C)
+     - 15.1 mV
    * - VOUT at 1 mA after start-up (``function``)
      - 1.764 to 1.836 V
      - 1.8000 V
@@ -414,8 +414,8 @@ Rows of the specification:
      - at most 150 mV
      - 94.7 mV
      - 57.5 mV
-     - 103.4 mV (slow, 125 C)
-     - 46.6 mV
+     - 103.5 mV (slow, 125 C)
+     - 46.5 mV
    * - overshoot, 5 to 0.1 mA in 1 us (``overshoot``)
      - at most 150 mV
      - 97.4 mV
@@ -424,10 +424,10 @@ Rows of the specification:
      - 36.4 mV
    * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection``)
      - at least 46 dB
-     - 70.3 dB
-     - 66.4 dB (slow, -40 C)
+     - 69.0 dB
+     - 69.0 dB (typical, 125 C)
      - 73.0 dB
-     - 20.4 dB
+     - 23.0 dB
    * - VOUT at VIN 2.1 V and 5 mA, slow, -40 and 125 C (``dropout``)
      - at least 1.76 V
      - 
@@ -444,8 +444,8 @@ Rows of the specification:
      - at most 1.9 V
      - 1.8075 V
      - 1.8012 V
-     - 1.8096 V (fast, 0.1 mA, -40 C)
-     - 90.4 mV
+     - 1.8095 V (fast, 0.1 mA, -40 C)
+     - 90.5 mV
    * - bias start-up against a forced-live point (``bias_start``)
      - at most 12 us
      - 4.63 us
@@ -508,10 +508,10 @@ The project's own rows, which cover the modes:
      - 52.5 mV
    * - start-up with VREF rising with VIN (``tracking_startup_settle``)
      - at most 20 us
-     - 13.89 us
+     - 13.90 us
      - 11.65 us
-     - 15.63 us (slow, 0.1 mA, 125 C)
-     - 4.37 us
+     - 15.64 us (slow, 0.1 mA, 125 C)
+     - 4.36 us
    * - peak on VIN ramps of 30 us, 66 us and 1 ms at 0.1 mA (``slow_ramp_peak``)
      - at most 1.9 V
      - 1.8056 V
@@ -520,14 +520,14 @@ The project's own rows, which cover the modes:
      - 93.8 mV
    * - EN rising with VIN at 2.4 V, time to settle (``en_rise_settle``)
      - at most 20 us
-     - 5.42 us
-     - 2.87 us
-     - 8.31 us (slow, 5 mA)
-     - 11.69 us
+     - 4.67 us
+     - 2.86 us
+     - 7.18 us (slow, 5 mA)
+     - 12.82 us
    * - EN rising with VIN at 2.4 V, peak (``en_rise_peak``)
      - at most 1.9 V
      - 1.8085 V
-     - 1.8078 V
+     - 1.8077 V
      - 1.8090 V (fast, 0.1 mA)
      - 91.0 mV
    * - VOUT at the end of 40 us with EN low (``disabled_off_vout``)
@@ -562,7 +562,7 @@ The project's own rows, which cover the modes:
      - 0
    * - VREF pin current while held (``vref_held``)
      - at most 10 nA
-     - 0.00416 nA
+     - 0.00413 nA
      - 0.00131 nA
      - 0.0168 nA (fast)
      - 9.98 nA
@@ -582,8 +582,8 @@ The project's own rows, which cover the modes:
      - at most 1.9 V
      - 1.8000 V
      - 1.7996 V
-     - 1.8055 V (fast, 0.1 mA)
-     - 94.5 mV
+     - 1.8054 V (fast, 0.1 mA)
+     - 94.6 mV
    * - VOUT peak after a VIN dip from vdd to 1.7 V, 0.5 us edges, dwell 0 to 1 us, 0.1 and 5 mA (``vin_dip_peak``)
      - at most 1.9 V
      - 1.8001 V
@@ -604,10 +604,10 @@ The project's own rows, which cover the modes:
      - 99.9 mV
    * - time to settle within 2 % after VREF arrives (``vref_late_settle``)
      - at most 20 us
-     - 5.49 us
+     - 5.00 us
      - 3.19 us
-     - 7.97 us (slow, 5 mA)
-     - 12.03 us
+     - 7.38 us (slow, 5 mA)
+     - 12.62 us
    * - ``ready`` changes while VREF ramps from 0 to 1.2 V in 100 us or 1 ms with VIN up (``vref_ramp_ready``)
      - at most 1
      - 1
@@ -652,10 +652,10 @@ The project's own rows, which cover the modes:
      - 28.6 mV
    * - limit loop phase margin, VOUT held near 1.0 and 1.7 V, -40 and 125 C (``limit_phase_margin``)
      - at least 45 deg
-     - 54.9 deg
-     - 54.9 deg (typical, -40 C, 1.0 V)
-     - 88.0 deg
-     - 9.9 deg
+     - 50.3 deg
+     - 50.3 deg (typical, -40 C, 1.0 V)
+     - 82.7 deg
+     - 5.3 deg
    * - passes through a 1 % band as VOUT settles onto the same conductance from 1 mA (``limit_ringing``)
      - at most 1
      - 1
@@ -689,15 +689,15 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 23.7 mV
    * - VOUT over VIN 2.4 to 3.6 V and 0.1 to 5 mA, 30 mismatch samples at -40 and 125 C (``vout12_low``, ``vout12_high``)
      - 1.176 to 1.224 V
-     - 1.1924 to 1.2139 V
-     - 1.1886 V (slow, -40 C)
-     - 1.2139 V (fast, -40 C)
-     - 10.1 mV
+     - 1.1924 to 1.2137 V
+     - 1.1890 V (slow, -40 C)
+     - 1.2138 V (fast, -40 C)
+     - 10.2 mV
    * - pull-down gate in regulation, same samples (``pulldown_idle``)
      - at most 0.3 V
-     - 9.81 uV
+     - 10.9 uV
      - 
-     - 9.81 uV (typical, -40 C)
+     - 10.9 uV (typical, -40 C)
      - 0.30 V
    * - loop phase margin, 0.1 and 5 mA, -40, 27 and 125 C (``phase_margin12``)
      - at least 45 deg
@@ -733,8 +733,8 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - at most 20 us
      - 10.50 us
      - 7.72 us
-     - 12.20 us (slow, 5 mA, -40 C)
-     - 7.80 us
+     - 12.21 us (slow, 5 mA, -40 C)
+     - 7.79 us
    * - start-up peak (``startup12_peak``)
      - at most 1.267 V
      - 1.2116 V
@@ -743,7 +743,7 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 52.1 mV
    * - DC line rejection, 2.4 to 3.6 V at 5 mA (``line_rejection12``)
      - at least 46 dB
-     - 74.3 dB
+     - 74.4 dB
      - 73.1 dB (fast, 125 C)
      - 76.8 dB
      - 27.1 dB
@@ -791,14 +791,14 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 17.9 us
    * - VIN current with EN low while SEL toggles, -40 and 125 C (``sel_disabled_supply``)
      - at most 1000 nA
-     - 31.4 nA
+     - 31.5 nA
      - 14.2 nA
-     - 45.5 nA (fast, 125 C)
+     - 45.6 nA (fast, 125 C)
      - 954 nA
    * - start-up in the 1.2 V range after EN rises, SEL having toggled while EN was low (``sel_disabled_settle``)
      - at most 20 us
      - 4.97 us
-     - 2.31 us
+     - 2.30 us
      - 7.24 us (slow, -40 C)
      - 12.8 us
    * - VIN current with VOUT shorted through 1 Ohm at 1 mA, -40 and 125 C (``short_current12``)
@@ -827,10 +827,10 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 18.9 mV
    * - limit loop phase margin, VOUT held near 0.6 and 1.1 V, -40 and 125 C (``limit_phase_margin12``)
      - at least 45 deg
-     - 66.3 deg
-     - 66.3 deg (typical, -40 C, 0.6 V)
-     - 98.3 deg
-     - 21.3 deg
+     - 61.3 deg
+     - 61.3 deg (typical, -40 C, 0.6 V)
+     - 93.1 deg
+     - 16.3 deg
    * - passes through a 1 % band as VOUT settles onto the same conductance from 1 mA (``limit_ringing12``)
      - at most 1
      - 1
@@ -849,12 +849,12 @@ At fast the transistors' step is 9.8 uV larger than on the design before the cur
 whose sense device and pull-up hang on the gate; the model leaves the limit out, and the cause
 was not traced further. Taking the OTA as one Gm Rout misses by up to 5.5 %, and at typical
 and slow by more than the model, because the OTA's gain changes over the 0.3 V gate swing. The line regulation includes the divider's change of ratio with VIN,
-since the bottom switch's on-resistance falls as VIN rises. It agrees within 0.9 % at typical and
+since the bottom switch's on-resistance falls as VIN rises. It agrees within 0.8 % at typical and
 fast and differs by 12 % at slow (225.7 against 202.1 uV/V), which was not traced further; the
 transistors' figure comes from slow VIN ramps, as in ``line``. The noise differs by less than
 0.2 %, since the model takes the closed-loop gain as 1/beta up to 100 kHz and leaves out the
 pass device's own noise. The model's sigma, from 30 mismatch copies of the core and divider at
-each corner's own temperature, is 4.41 to 5.11 mV against 4.29 to 4.93 mV from the
+each corner's own temperature, is 4.41 to 5.11 mV against 4.27 to 4.93 mV from the
 ``regulation`` samples (30 draws fix a sigma to about 13 %). Over 100,000 draws of its own
 parameters the model stayed within the specification's 36 mV every time on an earlier design
 (``make model-records``, ``doc/model_runs.txt``, not rerun on this one).
@@ -872,7 +872,7 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - -145.35 uV
    * - the same step from the transistors, same run (``transistor_step_uv``)
      - -58.24 uV
-     - -55.64 uV
+     - -55.65 uV
      - -163.47 uV
    * - the step from Gm Rout alone, at 0.1 mA (``model_step_linear_uv``)
      - -59.71 uV
@@ -883,9 +883,9 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - 0.0013
      - 0.060
    * - line regulation, model and transistors (``model_line_uv_per_v``)
-     - 209.5 and 207.6 uV/V
+     - 209.5 and 207.9 uV/V
      - 225.7 and 202.1 uV/V
-     - 289.1 and 287.0 uV/V
+     - 289.1 and 287.4 uV/V
    * - VOUT at 1 mA, model and transistors (``model_vout_v``)
      - 1.80005 and 1.80005 V
      - 1.80015 and 1.80016 V
@@ -899,9 +899,9 @@ parameters the model stayed within the specification's 36 mV every time on an ea
      - 4.41 mV
      - 5.11 mV
    * - VOUT sigma of the 30 ``regulation`` samples at -40 and 125 C, from each sample's lowest VOUT
-     - 4.32 and 4.92 mV
+     - 4.33 and 4.92 mV
      - 4.70 and 4.93 mV
-     - 4.29 and 4.88 mV
+     - 4.27 and 4.88 mV
 
 In the 1.2 V range (SEL high, ``model_agreement12``, same run) the model measures the divider with its
 switches in that range's position, so beta reads 1, and the pass device and the OTA at 1.2 V.
@@ -1021,7 +1021,7 @@ These were not run or are not covered:
   its gate-source voltage, and the straps must carry the shorted current.
 - A short is judged at 1 mA only, and the limit's current and its release with 10 samples in the
   1.8 V range; the 1.2 V range's short rows run nominal devices. The first 100 ns of a short
-  (the peak of 31 to 65 mA) are outside ``short_current``'s window and are not a row.
+  (the peak of 29 to 59 mA) are outside ``short_current``'s window and are not a row.
 - OLERA has no thermal shutdown, and the heating of a sustained short is not simulated.
 - Antenna and density rules are not run on the core, and no check compares the voltage across
   each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.

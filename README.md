@@ -53,15 +53,15 @@ the other end. Rows marked "project" are the project's own rows in `signoff/oler
 |---|---|---|---|---|---|
 | function_typical, VOUT at 1 mA | 1.764 to 1.836 V | 1.8000 V | | | met |
 | function, VOUT at 1 mA | 1.764 to 1.836 V | 1.8000 V | 1.8002 V | 1.7998 V | met |
-| vout_low, 30 samples, -40 and 125 C | at least 1.764 V | 1.7895 V | 1.7831 V | 1.7894 V | met |
-| vout_high, 30 samples, -40 and 125 C | at most 1.836 V | 1.8169 V | 1.8150 V | 1.8214 V | met |
+| vout_low, 30 samples, -40 and 125 C | at least 1.764 V | 1.7895 V | 1.7830 V | 1.7894 V | met |
+| vout_high, 30 samples, -40 and 125 C | at most 1.836 V | 1.8171 V | 1.8152 V | 1.8209 V | met |
 | phase_margin, 0.1 and 5 mA, -40, 27, 125 C | at least 45 deg | 55.0 deg | 59.7 deg | 50.4 deg | met |
-| undershoot, 0.1 to 5 mA, 1 us edges | at most 150 mV | 94.7 mV | 103.4 mV | 86.9 mV | met |
+| undershoot, 0.1 to 5 mA, 1 us edges | at most 150 mV | 94.7 mV | 103.5 mV | 86.9 mV | met |
 | overshoot, 5 to 0.1 mA, 1 us edges | at most 150 mV | 97.4 mV | 113.6 mV | 85.2 mV | met |
-| line_rejection, 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 70.3 dB | 66.4 dB | 70.1 dB | met |
+| line_rejection, 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 69.0 dB | 69.7 dB | 70.1 dB | met |
 | dropout, VIN 2.1 V, 5 mA, -40 and 125 C | at least 1.76 V | | 1.7994 V | | met |
 | startup_settle, 0 to 3.3 V in 10 us | at most 20 us | 10.39 us | 11.95 us | 9.01 us | met |
-| startup_peak | at most 1.9 V | 1.8075 V | 1.8070 V | 1.8096 V | met |
+| startup_peak | at most 1.9 V | 1.8075 V | 1.8070 V | 1.8095 V | met |
 | bias_start | at most 12 us | 4.63 us | 6.35 us | 4.15 us | met |
 | core_start (core configuration) | at most 12 us | 6.15 us | 8.45 us | 5.95 us | met |
 | ground_current, 0.1 mA | at most 80 uA | 66.7 uA | | | met |
@@ -72,7 +72,7 @@ the other end. Rows marked "project" are the project's own rows in `signoff/oler
 | tail_headroom (project), OTA schematic | at least 0.05 V | 0.109 V | 0.103 V | 0.113 V | met |
 | tracking_startup_settle (project), VREF rising with VIN | at most 20 us | 13.9 us | 15.6 us | 14.1 us | met |
 | slow_ramp_peak (project), 30 us to 1 ms ramps | at most 1.9 V | 1.806 V | 1.806 V | 1.806 V | met |
-| en_rise_settle (project), VIN at 2.4 V | at most 20 us | 5.4 us | 8.3 us | 3.6 us | met |
+| en_rise_settle (project), VIN at 2.4 V | at most 20 us | 4.7 us | 7.2 us | 3.1 us | met |
 | en_rise_peak (project) | at most 1.9 V | 1.8085 V | 1.8078 V | 1.8090 V | met |
 | disabled_off_vout (project), end of EN low | at most 50 mV | 0.0003 mV | 0.0001 mV | 0.0006 mV | met |
 | disabled_supply (project), end of EN low | at most 1 uA | 20.1 nA | 14.5 nA | 30.9 nA | met |
@@ -83,11 +83,11 @@ the other end. Rows marked "project" are the project's own rows in `signoff/oler
 | vref_held (project), VREF pin while held | at most 10 nA | 0.004 nA | 0.001 nA | 0.017 nA | met |
 | vref_settled (project), VREF pin in regulation | at most 10 nA | 0.047 nA | 0.022 nA | 0.43 nA | met |
 | brownout_settle (project), 1.8 V dip and back | at most 20 us | 3.3 us | 5.2 us | 2.3 us | met |
-| brownout_peak (project) | at most 1.9 V | 1.8000 V | 1.8002 V | 1.8055 V | met |
+| brownout_peak (project) | at most 1.9 V | 1.8000 V | 1.8002 V | 1.8054 V | met |
 | vin_dip_peak (project), dips to 1.7 V, 0 to 1 us, both loads | at most 1.9 V | 1.8001 V | 1.8002 V | 1.7998 V | met |
 | vref_late_off (project), VREF absent on a 10 us VIN ramp | at most 50 mV | 32.5 mV | 23.6 mV | 39.1 mV | met |
 | vref_late_peak (project), VREF arriving at 40 us | at most 1.9 V | 1.8000 V | 1.8001 V | 1.7998 V | met |
-| vref_late_settle (project) | at most 20 us | 5.5 us | 8.0 us | 3.9 us | met |
+| vref_late_settle (project) | at most 20 us | 5.0 us | 7.4 us | 3.4 us | met |
 | vref_ramp_ready (project), VREF ramped in 100 us and 1 ms | at most 1 change | 1 | 1 | 1 | met |
 | vref_startup_excursion (project), VREF pin during start-up | at most 100 mV | 12.8 mV | 5.6 mV | 23.4 mV | met |
 | vin_step_excursion (project), VIN 2.4 to 3.6 V and back in 1 us edges, both loads | at most 150 mV | 72.1 mV | 87.2 mV | 59.7 mV | met |
@@ -95,7 +95,7 @@ the other end. Rows marked "project" are the project's own rows in `signoff/oler
 | short_release_peak (project), same samples | at most 1.9 V | 1.8089 V | 1.8085 V | 1.8090 V | met |
 | short_release_settle (project), same samples | at most 20 us | 1.49 us | 1.91 us | 1.12 us | met |
 | limit_headroom (project), VOUT at 7.5 mA, 10 samples | 1.764 to 1.836 V | | 1.7932 to 1.8074 V | | met |
-| limit_phase_margin (project), VOUT held near 1.0 and 1.7 V, -40 and 125 C | at least 45 deg | 54.9 deg | 58.2 deg | 58.3 deg | met |
+| limit_phase_margin (project), VOUT held near 1.0 and 1.7 V, -40 and 125 C | at least 45 deg | 50.3 deg | 53.7 deg | 53.7 deg | met |
 | limit_ringing (project), same runs | at most 1 | 1 | 1 | 1 | met |
 
 The 1.2 V range (SEL high) keeps the specification's limits for the excursions, margins,
@@ -106,18 +106,18 @@ only in the 1.8 V range.
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
 | function12 (project), VOUT at 1 mA | 1.176 to 1.224 V | 1.2002 V | 1.2003 V | 1.2001 V | met |
-| vout12_low (project), 30 samples, -40 and 125 C | at least 1.176 V | 1.1924 V | 1.1886 V | 1.1922 V | met |
-| vout12_high (project), 30 samples, -40 and 125 C | at most 1.224 V | 1.2139 V | 1.2104 V | 1.2139 V | met |
-| pulldown_idle (project), pull-down gate in regulation, same samples | at most 0.3 V | 9.81 uV | 9.66 uV | 4.41 uV | met |
+| vout12_low (project), 30 samples, -40 and 125 C | at least 1.176 V | 1.1924 V | 1.1890 V | 1.1922 V | met |
+| vout12_high (project), 30 samples, -40 and 125 C | at most 1.224 V | 1.2137 V | 1.2094 V | 1.2138 V | met |
+| pulldown_idle (project), pull-down gate in regulation, same samples | at most 0.3 V | 10.9 uV | 10.1 uV | 2.71 uV | met |
 | phase_margin12 (project), 0.1 and 5 mA, -40, 27, 125 C | at least 45 deg | 57.0 deg | 61.6 deg | 52.2 deg | met |
 | gain_margin12 (project) | at least 10 dB | 12.9 dB | 12.8 dB | 13.1 dB | met |
 | undershoot12 (project), 0.1 to 5 mA, 1 us edges | at most 150 mV | 87.7 mV | 95.7 mV | 80.6 mV | met |
 | overshoot12 (project), 5 to 0.1 mA, 1 us edges | at most 150 mV | 95.9 mV | 110.8 mV | 84.0 mV | met |
 | undershoot12_scaled (project, stretch), the same steps | at most 100 mV | 87.7 mV | 95.7 mV | 80.6 mV | met |
 | overshoot12_scaled (project, stretch), the same steps | at most 100 mV | 95.9 mV | 110.8 mV | 84.0 mV | missed, printed only |
-| startup12_settle (project), 0 to 3.3 V in 10 us | at most 20 us | 10.50 us | 12.20 us | 9.09 us | met |
+| startup12_settle (project), 0 to 3.3 V in 10 us | at most 20 us | 10.50 us | 12.21 us | 9.09 us | met |
 | startup12_peak (project) | at most 1.267 V | 1.2116 V | 1.2136 V | 1.2149 V | met |
-| line_rejection12 (project), 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 74.3 dB | 74.5 dB | 73.1 dB | met |
+| line_rejection12 (project), 2.4 to 3.6 V, 5 mA, from slow ramps | at least 46 dB | 74.4 dB | 74.5 dB | 73.1 dB | met |
 | ground_current12 (project), 0.1 mA | at most 80 uA | 56.1 uA | | | met |
 | noise12 (project, stretch), 10 Hz to 100 kHz, -40 and 125 C | at most 40 uVrms | 28.2 uVrms | 28.0 uVrms | 28.2 uVrms | met |
 | model_agreement12 (project) | at most 1 | 0.0016 | 0.00045 | 0.043 | met |
@@ -125,13 +125,13 @@ only in the 1.8 V range.
 | mode_change_peak (project) | at most 1.9 V | 1.8031 V | 1.8007 V | 1.8097 V | met |
 | mode_change_settle (project), the longer of the two changes | at most 20 us | 0.88 us | 1.29 us | 0.62 us | met |
 | sel_start_settle (project), SEL toggled twice during a 10 us VIN ramp | at most 20 us | 0.54 us | 2.09 us | 0.61 us | met |
-| sel_disabled_supply (project), EN low while SEL toggles, -40 and 125 C | at most 1 uA | 31.4 nA | 23.0 nA | 45.5 nA | met |
+| sel_disabled_supply (project), EN low while SEL toggles, -40 and 125 C | at most 1 uA | 31.5 nA | 23.0 nA | 45.6 nA | met |
 | sel_disabled_settle (project), EN rising after SEL toggled with EN low | at most 20 us | 4.97 us | 7.24 us | 3.72 us | met |
 | short_current12 (project), VOUT shorted through 1 Ohm at 1 mA, -40 and 125 C | at most 30 mA | 15.9 mA | 15.5 mA | 18.2 mA | met |
 | short_release_peak12 (project) | at most 1.267 V | 1.2011 V | 1.2009 V | 1.2013 V | met |
 | short_release_settle12 (project) | at most 20 us | 1.13 us | 1.47 us | 0.79 us | met |
 | limit_headroom12 (project), VOUT at 7.5 mA, 10 samples | 1.176 to 1.224 V | | 1.1956 to 1.2051 V | | met |
-| limit_phase_margin12 (project), VOUT held near 0.6 and 1.1 V, -40 and 125 C | at least 45 deg | 66.3 deg | 70.4 deg | 70.4 deg | met |
+| limit_phase_margin12 (project), VOUT held near 0.6 and 1.1 V, -40 and 125 C | at least 45 deg | 61.3 deg | 65.4 deg | 65.4 deg | met |
 | limit_ringing12 (project), same runs | at most 1 | 1 | 1 | 1 | met |
 
 `signoff run signoff/core.toml` gives zero DRC errors in Magic and in the kit's KLayout deck
