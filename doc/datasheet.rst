@@ -374,8 +374,8 @@ Characteristics
 
 Every figure in these tables is from ``signoff run signoff/olera.toml`` on 2026-12-26, run by
 ``.ci/run`` on a clean clone (SIGNOFF PASS), with the core drawn and extracted and the pass
-device, Miller branch, divider, output discharge, select, Cc piece and pull-down from their
-schematics, except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
+device, Miller branch, divider, output discharge, select, Cc piece, pull-down and current limit
+from their schematics, except ``tail_headroom``, which comes from the OTA's schematic bench, and ``core_start``,
 which comes from ``signoff run signoff/core.toml`` on the extracted core alone. The typical
 corner column covers that corner's own temperatures, loads and samples; minimum and maximum
 cover every corner, temperature, load and mismatch sample that the row runs. The margin is
@@ -994,7 +994,7 @@ textbook form and their reasons.
   at 0.1 mA and 125 C, is the binding case. The OTA's Gm corner (22.3 to 27.6 MHz) and the
   divider's 40 kOhm against the input gate (near 12 MHz) add excess phase, and at 5 mA the
   loop gain above the zero flattens at beta Gm Rz, which sets the gain margin. The gate slews
-  at B I_A / (Cc + C_g), and the load step is the row with least margin.
+  at B I_A / (Cc + C_g), which bounds the load step.
 
 Not met and not run
 -------------------
