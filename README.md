@@ -37,9 +37,8 @@ down on the change from 1.8 to 1.2 V. `doc/datasheet.rst` is the user guide.
 ## Results
 
 Every figure below is from one `signoff run signoff/olera.toml` on 2026-12-26, run by `.ci/run` on
-a clean clone (SIGNOFF PASS on both configurations, 23 min 41 s on 8 cores for the whole of
-`.ci/run`; a second clean-clone run after changes to documents and scripts alone gave the same
-figures in 20 min 52 s), with the core (bias, soft-start, OTA and edge injector) drawn by
+a clean clone (SIGNOFF PASS on both configurations, 21 min 28 s on 8 cores for the whole of
+`.ci/run`), with the core (bias, soft-start, OTA and edge injector) drawn by
 `layout/core.py` and extracted, and the pass device, Miller branch, divider, output
 discharge, select, Cc piece, pull-down and current limit from their schematics. `tail_headroom` is from the OTA's schematic bench and
 `core_start` from `signoff run signoff/core.toml` on the extracted core in the same run.
