@@ -214,7 +214,7 @@ both loads, and at both temperature ends for the steps and sags.
 - A dip below the trip, of any length from none to 1 us at 1.7 V with 0.5 us edges, or of
   10 us at 1.8 V with 2 us edges: the regulator is not held through it. VOUT falls (to 0 V
   with the discharge and the load) and restarts through the soft-start. It does not overshoot
-  (``vin_dip_peak`` at most 1.8002 V, ``brownout_peak`` at most 1.8055 V), and after 10 us at
+  (``vin_dip_peak`` at most 1.8002 V, ``brownout_peak`` at most 1.8054 V), and after 10 us at
   1.8 V it is back within 2 % at most 5.19 us after VIN starts to return to 3.3 V
   (``brownout_settle``).
 - The same dips to 1.7 V with 0.2 us edges: ``ready`` falls and Css is reset in every run,
@@ -223,7 +223,7 @@ both loads, and at both temperature ends for the steps and sags.
   (``make modes``, ``vin_dip``).
 - A reference that is absent at power-up or arrives late: ``ready`` stays low and VOUT within
   39.1 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
-  1.8001 V and settles within 7.97 us (``vref_late``).
+  1.8001 V and settles within 7.38 us (``vref_late``).
 - A reference that rises slowly with VIN up (100 us or 1 ms): ``ready`` changes once
   (``vref_ramp_ready``). The reference check reads VREF present above a gate-source voltage of
   its input device, 0.83 to 1.02 V, and has 248 to 363 mV of hysteresis (200 us VREF ramps on
