@@ -301,9 +301,8 @@ pass gate toward VIN against the OTA. The reference's amplifier is compensated b
 VIN, so that its output follows a fast fall of VIN and the limit holds through a sag. Its loop,
 broken at the amplifier's input in an AC run of the cell (``signoff sim`` of a scratch copy,
 every corner and both temperature ends), crosses over at 2.4 to 6.3 MHz with at least 71 deg of
-margin. The limit is simulated
-from its schematic with estimated wire loads; its sense device is meant for the pass device's
-finger array.
+margin. The limit is simulated from its schematic with estimated wire loads; its sense device is
+meant for the pass device's finger array.
 
 The limit sits where the table gives it, from the sign-off run (nominal devices, core
 extracted). At VOUT = 1.7 V it is the load at which VOUT leaves regulation (``limit_loop``);
@@ -341,10 +340,10 @@ When VOUT is shorted with a 100 ns edge, Cc pulls the gate down with VOUT and th
 peaks at 29 to 59 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
 where the gate sits lowest). When the short is released, Cc lifts the gate with VOUT as soon as
 VOUT moves, and the pass current falls to little more than the load (1.4 mA at typical, 27 C,
-1 mA load). VOUT then rises at about 1.5 V/us, as the OTA's sink current (about 20 uA) charges Cc
-(12.9 pF), and does not
-overshoot. It peaks at 1.809 V at most and is back within 2 % 1.91 us after the release at most
-(10 samples at every corner and both temperature ends, 1 mA). In the 1.2 V range a short
+1 mA load, ``make plots``). VOUT then rises at about 1.5 V/us, as the OTA's sink current (about
+20 uA) charges Cc (12.9 pF), and does not overshoot. It peaks at 1.809 V at most and is back
+within 2 % 1.91 us after the release at most (10 samples at every corner and both temperature
+ends, 1 mA). In the 1.2 V range a short
 carries the same current and the peak after release is 1.2013 V at most.
 ``doc/plots/short.png`` shows a short and its release at typical, 27 C.
 
@@ -358,9 +357,9 @@ crossover, so the limit loop's gain can cross 0 dB three times. The margin is ta
 crossing.
 
 The limit costs 8.3 uA of ground current at 0.1 mA in the 1.8 V range and 7.2 uA in the 1.2 V
-range (5 uA in the reference, about 1 uA each in
-its amplifier's tail and the drain bias, and the sensed current). At 5 mA the sensed current
-and its quarter add 62 uA, 1.25 % of the load.
+range: 5 uA in the reference, about 1 uA in its amplifier's tail, about 1 uA in the drain bias
+(in the 1.8 V range only) and the sensed current. At 5 mA the sensed current and its quarter
+add 62 uA, 1.25 % of the load.
 
 Logic
 ~~~~~
