@@ -197,7 +197,7 @@ both loads, and at both temperature ends for the steps and sags.
   ``doc/plots/vin_step.png``). Slower steps ask less. Steps outside 2.4 to 3.6 V are not run.
 - The same steps with faster edges: the regulator keeps running and ``ready`` does not change,
   but VOUT leaves the 2 % band. With 0.5 us edges VOUT moves by up to 309.8 mV, and 7 of the
-  12 runs exceed 150 mV. With 0.2 us edges it moves by 237.8 to 839.6 mV and falls to
+  12 runs exceed 150 mV. With 0.2 us edges it moves by 237.8 to 839.7 mV and falls to
   0.9608 V (``make modes``, ``vin_step``, table below). The edge injector gives the gate
   C dVIN/dt, so a faster edge asks proportionally more of it and of the OTA. The undershoot on
   the falling edge is the larger figure in every run with 0.5 us edges and in 10 of the 12
@@ -205,9 +205,9 @@ both loads, and at both temperature ends for the steps and sags.
 - A sag from 3.6 V to 2.0 V, above the dip detector's trip, held for 10 us and returning with
   the same edge: the regulator keeps running, ``ready`` does not change, and in the last
   microsecond of the 10 us VOUT is back in regulation (1.7961 V or more). VOUT leaves the 2 %
-  band on the way, even with 1 us edges. With 1 us edges it spans 1.5457 to 1.9439 V, is
-  outside the band for at most 2.79 us in all, and is back within it at most 1.14 us after VIN
-  starts to return. With 0.2 us edges it spans 0.2913 to 2.3202 V, is outside the band for at
+  band on the way, even with 1 us edges. With 1 us edges it spans 1.5971 to 1.9440 V, is
+  outside the band for at most 2.62 us in all, and is back within it at most 1.14 us after VIN
+  starts to return. With 0.2 us edges it spans 0.4773 to 2.3202 V, is outside the band for at
   most 3.80 us, and is back within it at most 2.03 us after VIN starts to return
   (``make modes``, ``vin_sag``, table below). Both peaks are above the 1.9 V that the start-up
   and brown-out rows allow. Sags starting below 3.6 V and sags with 0.5 us edges are not run.
@@ -219,7 +219,7 @@ both loads, and at both temperature ends for the steps and sags.
   (``brownout_settle``).
 - The same dips to 1.7 V with 0.2 us edges: ``ready`` falls and Css is reset in every run,
   VOUT falls to within 50.2 mV of 0 V and restarts, peaks at most 1.8002 V (slow, 0.1 mA) and
-  is back within 2 % at most 7.28 us after VIN starts to fall (slow, 5 mA, no dwell)
+  is back within 2 % at most 6.75 us after VIN starts to fall (slow, 5 mA, no dwell)
   (``make modes``, ``vin_dip``).
 - A reference that is absent at power-up or arrives late: ``ready`` stays low and VOUT within
   39.1 mV of 0 V until it arrives; VOUT then rises through the soft-start, peaks at most
@@ -249,27 +249,27 @@ from the corner's VIN, the steps from 2.4 V and the sags from 3.6 V.
      - ``ready``
    * - 2.4 to 3.6 V and back, 30 us apart (``vin_step``)
      - 0.5 us
-     - 1.4906 V (slow, 5 mA, -40 C)
+     - 1.4907 V (slow, 5 mA, -40 C)
      - 1.9279 V (slow, 0.1 mA, 125 C)
      - 309.8 mV (slow, 5 mA, -40 C)
      - no change
    * - 2.4 to 3.6 V and back, 30 us apart (``vin_step``)
      - 0.2 us
      - 0.9608 V (slow, 5 mA, -40 C)
-     - 2.1344 V (slow, 5 mA, -40 C)
-     - 839.6 mV (slow, 5 mA, -40 C)
+     - 2.1343 V (slow, 5 mA, -40 C)
+     - 839.7 mV (slow, 5 mA, -40 C)
      - no change
    * - 3.6 to 2.0 V, 10 us there, and back (``vin_sag``)
      - 1 us
-     - 1.5457 V (slow, 5 mA, -40 C)
-     - 1.9439 V (slow, 5 mA, -40 C)
-     - 254.7 mV (slow, 5 mA, -40 C)
+     - 1.5971 V (slow, 5 mA, -40 C)
+     - 1.9440 V (slow, 5 mA, -40 C)
+     - 203.3 mV (slow, 5 mA, -40 C)
      - no change
    * - 3.6 to 2.0 V, 10 us there, and back (``vin_sag``)
      - 0.2 us
-     - 0.2913 V (slow, 5 mA, -40 C)
+     - 0.4773 V (slow, 5 mA, -40 C)
      - 2.3202 V (slow, 5 mA, -40 C)
-     - 1509.0 mV (slow, 5 mA, -40 C)
+     - 1323.1 mV (slow, 5 mA, -40 C)
      - no change
    * - vdd to 1.7 V, 0 to 1 us there, and back (``vin_dip``)
      - 0.2 us
