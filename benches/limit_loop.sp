@@ -52,7 +52,7 @@ optran 1 1 1 100n 60u 0
 save v(vout) v(gate) v(pull) v(sweep) i(vsense) vinj#branch v(xcore.REFSS) v(vref)
 
 * find the conductance that holds VOUT at the target while the limit acts
-* Without a limit VOUT never falls that far, the conductance stays 0 and the checks below fail.
+* Where VOUT never falls that far, the conductance stays 0 and the checks below fail.
 let conductance = 0
 tran 50n 120u
 meas tran conductance find v(sweep) when v(vout)=target fall=1 from=20u
