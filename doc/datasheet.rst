@@ -337,14 +337,15 @@ VOUT shorted at VIN = 3.6 V the regulator dissipates at most 68 mW (18.9 mA at f
 OLERA has no thermal shutdown, so a short lasts as long as the load's fault does.
 
 When VOUT is shorted with a 100 ns edge, Cc pulls the gate down with VOUT and the pass current
-peaks at 29 to 59 mA for about 50 ns before the limit takes it back (largest at slow, -40 C,
-where the gate sits lowest). When the short is released, Cc lifts the gate with VOUT as soon as
-VOUT moves, and the pass current falls to little more than the load (1.4 mA at typical, 27 C,
-1 mA load, ``make plots``). VOUT then rises at about 1.5 V/us, as the OTA's sink current (about
-20 uA) charges Cc (12.9 pF), and does not overshoot. It peaks at 1.809 V at most and is back
-within 2 % 1.91 us after the release at most (10 samples at every corner and both temperature
-ends, 1 mA). In the 1.2 V range a short
-carries the same current and the peak after release is 1.2013 V at most.
+peaks at 29 to 59 mA (``pass_peak_ma`` of ``short`` in the sign-off run) for about 50 ns before
+the limit takes it back (largest at slow, -40 C, where the gate sits lowest; the duration is
+from a scratch ``signoff sim`` of a short at slow, -40 C with the waveform saved). When the
+short is released, Cc lifts the gate with VOUT as soon as VOUT moves, and the pass current
+falls to little more than the load (1.4 mA at typical, 27 C, 1 mA load, ``make plots``). VOUT
+then rises at about 1.5 V/us, as the OTA's sink current (about 20 uA) charges Cc (12.9 pF), and
+does not overshoot. It peaks at 1.809 V at most and is back within 2 % 1.91 us after the release
+at most (sign-off run, 10 samples at every corner and both temperature ends, 1 mA). In the 1.2 V
+range a short carries the same current and the peak after release is 1.2013 V at most.
 ``doc/plots/short.png`` shows a short and its release at typical, 27 C.
 
 Between regulation and a short, the limit and the OTA share the gate. With a conductance that
@@ -1020,7 +1021,7 @@ These were not run or are not covered:
   its gate-source voltage, and the straps must carry the shorted current.
 - A short is judged at 1 mA only, and the limit's current and its release with 10 samples in the
   1.8 V range; the 1.2 V range's short rows run nominal devices. The first 100 ns of a short
-  (the peak of 29 to 59 mA) are outside ``short_current``'s window and are not a row.
+  (the peak of 29 to 59 mA in the sign-off run) are outside ``short_current``'s window and are not a row.
 - OLERA has no thermal shutdown, and the heating of a sustained short is not simulated.
 - Antenna and density rules are not run on the core, and no check compares the voltage across
   each device with its rating. Every device is a 5 V device on a rail of at most 3.6 V.

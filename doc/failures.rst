@@ -891,7 +891,7 @@ Short bench start-up with mismatch
 
 The first ``short`` bench ramped VIN from 0 and shorted VOUT at 30 us. In one of 10 samples at
 slow, 125 C, REFSS was still 1.09 mV below VREF at 28 to 30 us, so the bench reported the run as
-not settled (9999 mA) though the limit worked.
+not settled (9999 mA) though the limit worked (``signoff sim`` with 10 samples, core extracted).
 
 Fix: the bench starts from the settled operating point (the optran fallback ramps the supplies
 itself), as ``load_step`` does, and shorts VOUT at 10 us. A run takes about 11 s.
