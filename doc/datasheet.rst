@@ -64,7 +64,9 @@ Ports
      - input
      - VIN-domain CMOS level, high selects the 1.2 V range; a weak pull-down keeps an open pin
        in the 1.8 V range. It takes 1.4 uA (ss, -40 C, 2.4 V) to 5.8 uA (ff, -40 C, 3.6 V) from
-       a pin at VIN (operating points of the schematic cell, ngspice)
+       a pin at VIN (operating points of the schematic cell, ngspice). Drive it with edges of
+       100 ns or faster, as in the ``mode_change`` run. Slower edges are not supported: slow ramps
+       of SEL at VIN near 3.6 V were seen to take VOUT far below 1.05 V during the change.
 
 Operating range
 ---------------
@@ -140,8 +142,9 @@ range's crossover and zero (``doc/loop_analysis.rst``). While the piece is out, 
 held one VSG below VIN, near the gate's light-load voltage, so that switching it in moves the
 gate little.
 
-SEL may change at any time, with the regulator running, during start-up or with EN low. The
-change from 1.8 to 1.2 V starts with VFB 0.6 V above REFSS, which drives the gate to VIN. The
+SEL may change at any time, with the regulator running, during start-up or with EN low,
+provided that its edges are as fast as the Ports table asks. The change from 1.8 to 1.2 V
+starts with VFB 0.6 V above REFSS, which drives the gate to VIN. The
 regulator then pulls VOUT down and does not wait for the load: a comparator of VOUT against
 VREF, enabled in the 1.2 V range once the lockout releases, turns on an NMOS with 2.4 kOhm from
 VOUT (0.75 mA at 1.8 V) until VOUT is about 36 to 60 mV above VREF (n UT ln 4 of its
@@ -765,7 +768,8 @@ Rows of the 1.2 V range, SEL high, from the same run:
      - 0.00045
      - 0.043 (fast)
      - 0.96
-   * - lowest VOUT through a change of SEL each way, 0.1 and 5 mA (``mode_change_low``)
+   * - lowest VOUT through a change of SEL each way, 100 ns edges through 10 kOhm, 0.1 and 5 mA
+       (``mode_change_low``)
      - at least 1.05 V
      - 1.1873 V
      - 1.1781 V (fast, 0.1 mA)

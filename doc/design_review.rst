@@ -685,6 +685,13 @@ clean-clone ``signoff run signoff/olera.toml`` of 2026-12-26 with the core extra
        the pass device's array on a shared source point.
      - Open with the macro (``olera_macro`` in ``signoff/pending``); the short rows are to run
        on the extracted macro.
+   * - 42
+     - SEL's edge time unstated
+     - Slow SEL ramps at VIN near 3.6 V overlap the piece's switch and plate hold; VOUT falls
+       far below 1.05 V
+     - moderate
+     - Datasheet: SEL edges 100 ns or faster
+     - documents only; ``mode_change`` runs 100 ns edges
 
 The limit loop's bench runs 24 cases of 28 s on average and the short bench 66 runs of 10 s in the
 clean-clone run, whose whole ``.ci/run`` took 21 min 28 s on 8 cores (2026-12-26, SIGNOFF PASS

@@ -120,7 +120,7 @@ only in the 1.8 V range.
 | ground_current12 (project), 0.1 mA | at most 80 uA | 56.1 uA | | | met |
 | noise12 (project, stretch), 10 Hz to 100 kHz, -40 and 125 C | at most 40 uVrms | 28.2 uVrms | 28.0 uVrms | 28.2 uVrms | met |
 | model_agreement12 (project) | at most 1 | 0.0016 | 0.00045 | 0.043 | met |
-| mode_change_low (project), SEL changed each way, both loads | at least 1.05 V | 1.1873 V | 1.1962 V | 1.1781 V | met |
+| mode_change_low (project), SEL changed each way, 100 ns edges through 10 kOhm, both loads | at least 1.05 V | 1.1873 V | 1.1962 V | 1.1781 V | met |
 | mode_change_peak (project) | at most 1.9 V | 1.8031 V | 1.8007 V | 1.8097 V | met |
 | mode_change_settle (project), the longer of the two changes | at most 20 us | 0.88 us | 1.29 us | 0.62 us | met |
 | sel_start_settle (project), SEL toggled twice during a 10 us VIN ramp | at most 20 us | 0.54 us | 2.09 us | 0.61 us | met |
