@@ -691,7 +691,7 @@ clean-clone ``signoff run signoff/olera.toml`` of 2026-12-26 with the core extra
        far below 1.05 V
      - moderate
      - Datasheet: SEL edges 100 ns or faster
-     - documents only; ``mode_change`` runs 100 ns edges
+     - no new row; ``mode_change`` runs 100 ns edges
 
 The limit loop's bench runs 24 cases of 28 s on average and the short bench 66 runs of 10 s in the
 clean-clone run, whose whole ``.ci/run`` took 21 min 28 s on 8 cores (2026-12-26, SIGNOFF PASS
