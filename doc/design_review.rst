@@ -687,8 +687,8 @@ clean-clone ``signoff run signoff/olera.toml`` of 2026-12-26 with the core extra
        on the extracted macro.
    * - 42
      - SEL's edge time unstated
-     - Slow SEL ramps at VIN near 3.6 V overlap the piece's switch and plate hold; VOUT falls
-       far below 1.05 V
+     - Slow SEL ramps at VIN 3.6 V overlap the piece's switch and plate hold; VOUT falls below
+       1.05 V
      - moderate
      - Datasheet: SEL edges 100 ns or faster
      - no new row; ``mode_change`` runs 100 ns edges
